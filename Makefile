@@ -1,0 +1,28 @@
+# ensign-poles build
+
+PYTHON ?= .venv/bin/python
+KITS := sky130
+CELLS_sky130 := designs/cells/sky130/cells.toml
+
+.PHONY: all layout netlist test signoff clean
+
+all: layout netlist
+
+layout:
+	$(PYTHON) -m ensign_poles.cli layout --kit sky130 --cells $(CELLS_sky130) --out build/gds/sky130
+
+netlist:
+	$(PYTHON) -m ensign_poles.cli netlist --kit sky130 --cells $(CELLS_sky130) --out build/cells/sky130
+
+# refresh the committed schematics from the generators
+schematics: netlist
+	cp build/cells/sky130/*.spice designs/cells/sky130/
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/holdamp_sky130.toml
+
+clean:
+	rm -rf build

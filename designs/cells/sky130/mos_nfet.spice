@@ -1,0 +1,8 @@
+* mos_nfet: schematic of the drawn cell
+* Written by `ensign-poles netlist` from designs/cells/sky130/cells.toml and the template cell.spice.j2; do not edit.
+.subckt mos_nfet d g s b
+XM1 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2
+XM2 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2
+XM3 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2
+XM4 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2
+.ends mos_nfet
