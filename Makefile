@@ -1,12 +1,19 @@
 # ensign-poles build
 
 PYTHON ?= .venv/bin/python
+# the tree's own sources come first, so that a patched copy of the project builds from its own code
+export PYTHONPATH := $(CURDIR)/src
 KITS := sky130
 CELLS_sky130 := designs/cells/sky130/cells.toml
 
-.PHONY: all layout netlist test signoff clean
+.PHONY: all setup layout netlist schematics test signoff clean
 
 all: layout netlist
+
+# virtual environment with the package and its test tools
+setup:
+	test -x .venv/bin/python || python3 -m venv .venv
+	.venv/bin/pip install -q -e '.[test]'
 
 layout:
 	$(PYTHON) -m ensign_poles.cli layout --kit sky130 --cells $(CELLS_sky130) --out build/gds/sky130
