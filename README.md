@@ -1,0 +1,50 @@
+# ensign-poles
+
+ensign-poles does the pole-zero hand analysis of multi-stage amplifiers in code and uses it to size one real block, the hold amplifier of a microwatt sample-and-hold (PMOS folded cascode, common-source second stage, cascode compensation), on SKY130 and IHP SG13G2. This release holds the first part of that work: the central SKY130 cells of the amplifier, drawn by gdstk generators and signed off in CI.
+
+## Quick start
+
+You need a machine of the project's kind (Debian with the open PDKs under `$PDK_ROOT`, Magic, Netgen, KLayout and ngspice on the PATH) and the `signoff` command described below. From a fresh clone:
+
+| What | Command |
+|---|---|
+| Set up and run the main job (build every layout and netlist, then sign off) | `make setup signoff` |
+| Set up and pass the tests | `make setup test` |
+
+`make setup` makes a virtual environment in `.venv` and installs the package with its dependencies from PyPI. CI runs `.ci/run`, which installs the system packages it needs, runs both commands and prints `signoff/pending` last.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off. It runs the kit's KLayout DRC deck and Magic's full rules, LVS by Magic extraction and Netgen, parasitic extraction, the specification's benches and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. |
+| Magic, Netgen, KLayout, ngspice | Called by `signoff`. |
+| Python 3.11 with sympy, lcapy, numpy, scipy, jinja2, spicelib, gdstk, klayout and matplotlib | The package itself. All of them are installed from PyPI by `make setup`. |
+
+## The cells
+
+The generators draw every cell from the kit data in `src/ensign_poles/kits/sky130.toml`, which holds the layer numbers, device names and design rules. The sizes are in `designs/cells/sky130/cells.toml`.
+
+| Cell | Device | Ports |
+|---|---|---|
+| `mos_nfet` | nfet_01v8, the folding sink (M7, M8) | `d`, `s` on met2, `g`, `b` on met1 |
+| `mos_pfet` | pfet_01v8, the mirror load (M3, M4) | `d`, `s` on met2, `g`, `b` on met1 |
+
+Every MOS cell has a dummy gate at each end and a body tap row below the devices. The dummy gates and the diffusion beyond them are tied to the source, so LVS drops them. The schematic netlist of each cell is written from a Jinja2 template with the same sizes and committed in `designs/cells/sky130/`. `signoff`'s rebuilt check holds the committed netlists to the ones just written.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` or `make all` | Draws `build/gds/sky130/*.gds` and writes `build/cells/sky130/*.spice` |
+| `make schematics` | Copies the written netlists into `designs/cells/sky130/` for a commit |
+| `make test` | Runs pytest |
+| `make signoff` | Builds and runs `signoff run signoff/holdamp_sky130.toml` |
+| `ensign-poles layout --cells LIST --out DIR` | Draws the cells of a cell list |
+| `ensign-poles netlist --cells LIST --out DIR` | Writes their schematic netlists |
+
+A wrong kit name, a garbled kit file or cell list, a missing rule or a size the generator cannot draw stops the command with a message that names the cause, and nothing is written.
+
+## Open items
+
+`signoff/pending` lists every row of the specification, every cell, view and fault that is not built or not met yet, and every test case of the project's own that fails. CI prints it last. No release is made while it holds a row. The design review of the plan and its status are in `doc/design_review.rst`.
