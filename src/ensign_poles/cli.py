@@ -3,11 +3,13 @@
 from __future__ import annotations
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
 from .kit import KitError, load_kit
 from .layout.draw import LayoutError
+from .smallsignal.network import ModelError
 
 
 def build_layouts(args) -> int:
@@ -39,6 +41,83 @@ def build_netlists(args) -> int:
     return 0
 
 
+def progress(text: str) -> None:
+    print(f"... {text}", flush=True)
+
+
+def hertz(w: float) -> str:
+    """An angular frequency in rad/s as Hz with a prefix."""
+    f = abs(w) / (2 * math.pi)
+    for scale, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1, "")):
+        if f >= scale:
+            return f"{f / scale:.4g} {prefix}Hz"
+    return f"{f:.4g} Hz"
+
+
+def solve_model(args) -> int:
+    import sympy as sp
+
+    from .smallsignal.margin import crossings, pm_complex_pair, pm_three_poles
+    from .smallsignal.models import MODELS
+    from .smallsignal.network import read_model
+    from .smallsignal.poles import report, zero_sides
+    from .smallsignal.transfer import s, solve
+
+    model = MODELS[args.model[len("builtin:"):]]() if args.model.startswith("builtin:") else read_model(args.model)
+    overrides = {}
+    for item in args.set or []:
+        key, _, value = item.partition("=")
+        try:
+            overrides[key] = float(value)
+        except ValueError:
+            raise ValueError(f"--set {item}: the value is not a number") from None
+    progress(f"solving {model.name} ({len(model.nodes)} nodes, {len(model.elements)} elements)")
+    transfer = solve(model, progress)
+    top = " + ".join(f"({sp.sstr(term)})*s**{k}" if k else "1" for k, term in enumerate(transfer.a))
+    bottom = " + ".join(f"({sp.sstr(term)})*s**{k}" if k else "1" for k, term in enumerate(transfer.b))
+    print(f"G(s) = ADC ({top}) / ({bottom})")
+    print(f"ADC = {sp.sstr(transfer.adc)}")
+
+    progress("numbers")
+    numeric = transfer.numeric(overrides)
+    poles = report(numeric)
+    print(f"ADC = {numeric.adc:.6g} ({20 * math.log10(abs(numeric.adc)):.2f} dB)")
+    print(f"form: {poles.form} ({poles.statement})")
+    for k, pole in enumerate(poles.poles, 1):
+        print(f"pole {k}: {pole.real:.6g} {pole.imag:+.6g}j rad/s, |p| = {hertz(pole)}")
+    for zero, side in zero_sides(poles.zeros):
+        print(f"zero: {zero.real:.6g} {zero.imag:+.6g}j rad/s ({side}), |z| = {hertz(zero)}")
+    if poles.pair:
+        print(f"exact pair of poles 2 and 3: w0 = {hertz(poles.pair.w0)}, Q = {poles.pair.q:.4g}")
+    for name, value in poles.approximations.items():
+        shown = f"{value:.4g}" if name == "Q" else hertz(value)
+        print(f"approximation {name} = {shown} (exact {poles.exact[name]:.6g}, error {100 * poles.errors()[name]:.2f} %)")
+
+    # margins
+    gbw = numeric.adc / numeric.b[1]
+    print(f"GBW = ADC wp1 = {hertz(gbw)}")
+    for crossing in crossings(numeric):
+        print(f"unity crossing at {hertz(crossing.w)}: phase margin {crossing.pm_deg:.2f} deg")
+    lhp = [z for z in poles.zeros if z.real < 0 and abs(z.imag) < 1e-9 * abs(z)]
+    if lhp and poles.form == "real" and len(poles.poles) == 3:
+        a = poles.approximations
+        print(f"phase margin by equation (20): {pm_three_poles(gbw, a['wp2'], a['wp3'], abs(lhp[0])):.2f} deg")
+    if lhp and poles.form == "complex_pair":
+        a = poles.approximations
+        print(f"phase margin by equation (21): {pm_complex_pair(gbw, a['w0'], a['Q'], abs(lhp[0])):.2f} deg")
+    return 0
+
+
+def print_tables(args) -> int:
+    from .smallsignal.tables import format_table, rnmc_table, two_stage_table
+
+    progress("deriving the two-stage table")
+    print(format_table(two_stage_table()))
+    progress("deriving the three-stage RNMC table")
+    print(format_table(rnmc_table()))
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="ensign-poles", description="Pole-zero analysis and the hold amplifier's cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -52,10 +131,17 @@ def main(argv: list[str] | None = None) -> int:
         command.add_argument("--only", nargs="*", help="cell names to build")
         command.set_defaults(action=action)
 
+    command = commands.add_parser("solve", help="solve a small-signal model and print G(s), poles, zeros and margins")
+    command.add_argument("model", help="MODEL.toml, or builtin:two_stage, builtin:folded_cascode, builtin:rnmc")
+    command.add_argument("--set", action="append", metavar="NAME=VALUE", help="a value for one symbol")
+    command.set_defaults(action=solve_model)
+    command = commands.add_parser("tables", help="derive and print the two-stage and three-stage tables")
+    command.set_defaults(action=print_tables)
+
     args = parser.parse_args(argv)
     try:
         return args.action(args)
-    except (KitError, LayoutError, ValueError) as error:
+    except (KitError, LayoutError, ModelError, ValueError) as error:
         print(f"ensign-poles: {error}", file=sys.stderr)
         return 2
 
