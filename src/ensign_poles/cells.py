@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .kit import Kit, KitError
 from .layout.draw import Drawing, LayoutError
-from .layout import mos
+from .layout import input_pair, mos
 from .netlist import render_cell
 
 # generator name: (layout function, schematic function, parameter names)
@@ -16,6 +16,11 @@ GENERATORS = {
     "mos": (lambda kit, name, p: mos.draw_mos(kit, p["kind"], p["w"], p["l"], p["fingers"], name=name),
             lambda kit, p: mos.mos_schematic(kit, p["kind"], p["w"], p["l"], p["fingers"]),
             ("kind", "w", "l", "fingers")),
+    "input_pair": (lambda kit, name, p: input_pair.draw_input_pair(kit, p["kind"], p["w"], p["l"], p["fingers"],
+                                                                   p["rows"], name=name),
+                   lambda kit, p: input_pair.input_pair_schematic(kit, p["kind"], p["w"], p["l"], p["fingers"],
+                                                                  p["rows"]),
+                   ("kind", "w", "l", "fingers", "rows")),
 }
 
 

@@ -39,6 +39,7 @@ class Drawing:
     kit: Kit
     cell: gdstk.Cell
     ports: list[Port] = field(default_factory=list)
+    record: dict = field(default_factory=dict)     # what a generator notes about its devices
 
     @classmethod
     def new(cls, kit: Kit, name: str) -> "Drawing":

@@ -38,25 +38,43 @@ def via_strap_height(kit: Kit) -> float:
     return kit.snap_up(kit.rule("via1", "size") + 2 * kit.rule("via1", "met2_enclosure"))
 
 
-def contacted_column(d: Drawing, x: float, y0: float, y1: float) -> tuple[float, float]:
-    """licon, li, mcon and met1 over one source or drain region from y0 to y1; returns the met1 span."""
-    kit = d.kit
+@dataclass
+class Column:
+    """Cut centres and spans of one contacted source or drain region, along y."""
+
+    licons: list
+    li: tuple
+    mcons: list
+    met1: tuple
+
+
+def column_layout(kit: Kit, y0: float, y1: float) -> Column:
+    """Where the licon, li, mcon and met1 of a region from y0 to y1 go."""
     licon, mcon = kit.rule("licon", "size"), kit.rule("mcon", "size")
     inset = kit.rule("licon", "diff_enclosure_end")
     cuts = fit(y0 + inset, y1 - inset, licon, kit.rule("licon", "space"))
     if not cuts:
         raise LayoutError(f"a finger of {y1 - y0:.3f} um is too narrow for a contact")
-    for y in cuts:
-        d.square("licon", x, y, licon)
     li0 = cuts[0] - licon / 2 - kit.rule("li", "licon_enclosure_end")
     li1 = cuts[-1] + licon / 2 + kit.rule("li", "licon_enclosure_end")
-    d.rect("li", x - licon / 2, li0, x + licon / 2, li1)
     mcons = fit(li0, li1, mcon, kit.rule("mcon", "space"))
-    for y in mcons:
-        d.square("mcon", x, y, mcon)
-    half = max(mcon / 2 + kit.rule("mcon", "met1_enclosure"), kit.rule("via1", "size") / 2 + kit.rule("via1", "met1_enclosure"))
     m0 = mcons[0] - mcon / 2 - kit.rule("mcon", "met1_enclosure_end")
     m1 = mcons[-1] + mcon / 2 + kit.rule("mcon", "met1_enclosure_end")
+    return Column(cuts, (li0, li1), mcons, (m0, m1))
+
+
+def contacted_column(d: Drawing, x: float, y0: float, y1: float) -> tuple[float, float]:
+    """licon, li, mcon and met1 over one source or drain region from y0 to y1; returns the met1 span."""
+    kit = d.kit
+    licon, mcon = kit.rule("licon", "size"), kit.rule("mcon", "size")
+    column = column_layout(kit, y0, y1)
+    for y in column.licons:
+        d.square("licon", x, y, licon)
+    d.rect("li", x - licon / 2, column.li[0], x + licon / 2, column.li[1])
+    for y in column.mcons:
+        d.square("mcon", x, y, mcon)
+    half = max(mcon / 2 + kit.rule("mcon", "met1_enclosure"), kit.rule("via1", "size") / 2 + kit.rule("via1", "met1_enclosure"))
+    m0, m1 = column.met1
     d.rect("met1", x - half, m0, x + half, m1)
     return m0, m1
 
@@ -95,17 +113,24 @@ def draw_row(d: Drawing, kind: str, w: float, l: float, gates: int, x0: float, y
     return row
 
 
-def strap(d: Drawing, row: Row, xs: list[float], y: float, name: str | None = None) -> tuple[float, float]:
-    """A met2 strap at height y over the listed regions, with a via1 on each; returns its y span."""
+def strap(d: Drawing, row: Row, xs: list[float], y: float, name: str | None = None, height: float | None = None,
+          span: tuple[float, float] | None = None) -> tuple[float, float]:
+    """A met2 strap at height y over the listed regions, with a via1 on each; returns its y span.
+
+    height widens the strap beyond the via1 minimum, and span makes it reach at least from span[0] to span[1].
+    """
     kit = d.kit
     via = kit.rule("via1", "size")
-    height = via_strap_height(kit)
+    height = height or via_strap_height(kit)
     for x in xs:
         d.square("via1", x, y, via)
     reach = via / 2 + kit.rule("via1", "met2_enclosure_end")
-    d.rect("met2", min(xs) - reach, y - height / 2, max(xs) + reach, y + height / 2)
+    x0, x1 = min(xs) - reach, max(xs) + reach
+    if span:
+        x0, x1 = min(x0, span[0]), max(x1, span[1])
+    d.rect("met2", x0, y - height / 2, x1, y + height / 2)
     if name:
-        d.port(name, "met2", min(xs) - reach, y - height / 2, max(xs) + reach, y + height / 2)
+        d.port(name, "met2", x0, y - height / 2, x1, y + height / 2)
     return y - height / 2, y + height / 2
 
 
@@ -119,15 +144,19 @@ def strap_heights(d: Drawing, row: Row) -> tuple[float, float]:
     return low, high
 
 
+def gate_bar_offset(kit: Kit) -> float:
+    """Distance from the diffusion edge to the centre of a gate bar's contacts."""
+    return kit.rule("licon", "poly_licon_diff_space") + 0.11 + kit.rule("licon", "size") / 2
+
+
 def gate_bar(d: Drawing, row: Row, first: int, last: int, above: bool = True) -> tuple[float, float, float, float]:
     """Poly bar joining gates first..last beyond the diffusion, contacted to li, mcon and met1; returns the met1 box."""
     kit = d.kit
     licon, mcon = kit.rule("licon", "size"), kit.rule("mcon", "size")
-    clearance = kit.rule("licon", "poly_licon_diff_space") + 0.11
     if above:
-        cut_y = row.y1 + clearance + licon / 2
+        cut_y = row.y1 + gate_bar_offset(kit)
     else:
-        cut_y = row.y0 - clearance - licon / 2
+        cut_y = row.y0 - gate_bar_offset(kit)
     bx0, bx1 = row.gates[first][0], row.gates[last][1]
     half = licon / 2 + kit.rule("licon", "poly_enclosure_end")
     least = licon / 2 + kit.rule("licon", "poly_enclosure")
@@ -162,16 +191,26 @@ def gate_bar(d: Drawing, row: Row, first: int, last: int, above: bool = True) ->
     return box
 
 
-def tie_dummy(d: Drawing, row: Row, gate: int, outer: int, inner: int) -> None:
-    """Tie a dummy gate and the region beyond it to the neighbouring source region in li, below the diffusion."""
+def tie_dummy(d: Drawing, row: Row, gate: int, outer: int, inner: int, above: bool = False) -> None:
+    """Tie a dummy gate and the region beyond it to the next source region in li, below or above the diffusion."""
     kit = d.kit
     licon = kit.rule("licon", "size")
     gx0, gx1 = row.gates[gate]
-    cut_y = row.y0 - kit.rule("licon", "poly_licon_diff_space") - licon / 2
+    if above:
+        edge, side = row.y1, 1
+    else:
+        edge, side = row.y0, -1
+    cut_y = edge + side * (kit.rule("licon", "poly_licon_diff_space") + licon / 2)
     cx = (gx0 + gx1) / 2
     pad_half = max(licon / 2 + kit.rule("licon", "poly_enclosure"), (gx1 - gx0) / 2)
     pad_y = licon / 2 + kit.rule("licon", "poly_enclosure_end")
-    d.rect("poly", cx - pad_half, cut_y - pad_y, cx + pad_half, row.y0)
+    if pad_half > (gx1 - gx0) / 2:
+        # a pad wider than the gate starts clear of the diffusion beside the gate
+        neck = edge + side * kit.rule("poly", "diff_space")
+        d.rect("poly", gx0, neck, gx1, edge)
+        d.rect("poly", cx - pad_half, cut_y + side * pad_y, cx + pad_half, neck)
+    else:
+        d.rect("poly", cx - pad_half, cut_y + side * pad_y, cx + pad_half, edge)
     d.square("licon", cx, cut_y, licon)
     npc = kit.rule("licon", "npc_enclosure")
     d.rect("npc", cx - licon / 2 - npc, cut_y - licon / 2 - npc, cx + licon / 2 + npc, cut_y + licon / 2 + npc)
@@ -179,8 +218,11 @@ def tie_dummy(d: Drawing, row: Row, gate: int, outer: int, inner: int) -> None:
     # li bar from the outer region over the dummy's pad to the inner region
     xs = sorted((row.regions[outer], row.regions[inner]))
     d.rect("li", xs[0] - licon / 2, cut_y - licon / 2, xs[1] + licon / 2, cut_y + licon / 2)
+    inward = kit.rule("licon", "diff_enclosure_end")
+    li0, li1 = column_layout(kit, row.y0, row.y1).li
+    reach = min(row.y1 - inward, li1 - inward) if above else max(row.y0 + inward, li0 + inward)
     for x in xs:
-        d.rect("li", x - licon / 2, cut_y, x + licon / 2, row.y0 + kit.rule("licon", "diff_enclosure_end"))
+        d.rect("li", x - licon / 2, cut_y, x + licon / 2, reach)
 
 
 def tap_row(d: Drawing, kind: str, x0: float, x1: float, y0: float, y1: float, net: str) -> None:

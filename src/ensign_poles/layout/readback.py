@@ -53,3 +53,62 @@ def labels(kit: Kit, path: Path | str, cell: str | None = None) -> dict[str, tup
             if shape.is_text():
                 found[shape.text.string] = (layer_name, shape.text.x * layout.dbu, shape.text.y * layout.dbu)
     return found
+
+
+# conducting layers from the gate up, each joined to the next by overlap
+STACK = ("poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3")
+
+
+def devices(kit: Kit, path: Path | str, cell: str | None = None) -> list[dict]:
+    """Every gate with the labelled nets of its poly and of the diffusion on its left and right.
+
+    Each entry holds box (x0, y0, x1, y1) in um, and gate, left and right, each a net name or "" for an
+    unlabelled net. Diffusion counts as source or drain only where no poly covers it. Sorted as gates() sorts.
+    """
+    layout, top = load(path, cell)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(layout.layer(*kit.layer(name)), name) for name in STACK}
+    diff = l2n.make_layer(layout.layer(*kit.layer("diff")), "diff")
+    channels = diff & layers["poly"]
+    regions = diff - layers["poly"]
+    l2n.register(regions, "regions")
+
+    # connect the stack, the source and drain regions and the labels
+    for name in STACK:
+        l2n.connect(layers[name])
+    for lower, upper in zip(STACK, STACK[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    l2n.connect(regions)
+    l2n.connect(regions, layers["licon"])
+    for metal, pair in kit.labels.items():
+        if metal in layers:
+            text = l2n.make_text_layer(layout.layer(*pair), f"{metal}_label")
+            l2n.connect(layers[metal], text)
+    l2n.extract_netlist()
+
+    def net_at(layer, x: float, y: float) -> str:
+        net = l2n.probe_net(layer, db.DPoint(x, y))
+        return (net.name or "") if net else ""
+
+    unit = layout.dbu
+    step = 2 * kit.grid
+    found = []
+    for polygon in channels.each():
+        b = polygon.bbox()
+        x0, y0, x1, y1 = b.left * unit, b.bottom * unit, b.right * unit, b.top * unit
+        y = (y0 + y1) / 2
+        found.append({"box": (x0, y0, x1, y1), "gate": net_at(layers["poly"], (x0 + x1) / 2, y),
+                      "left": net_at(regions, x0 - step, y), "right": net_at(regions, x1 + step, y)})
+    return sorted(found, key=lambda entry: (round(entry["box"][1], 4), entry["box"][0]))
+
+
+def on_metal(kit: Kit, path: Path | str, name: str, cell: str | None = None) -> bool:
+    """Whether the port label `name` sits on a shape of its own routing layer."""
+    found = labels(kit, path, cell).get(name)
+    if found is None:
+        return False
+    layer, x, y = found
+    layout, top = load(path, cell)
+    shapes = region(kit, layout, top, layer)
+    point = db.Point(round(x / layout.dbu), round(y / layout.dbu))
+    return any(polygon.inside(point) for polygon in shapes.each())
