@@ -1,5 +1,6 @@
 """Input pair generator"""
 
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -258,3 +259,17 @@ def test_cell_list_entry_and_committed_schematic():
     text = cell_netlist(KIT, entry, CELLS.relative_to(ROOT).as_posix())
     assert " m=" not in text.lower()
     assert text == (CELLS.parent / "input_pair.spice").read_text()
+
+
+# planted fault
+
+def test_spacing_fault_patch_applies():
+    patch = ROOT / "tests" / "faults" / "input_pair_spacing.patch"
+    text = patch.read_text()
+    print(f"{patch.name}: {text.splitlines()[0]}")
+    assert text.lower().startswith("deliberate test bug")
+    touched = [line.split()[-1] for line in text.splitlines() if line.startswith("+++ ")]
+    assert touched == ["b/src/ensign_poles/layout/input_pair.py"]
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stdout + result.stderr
