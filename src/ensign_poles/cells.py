@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .kit import Kit, KitError
 from .layout.draw import Drawing, LayoutError
-from .layout import mos
+from .layout import mim, mos, rpoly
 from .netlist import render_cell
 
 # generator name: (layout function, schematic function, parameter names)
@@ -16,6 +16,12 @@ GENERATORS = {
     "mos": (lambda kit, name, p: mos.draw_mos(kit, p["kind"], p["w"], p["l"], p["fingers"], name=name),
             lambda kit, p: mos.mos_schematic(kit, p["kind"], p["w"], p["l"], p["fingers"]),
             ("kind", "w", "l", "fingers")),
+    "mim": (lambda kit, name, p: mim.draw_mim(kit, p["w"], p["l"], p["units"], name=name),
+            lambda kit, p: mim.mim_schematic(kit, p["w"], p["l"], p["units"]),
+            ("w", "l", "units")),
+    "rpoly": (lambda kit, name, p: rpoly.draw_rpoly(kit, p["w"], p["l"], name=name),
+              lambda kit, p: rpoly.rpoly_schematic(kit, p["w"], p["l"]),
+              ("w", "l")),
 }
 
 

@@ -11,7 +11,7 @@ KITS = ("sky130",)
 
 # keys every kit file must give, by table
 REQUIRED = {
-    "layers": ("nwell", "diff", "tap", "poly", "poly_res", "nsdm", "psdm", "lvtn", "npc", "rpm", "licon", "li",
+    "layers": ("nwell", "diff", "tap", "poly", "poly_res", "nsdm", "psdm", "lvtn", "npc", "rpm", "urpm", "licon", "li",
                "mcon", "met1", "via1", "met2", "via2", "met3", "capm", "via3", "met4"),
     "labels": ("li", "met1", "met2", "met3", "met4"),
     "pins": ("li", "met1", "met2", "met3", "met4"),
@@ -34,8 +34,10 @@ REQUIRED = {
     "rules.nwell": ("width", "space", "pdiff_enclosure", "ndiff_space"),
     "rules.lvtn": ("width", "space", "gate_enclosure"),
     "rules.npc": ("width", "space"),
-    "rules.capm": ("width", "space", "met3_enclosure", "via3_enclosure", "met3_space", "area_cap", "perimeter_cap"),
-    "rules.rpoly": ("widths", "contact_length", "rpm_enclosure", "psdm_enclosure", "npc_enclosure", "sheet_ohm"),
+    "rules.capm": ("width", "space", "met3_enclosure", "via3_enclosure", "met3_space", "max_size", "area_cap",
+                   "perimeter_cap"),
+    "rules.rpoly": ("widths", "min_length", "contact_width", "contact_length", "contact_enclosure", "contact_space",
+                    "urpm_enclosure", "urpm_width", "psdm_enclosure", "npc_enclosure", "sheet_ohm", "end_ohm"),
 }
 
 
