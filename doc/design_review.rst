@@ -5,7 +5,7 @@ The design review of the plan found nine faults in the hold amplifier and its en
 
 Every row has a key of the form ``review:DR-N`` (``review:DR-1`` and so on), which the ``review:*`` row of ``signoff/pending`` covers. A row stays open on ``signoff/pending`` until its test or run exists. CI prints ``signoff/pending`` last in every run, and you can read its ``review:*`` rows as the findings whose test or run is still missing.
 
-Apart from the fix to DR-4 that is drawn in the first cells, none of the tests or runs in the table exists yet. The last column names the part of the project that brings each of them:
+The fix to DR-4 is drawn in the first cells, and the engine brings the form tests of DR-1 and the as-drawn model of DR-2. None of the other tests or runs in the table exists yet. The last column names the part of the project that brings each of them:
 
 - the engine, which turns node equations into G(s) and derives the forms and the two tables,
 - the engine's proof against ngspice, which runs .pz and .ac on linear netlists,
@@ -35,7 +35,7 @@ Four findings are serious (DR-1 to DR-4). Each of them keeps its test or run in 
      - The rule that picks the form misses its own 10 % bound. With real poles spaced by exactly 10 (1, 10 and 100), wp3 = b2/b3 comes out 11 % high. The denominator (1 + s/0.3)(1 + s/0.45 + s^2) passes the test b2^2 < 4 b1 b3 although all three roots are real. A dominant pole at 0.2 w0 with Q = 0.6 puts sqrt(b1/b3) 15.5 % high. Real poles at 1, 1000 and 3000 fall into the gap where only exact roots were allowed, although the complex-pair form is exact there (w0 = 1732, Q = 0.433).
      - serious
      - The three-real-pole form is used only when every spacing of the real roots is at least 12. Otherwise, when the dominant pole is separated (p1/(Q w0) at most 0.1), the other two poles take the complex-pair form, where Q below 0.5 stands for two real poles. Exact roots alone are reported only when the dominant pole is not separated. Every approximation is held to the exact roots before it is reported.
-     - Engine tests with the spacings (10, 10), (100, 10), (10, 100), (11, 11) and (12, 12), the misfiring case, (0.2, Q 0.6) and (1000, 3000). Each runs in both orders and against ngspice .pz. A sweep of fixed seed and fixed count asserts that every reported approximation is within 10 %.
+     - Engine tests with the spacings (10, 10), (100, 10), (10, 100), (11, 11) and (12, 12), the misfiring case, (0.2, Q 0.6) and (1000, 3000). Each runs in both orders and against ngspice .pz. A sweep of fixed seed and fixed count asserts that every reported approximation is within 10 %. The cases and the sweep against the exact roots exist (``tests/test_forms.py``, ``tests/test_approximations.py``). The runs against ngspice .pz come with the proof.
      - The engine and its proof against ngspice
    * - DR-2
 
@@ -105,7 +105,7 @@ Four findings are serious (DR-1 to DR-4). Each of them keeps its test or run in 
 Cases from a second review
 --------------------------
 
-Two more cases were found by reading the plan. Nothing was simulated for either of them. Each names the part it belongs to and the rule that part must follow.
+Two more cases were found by reading the plan. Nothing was simulated for either of them. Each names the part it belongs to and the rule that part must follow. A third case was found by the engine's own tests.
 
 .. list-table::
    :header-rows: 1
@@ -122,9 +122,11 @@ Two more cases were found by reading the plan. Nothing was simulated for either 
    * - The fixed form of the engine, ADC (1 + a1 s)/(1 + b1 s + b2 s^2 + b3 s^3), cannot hold the as-drawn model. That model has an LHP zero and an RHP zero, and it has a mirror pole besides the poles at V1, Vx and out, so it needs at least a2 and b4. Cutting it down to the cubic does harm. Take a well-separated dominant pole, a pair of Q = 1.5 at w0 and a mirror pole at w0. The terms of the mirror pole raise both b2 and b3, and sqrt(b1 b3)/b2 gives a Q of 0.77, which the 10 % check rejects. The plan allows exact roots alone only when the dominant pole is not separated, and here it is separated, which leaves the engine no form that it may report.
      - The engine
      - The transfer module returns a numerator and a denominator of any order. For the as-drawn model, the poles, Q, zeros and phase margin come from the exact roots and from G(jw). The closed forms stay for the models that fit them. Note that the reference's three-stage RNMC model (Section IV, Table III) has four poles and two zeros, so it needs the general order as well.
-     - Not built yet. Listed on ``signoff/pending`` under ``review:engine_order``.
+     - Fixed. The engine returns numerator and denominator of any order, and the as-drawn model (six poles and four zeros, five and four with Rc = 0) takes the exact form, with the exact w0 and Q of its second and third poles. ``tests/test_network.py`` checks the orders.
 
-The numbers of the second case were computed with sympy, and this is the only computation behind this page. The denominator (1 + s/p1)(1 + s/(Q w0) + s^2/w0^2)(1 + s/w0) was expanded with p1 = 1e-3 w0, Q = 1.5 and w0 = 1. The column without the mirror pole drops the last factor.
+The third case is the bound of the complex-pair form. p1/(Q w0) at most 0.1 keeps wp1 and w0 within 10 %, but not Q when Q is high. With r = p1/w0 the approximation sqrt(b1 b3)/b2 is Q sqrt(1 + r/Q)/(1 + Q r), so a pair of Q 2 at p1/(Q w0) = 0.0995 gives 1.50, 25 % low. The engine checks every approximation against the exact roots before it reports it, so this case falls back to the exact roots with a statement of the miss (``test_high_q_pair_inside_the_bound_falls_back`` in ``tests/test_forms.py``). The rule is kept as the design review fixed it.
+
+The numbers of the second case were computed with sympy. The denominator (1 + s/p1)(1 + s/(Q w0) + s^2/w0^2)(1 + s/w0) was expanded with p1 = 1e-3 w0, Q = 1.5 and w0 = 1. The column without the mirror pole drops the last factor.
 
 .. list-table::
    :header-rows: 1

@@ -118,6 +118,14 @@ def print_tables(args) -> int:
     return 0
 
 
+def run_study(args) -> int:
+    from .smallsignal.study import report_rst
+
+    progress("second-crossing study of Fig. 2 and the folded cascode as drawn")
+    print(report_rst(progress=progress))
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="ensign-poles", description="Pole-zero analysis and the hold amplifier's cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -137,6 +145,8 @@ def main(argv: list[str] | None = None) -> int:
     command.set_defaults(action=solve_model)
     command = commands.add_parser("tables", help="derive and print the two-stage and three-stage tables")
     command.set_defaults(action=print_tables)
+    command = commands.add_parser("study", help="zeros, margins and second-crossing ratio of both two-stage models")
+    command.set_defaults(action=run_study)
 
     args = parser.parse_args(argv)
     try:

@@ -202,3 +202,32 @@ def solve(model: Model, progress=None) -> Transfer:
     if numerator[0] == 0:
         raise ModelError(f"model {model.name}: the transfer function has a zero at s = 0")
     return Transfer(model, numerator, denominator)
+
+
+def lcapy_transfer(model: Model) -> sp.Expr:
+    """v(output)/vs of the same model solved by lcapy, as a sympy expression in the model's symbols and s.
+
+    lcapy drives a G element's current into its first node, so each VCCS is written with its nodes swapped.
+    """
+    import warnings
+
+    import lcapy
+
+    lines = [f"Vs {model.input} 0 s 1"]
+    for element in model.elements:
+        a, b = element.a, element.b
+        if element.kind == "vccs":
+            lines.append(f"G{element.name} {b} {a} {element.control[0]} {element.control[1]} {{{element.value}}}")
+        elif element.kind == "series_rc":
+            middle = f"{element.name}_mid"
+            lines.append(f"R{element.name} {a} {middle} {{{element.value}}}")
+            lines.append(f"C{element.name} {middle} {b} {{{element.capacitance}}}")
+        else:
+            letter = {"conductance": "R", "resistor": "R", "capacitor": "C"}[element.kind]
+            value = f"1/({element.value})" if element.kind == "conductance" else element.value
+            lines.append(f"{letter}{element.name} {a} {b} {{{value}}}")
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        result = lcapy.Circuit("\n".join(lines)).transfer(model.input, 0, model.output, 0).sympy
+    ours = {symbol.name: symbol for symbol in model.symbols()} | {"s": s}
+    return result.xreplace({symbol: ours[symbol.name] for symbol in result.free_symbols if symbol.name in ours})

@@ -1,6 +1,6 @@
 # ensign-poles
 
-ensign-poles does the pole-zero hand analysis of multi-stage amplifiers in code and uses it to size one real block, the hold amplifier of a microwatt sample-and-hold (PMOS folded cascode, common-source second stage, cascode compensation), on SKY130 and IHP SG13G2. This release holds the first part of that work: the central SKY130 cells of the amplifier, drawn by gdstk generators and signed off in CI.
+ensign-poles does the pole-zero hand analysis of multi-stage amplifiers in code and uses it to size one real block, the hold amplifier of a microwatt sample-and-hold (PMOS folded cascode, common-source second stage, cascode compensation), on SKY130 and IHP SG13G2. This release holds the first parts of that work: the central SKY130 cells of the amplifier, drawn by gdstk generators and signed off in CI, and the pole-zero engine with the reference's two tables derived from its symbolic results.
 
 ## Quick start
 
@@ -29,8 +29,11 @@ The generators draw every cell from the kit data in `src/ensign_poles/kits/sky13
 |---|---|---|
 | `mos_nfet` | nfet_01v8, the folding sink (M7, M8) | `d`, `s` on met2, `g`, `b` on met1 |
 | `mos_pfet` | pfet_01v8, the mirror load (M3, M4) | `d`, `s` on met2, `g`, `b` on met1 |
+| `input_pair` | M1 and M2 in pfet_01v8_lvt, 20/1 each in eight fingers, rows ABBA and BAAB with dummies on every side | `s`, `d1`, `d2`, `g1`, `g2` on met3, `w` (the n-well tap) on met1 |
+| `mim` | cap_mim_m3_1, Cc of 2.0 pF in two units of 22.2 by 22.2 um | `top` on met4, `bot` on met3 |
+| `rpoly` | res_xhigh_po_0p35, Rc of 29 kOhm in one body of 0.35 by 5 um | `a`, `b` on met1 |
 
-Every MOS cell has a dummy gate at each end and a body tap row below the devices. The dummy gates and the diffusion beyond them are tied to the source, so LVS drops them. The schematic netlist of each cell is written from a Jinja2 template with the same sizes and committed in `designs/cells/sky130/`. `signoff`'s rebuilt check holds the committed netlists to the ones just written.
+Every MOS cell has a dummy gate at each end and a body tap row below the devices. The dummy gates and the diffusion beyond them are tied to the source, so LVS drops them. The input pair's n-well tap is a port of its own, so that the amplifier can tie it to vdd or to the common source. The schematic netlist of each cell is written from a Jinja2 template with the same sizes and committed in `designs/cells/sky130/`. `signoff`'s rebuilt check holds the committed netlists to the ones just written.
 
 ## Commands
 
@@ -40,10 +43,17 @@ Every MOS cell has a dummy gate at each end and a body tap row below the devices
 | `make schematics` | Copies the written netlists into `designs/cells/sky130/` for a commit |
 | `make test` | Runs pytest |
 | `make signoff` | Builds and runs `signoff run signoff/holdamp_sky130.toml` |
+| `ensign-poles solve MODEL.toml` | Solves a small-signal model and prints G(s), the form, poles, zeros, GBW and every unity crossing with its phase margin (`builtin:two_stage`, `builtin:folded_cascode` and `builtin:rnmc` are built in, `--set NAME=VALUE` gives a value) |
+| `ensign-poles tables` | Derives the reference's two-stage and three-stage tables from the symbolic results and compares each entry with the reference's |
+| `ensign-poles study` | Compares Fig. 2 with the folded cascode as drawn and finds the gmB/gm1 ratio below which a second unity crossing appears |
 | `ensign-poles layout --cells LIST --out DIR` | Draws the cells of a cell list |
 | `ensign-poles netlist --cells LIST --out DIR` | Writes their schematic netlists |
 
 A wrong kit name, a garbled kit file or cell list, a missing rule or a size the generator cannot draw stops the command with a message that names the cause, and nothing is written.
+
+## The engine
+
+The engine does the pole-zero hand analysis of Pole-Zero Analysis of Multi-Stage Amplifiers: A Tutorial Overview in code. `doc/engine.rst` describes the model format, the rule that picks the form of the poles, the margins, the derived tables and the comparison of Fig. 2 with the folded cascode as drawn.
 
 ## Open items
 
