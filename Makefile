@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/src
 KITS := sky130
 CELLS_sky130 := designs/cells/sky130/cells.toml
 
-.PHONY: all setup layout netlist schematics test signoff clean
+.PHONY: all setup layout netlist schematics test check-engine proof signoff clean
 
 all: layout netlist
 
@@ -27,6 +27,14 @@ schematics: netlist
 
 test:
 	$(PYTHON) -m pytest -q
+
+# the engine's tables against the reference and against ngspice .pz, for the q_swap fault
+check-engine:
+	$(PYTHON) -m pytest -q tests/test_tables.py tests/test_proof.py -k "two_stage_entry or two_stage_table"
+
+# the proof of the engine against ngspice, with its summary
+proof:
+	$(PYTHON) -m ensign_poles.cli proof --out build/proof
 
 signoff: all
 	signoff run signoff/holdamp_sky130.toml

@@ -5,7 +5,7 @@ The design review of the plan found nine faults in the hold amplifier and its en
 
 Every row has a key of the form ``review:DR-N`` (``review:DR-1`` and so on), which the ``review:*`` row of ``signoff/pending`` covers. A row stays open on ``signoff/pending`` until its test or run exists. CI prints ``signoff/pending`` last in every run, and you can read its ``review:*`` rows as the findings whose test or run is still missing.
 
-The fix to DR-4 is drawn in the first cells, and the engine brings the form tests of DR-1 and the as-drawn model of DR-2. None of the other tests or runs in the table exists yet. The last column names the part of the project that brings each of them:
+The fix to DR-4 is drawn in the first cells. The engine and its proof against ngspice bring the tests of DR-1 and DR-5 and the proof case of DR-2. None of the other tests or runs in the table exists yet. The last column names the part of the project that brings each of them:
 
 - the engine, which turns node equations into G(s) and derives the forms and the two tables,
 - the engine's proof against ngspice, which runs .pz and .ac on linear netlists,
@@ -35,7 +35,7 @@ Four findings are serious (DR-1 to DR-4). Each of them keeps its test or run in 
      - The rule that picks the form misses its own 10 % bound. With real poles spaced by exactly 10 (1, 10 and 100), wp3 = b2/b3 comes out 11 % high. The denominator (1 + s/0.3)(1 + s/0.45 + s^2) passes the test b2^2 < 4 b1 b3 although all three roots are real. A dominant pole at 0.2 w0 with Q = 0.6 puts sqrt(b1/b3) 15.5 % high. Real poles at 1, 1000 and 3000 fall into the gap where only exact roots were allowed, although the complex-pair form is exact there (w0 = 1732, Q = 0.433).
      - serious
      - The three-real-pole form is used only when every spacing of the real roots is at least 12. Otherwise, when the dominant pole is separated (p1/(Q w0) at most 0.1), the other two poles take the complex-pair form, where Q below 0.5 stands for two real poles. Exact roots alone are reported only when the dominant pole is not separated. Every approximation is held to the exact roots before it is reported.
-     - Engine tests with the spacings (10, 10), (100, 10), (10, 100), (11, 11) and (12, 12), the misfiring case, (0.2, Q 0.6) and (1000, 3000). Each runs in both orders and against ngspice .pz. A sweep of fixed seed and fixed count asserts that every reported approximation is within 10 %. The cases and the sweep against the exact roots exist (``tests/test_forms.py``, ``tests/test_approximations.py``). The runs against ngspice .pz come with the proof.
+     - Engine tests with the spacings (10, 10), (100, 10), (10, 100), (11, 11) and (12, 12), the misfiring case, (0.2, Q 0.6) and (1000, 3000). Each runs in both orders and against ngspice .pz. A sweep of fixed seed and fixed count asserts that every reported approximation is within 10 %. These exist (``tests/test_forms.py``, ``tests/test_approximations.py``). Each case also runs against .pz as a chain of gm-C stages with the same poles.
      - The engine and its proof against ngspice
    * - DR-2
 
@@ -43,7 +43,7 @@ Four findings are serious (DR-1 to DR-4). Each of them keeps its test or run in 
      - Fig. 2 is not the circuit that is sized. In the folded cascode as drawn, the signal current of M2 enters Vx, where Cc lands, and that of M1 reaches V1 through the M3/M4 mirror. At the budget point with CL of 2.2 pF, Fig. 2 has one zero at 2.98 MHz, while the circuit has an LHP zero at 5.1 MHz to 6.1 MHz and an RHP zero at 37 MHz to 38 MHz. Fig. 2 gives a phase margin of 111 to 118 degrees where the circuit gives 91 to 99 degrees, and it puts the stability boundary in the wrong place. Back-annotation also misses gmb. C1 read by device name is wrong on both kits, because BSIM4 on SKY130 reports cgs and cgd as negative matrix terms without overlap while PSP103 on SG13G2 keeps the overlap apart.
      - serious
      - Fig. 2 is kept for the derivation of the reference's table. A second model, the folded cascode as drawn, injects gm1/2 at Vx and gm1/2 at V1 through the mirror and its pole, includes Cx and uses gmB = gm6 + gmb6 + gds6. The sizing loop and the prediction report use this model. Back-annotation reads gmb and converts the capacitance outputs of each kit into physical capacitances with overlap and junctions.
-     - A proof case of the as-drawn model against linear .pz that finds both zeros, the RHP zero included. The prediction report holds the engine's zeros, crossing and phase margin to .pz and .ac of the transistor netlist at tt and ss_hot for CL of 1, 2.2 and 5 pF, within 10 % and 5 degrees. It fails where a zero is missing.
+     - A proof case of the as-drawn model against linear .pz that finds both zeros, the RHP zero included (this exists, ``test_as_drawn_zeros_against_pz``). The prediction report holds the engine's zeros, crossing and phase margin to .pz and .ac of the transistor netlist at tt and ss_hot for CL of 1, 2.2 and 5 pF, within 10 % and 5 degrees. It fails where a zero is missing.
      - The engine's proof against ngspice (proof case) and sizing (prediction report)
    * - DR-3
 
@@ -67,7 +67,7 @@ Four findings are serious (DR-1 to DR-4). Each of them keeps its test or run in 
      - An Rc of zero breaks the ngspice proof. Written as 0, the resistor is clamped by ngspice to 1e-12 Ohm, and .pz prints false poles, two of them in the right half-plane. At 1 mOhm, .pz stops with "Pole-zero iteration limit reached", returns only the dominant pole and still exits with status 0.
      - minor
      - The netlist template leaves Rc out and wires Cc to Vx when Rc is zero. An iteration-limit message, any .pz warning or a root count that differs from the model order fails the run. On silicon, Rc starts at the smallest value at which the kit's resistor can be drawn, or it is left out.
-     - Proof cases at Rc = 0 and Rc = 1 mOhm for all five loads, and a truncated .pz output that must fail.
+     - Proof cases at Rc = 0 and Rc = 1 mOhm for all five loads, and a truncated .pz output that must fail. These exist (``tests/test_proof.py``). The as-drawn model at Rc = 1 mOhm still stops .pz at the iteration limit at three of the five loads, and those cases are listed as misses.
      - The engine's proof against ngspice
    * - DR-6
 

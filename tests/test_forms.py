@@ -81,3 +81,19 @@ def test_real_form_values_at_spacing_12():
     assert result.approximations["wp1"] == pytest.approx(1 / 1.090278, rel=1e-5)
     assert result.approximations["wp2"] == pytest.approx(1.090278 / 0.090856, rel=1e-4)
     assert result.approximations["wp3"] == pytest.approx(0.090856 * 1728, rel=1e-4)
+
+
+@pytest.mark.parametrize("case", CASE_LIST, ids=[case["name"] for case in CASE_LIST])
+def test_form_case_against_ngspice(tmp_path, case):
+    from ensign_poles.proof import prove_set
+    from ensign_poles.smallsignal.models import pole_chain
+    from ensign_poles.spice.runner import parse_pz
+
+    # the same poles drawn as a chain of gm-C stages; .pz must find them, and the rule must pick the same form
+    model = pole_chain(case["real"]) if "real" in case else pole_chain([case["pole"]], [tuple(case["pair"])])
+    result = prove_set(model.name, {}, tmp_path / "run", model=model)
+    print(case["name"], result.failures or "agrees", result.pole_error)
+    assert result.passed, result.failures
+    poles, _zeros = parse_pz((tmp_path / "run" / "run.out").read_text(), 3, 0)
+    for order in (list(poles), list(poles)[::-1]):
+        assert choose_form(order)[0] == case["form"]

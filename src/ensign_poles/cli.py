@@ -126,6 +126,18 @@ def run_study(args) -> int:
     return 0
 
 
+def run_proof(args) -> int:
+    from .proof import COUNT, SEED, prove, summary
+
+    failed = 0
+    for name in args.model or ["two_stage", "folded_cascode", "rnmc"]:
+        progress(f"proving {name}: {args.count} sets, seed {args.seed}")
+        results = prove(name, args.count, args.seed, Path(args.out), progress=progress)
+        print(summary(results))
+        failed += sum(not result.passed for result in results)
+    return 1 if failed else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="ensign-poles", description="Pole-zero analysis and the hold amplifier's cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -145,6 +157,12 @@ def main(argv: list[str] | None = None) -> int:
     command.set_defaults(action=solve_model)
     command = commands.add_parser("tables", help="derive and print the two-stage and three-stage tables")
     command.set_defaults(action=print_tables)
+    command = commands.add_parser("proof", help="hold the engine to ngspice .pz and .ac over fixed-seed draws")
+    command.add_argument("--model", action="append", choices=["two_stage", "folded_cascode", "rnmc"])
+    command.add_argument("--count", type=int, default=100)
+    command.add_argument("--seed", type=int, default=1)
+    command.add_argument("--out", default="build/proof", help="run folders")
+    command.set_defaults(action=run_proof)
     command = commands.add_parser("study", help="zeros, margins and second-crossing ratio of both two-stage models")
     command.set_defaults(action=run_study)
 

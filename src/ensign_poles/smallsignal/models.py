@@ -96,3 +96,31 @@ def rnmc(values: dict | None = None, name: str = "rnmc") -> Model:
 
 
 MODELS = {"two_stage": two_stage, "folded_cascode": folded_cascode, "rnmc": rnmc}
+
+
+def pole_chain(real: list[float], pairs: list[tuple[float, float]] = (), name: str = "pole_chain") -> Model:
+    """A chain of unit stages with the given real poles (rad/s) and complex pairs (w0, Q), for proof cases.
+
+    A real pole p is a unit capacitor with conductance p, fed by a unit VCCS from the stage before. A pair
+    is a gm-C biquad: two unit capacitors, cross-coupled by VCCS of w0 with the sign that closes a negative
+    loop, and damped by w0/Q. Each stage has a DC gain of 1/p or 1/w0^2 times its input.
+    """
+    elements, values, previous = [], {}, "vs"
+    for index, pole in enumerate(real, 1):
+        node = f"p{index}"
+        values[f"p{index}"] = float(pole)
+        elements += [vccs(f"GIN{index}", "0", node, (previous, "0"), "1"),
+                     Element(f"GP{index}", "conductance", node, "0", f"p{index}"),
+                     Element(f"CP{index}", "capacitor", node, "0", "1")]
+        previous = node
+    for index, (w0, q) in enumerate(pairs, 1):
+        first, second = f"a{index}", f"b{index}"
+        values[f"w{index}"], values[f"d{index}"] = float(w0), float(w0 / q)
+        elements += [vccs(f"GINQ{index}", "0", first, (previous, "0"), "1"),
+                     Element(f"GQ{index}", "conductance", first, "0", f"d{index}"),
+                     Element(f"CA{index}", "capacitor", first, "0", "1"),
+                     vccs(f"GFB{index}", first, "0", (second, "0"), f"w{index}"),
+                     vccs(f"GAB{index}", "0", second, (first, "0"), f"w{index}"),
+                     Element(f"CB{index}", "capacitor", second, "0", "1")]
+        previous = second
+    return Model(name, elements, output=previous, values=values)

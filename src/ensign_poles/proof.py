@@ -1,0 +1,249 @@
+"""The engine against ngspice"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import linear_sum_assignment
+
+from .smallsignal.models import folded_cascode, rnmc, two_stage
+from .smallsignal.poles import report
+from .smallsignal.transfer import NumericTransfer, solve
+from .spice.linear import linear_netlist
+from .spice.runner import ROOT, SpiceError, parse_pz, read_ac, run_deck
+
+ROOT_TOLERANCE = 0.01     # relative distance of a .pz root from the engine's
+GAIN_TOLERANCE_DB = 0.1
+PHASE_TOLERANCE_DEG = 1.0
+POINTS_PER_DECADE = 20
+COUNT = 100               # parameter sets of each model
+SEED = 1
+
+# log-uniform ranges of each model's parameters; a quarter of the two-stage sets have no Rc
+RANGES = {
+    "two_stage": dict(gm1=(1e-6, 1e-3), R1=(1e5, 1e8), C1=(1e-15, 1e-12), gmB=(1e-6, 1e-3), Cc=(1e-13, 1e-11),
+                      Rc=(1e1, 1e5), gm2=(1e-6, 1e-3), ROUT=(1e5, 1e8), COUT=(1e-13, 1e-10)),
+    "folded_cascode": dict(gm1=(3e-6, 3e-4), gx=(1e-8, 1e-6), Cx=(1e-14, 1e-12), gm6=(3e-6, 3e-4), gmb6=(3e-7, 3e-5),
+                           gds6=(1e-9, 1e-7), gm3=(3e-6, 3e-4), Cm=(1e-14, 1e-12), g1=(1e-8, 1e-6), C1=(3e-14, 3e-12),
+                           gm2=(3e-6, 3e-4), ROUT=(3e5, 3e7), COUT=(3e-13, 3e-11), Cc=(3e-13, 3e-11), Rc=(1e1, 1e5)),
+    "rnmc": dict(gm1=(1e-6, 1e-3), R1=(1e5, 1e8), C1=(1e-15, 1e-12), Rc=(1e2, 1e5), Cc1=(1e-13, 1e-11),
+                 Cc2=(1e-14, 1e-12), gm2=(1e-6, 1e-3), R2=(1e5, 1e8), C2=(1e-15, 1e-12), gm3=(1e-5, 1e-2),
+                 gmF=(1e-5, 1e-2), ROUT=(1e4, 1e7), COUT=(1e-13, 1e-10)),
+}
+MODELS = {"two_stage": two_stage, "folded_cascode": folded_cascode, "rnmc": rnmc}
+
+
+def draw(name: str, count: int, seed: int) -> list[dict]:
+    """A fixed-seed, fixed-count draw of parameter sets over the model's ranges."""
+    if name not in RANGES:
+        raise ValueError(f"no parameter ranges for model '{name}'; the models are {', '.join(RANGES)}")
+    generator = np.random.default_rng(seed)
+    sets = []
+    for index in range(count):
+        values = {key: float(10 ** generator.uniform(math.log10(low), math.log10(high)))
+                  for key, (low, high) in RANGES[name].items()}
+        if name != "rnmc" and index % 4 == 0:
+            values["Rc"] = 0.0
+        sets.append(values)
+    return sets
+
+
+@dataclass
+class Pairing:
+    """Roots of the engine matched to roots of ngspice, by least total relative distance."""
+
+    pairs: list[tuple[complex, complex, float]]   # (engine, ngspice, relative distance)
+    unpaired_engine: list[complex]
+    unpaired_spice: list[complex]
+
+    @property
+    def worst(self) -> float:
+        return max((error for _a, _b, error in self.pairs), default=0.0)
+
+
+def pair_roots(engine, spice) -> Pairing:
+    """Match each engine root to one ngspice root; leftovers on either side are unpaired."""
+    engine, spice = np.asarray(engine, dtype=complex), np.asarray(spice, dtype=complex)
+    if engine.size == 0 or spice.size == 0:
+        return Pairing([], list(engine), list(spice))
+    scale = np.maximum(np.abs(engine), 1e-300)[:, None]
+    cost = np.abs(engine[:, None] - spice[None, :]) / scale
+    rows, columns = linear_sum_assignment(cost)
+    pairs = [(complex(engine[r]), complex(spice[c]), float(cost[r, c])) for r, c in zip(rows, columns)]
+    left_engine = [complex(engine[r]) for r in range(engine.size) if r not in set(rows)]
+    left_spice = [complex(spice[c]) for c in range(spice.size) if c not in set(columns)]
+    return Pairing(pairs, left_engine, left_spice)
+
+
+def ac_errors(frequency_hz, spice_values, transfer: NumericTransfer) -> tuple[float, float]:
+    """Worst gain error in dB and worst phase error in degrees of ngspice's .ac against G(jw)."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    spice_values = np.asarray(spice_values, dtype=complex)
+    if frequency_hz.size == 0 or frequency_hz.size != spice_values.size:
+        raise ValueError("the .ac result is empty or its lengths differ")
+    engine_values = transfer(2 * math.pi * frequency_hz)
+    if np.any(spice_values == 0) or np.any(engine_values == 0):
+        raise ValueError("a gain of zero has no dB value")
+    gain = np.abs(20 * np.log10(np.abs(spice_values)) - 20 * np.log10(np.abs(engine_values)))
+    phase = np.abs(np.degrees(np.angle(spice_values / engine_values)))
+    return float(gain.max()), float(phase.max())
+
+
+@dataclass
+class SetResult:
+    """One parameter set of the proof."""
+
+    model: str
+    index: int
+    values: dict
+    form: str = ""
+    pole_error: float = float("nan")
+    zero_error: float = float("nan")
+    gain_error_db: float = float("nan")
+    phase_error_deg: float = float("nan")
+    failures: list[str] = field(default_factory=list)
+
+    @property
+    def passed(self) -> bool:
+        return not self.failures
+
+
+def judge_roots(kind: str, pairing: Pairing, tolerance: float = ROOT_TOLERANCE) -> list[str]:
+    """Failures of one kind of root: unpaired roots and pairs further apart than the tolerance."""
+    failures = []
+    if pairing.unpaired_engine or pairing.unpaired_spice:
+        failures.append(f"unpaired {kind}s: engine {pairing.unpaired_engine}, ngspice {pairing.unpaired_spice}")
+    for engine_root, spice_root, error in pairing.pairs:
+        if error > tolerance:
+            failures.append(f"{kind} {engine_root:.6g} against .pz {spice_root:.6g}: {100 * error:.3g} %")
+    return failures
+
+
+def judge_ac(gain_error_db: float, phase_error_deg: float) -> list[str]:
+    """Failures of the .ac comparison; a value that is not a number fails."""
+    failures = []
+    if not gain_error_db <= GAIN_TOLERANCE_DB:
+        failures.append(f".ac gain differs by {gain_error_db:.3g} dB")
+    if not phase_error_deg <= PHASE_TOLERANCE_DEG:
+        failures.append(f".ac phase differs by {phase_error_deg:.3g} deg")
+    return failures
+
+
+def printed_roots(output: str) -> tuple[np.ndarray, np.ndarray]:
+    """Whatever poles and zeros a .pz run printed, for the analysis of a failed run."""
+    poles, zeros = [], []
+    for line in output.splitlines():
+        match = ROOT.match(line.strip())
+        if match:
+            (poles if match.group(1) == "pole" else zeros).append(complex(float(match.group(3)), float(match.group(4))))
+    return np.array(poles), np.array(zeros)
+
+
+def prove_set(name: str, values: dict, folder: Path, index: int = 0, transfer=None, model=None) -> SetResult:
+    """Run .pz and .ac on one parameter set and hold them to the engine."""
+    model = model or MODELS[name]()
+    evaluate = transfer or solve(model).compiled()
+    result = SetResult(name, index, values)
+    numeric = evaluate(values)
+    poles_report = report(numeric)
+    result.form = poles_report.form
+    engine_poles, engine_zeros = numeric.poles(), numeric.zeros()
+
+    # the frequency range holds every root with a decade to spare
+    magnitudes = np.abs(np.concatenate([engine_poles, engine_zeros]))
+    fstart = magnitudes.min() / (2 * math.pi) / 10
+    fstop = magnitudes.max() / (2 * math.pi) * 10
+    deck = linear_netlist(model, values, fstart=fstart, fstop=fstop, points=POINTS_PER_DECADE)
+    try:
+        run = run_deck(deck, folder)
+        spice_poles, spice_zeros = parse_pz(run.output, len(engine_poles), len(engine_zeros))
+        frequency, spice_values = read_ac(run.folder / "ac.raw", f"v({model.output})")
+    except SpiceError as error:
+        # say how far the roots it printed got, then fail the set all the same
+        output = (Path(folder) / "run.out").read_text() if (Path(folder) / "run.out").is_file() else ""
+        poles, zeros = printed_roots(output)
+        held = [len(pair_roots(engine_poles, poles).pairs) - len(judge_roots("pole", pair_roots(engine_poles, poles))),
+                len(pair_roots(engine_zeros, zeros).pairs) - len(judge_roots("zero", pair_roots(engine_zeros, zeros)))]
+        result.failures.append(f"{error} (it printed {len(poles)} poles and {len(zeros)} zeros, of which "
+                               f"{max(held[0], 0)} and {max(held[1], 0)} lie within 1 % of the engine's "
+                               f"{len(engine_poles)} and {len(engine_zeros)})")
+        return result
+
+    # roots within 1 %
+    for kind, ours, theirs in (("pole", engine_poles, spice_poles), ("zero", engine_zeros, spice_zeros)):
+        pairing = pair_roots(ours, theirs)
+        setattr(result, f"{kind}_error", pairing.worst)
+        result.failures += judge_roots(kind, pairing)
+
+    # .ac within 0.1 dB and 1 degree
+    result.gain_error_db, result.phase_error_deg = ac_errors(frequency, spice_values, numeric)
+    result.failures += judge_ac(result.gain_error_db, result.phase_error_deg)
+
+    # a widely separated form only where its approximations hold
+    for approximation, error in poles_report.errors().items():
+        if error > 0.10:
+            result.failures.append(f"{approximation} of the {poles_report.form} form is {100 * error:.3g} % off")
+    return result
+
+
+def prove(name: str, count: int, seed: int, folder: Path, progress=None) -> list[SetResult]:
+    """The proof of one model: a fixed-seed draw of `count` sets, each run in its own folder."""
+    transfer = solve(MODELS[name]()).compiled()
+    results = []
+    for index, values in enumerate(draw(name, count, seed)):
+        results.append(prove_set(name, values, Path(folder) / f"{name}_{index:04d}", index, transfer))
+        if progress and (index + 1) % 25 == 0:
+            progress(f"{name}: {index + 1} of {count} sets, {sum(not r.passed for r in results)} failed")
+    return results
+
+
+def summary(results: list[SetResult]) -> str:
+    """Worst errors and failures of a proof run, one line each."""
+    if not results:
+        return "no sets were run"
+    finite = lambda values: [value for value in values if not math.isnan(value)]
+    failed = [result for result in results if not result.passed]
+    forms = {}
+    for result in results:
+        forms[result.form] = forms.get(result.form, 0) + 1
+    lines = [f"{results[0].model}: {len(results)} sets, {len(failed)} failed, forms {forms}",
+             f"  worst pole {100 * max(finite([r.pole_error for r in results]), default=0):.3g} %, "
+             f"zero {100 * max(finite([r.zero_error for r in results]), default=0):.3g} %, "
+             f"gain {max(finite([r.gain_error_db for r in results]), default=0):.3g} dB, "
+             f"phase {max(finite([r.phase_error_deg for r in results]), default=0):.3g} deg"]
+    for result in failed:
+        lines.append(f"  set {result.index}: " + "; ".join(result.failures))
+    return "\n".join(lines)
+
+
+TABLE_TOLERANCE = 0.10
+
+
+def table_against_spice(values: dict, folder: Path, table=None) -> dict[str, tuple[float, float]]:
+    """The derived two-stage table at one point against the roots of ngspice .pz: entry -> (table, ngspice).
+
+    The table's wp1, wp2 (the pair's w0), Q and wz1 are evaluated with the point's numbers. ngspice's
+    dominant pole, the w0 and Q of its other two poles and its zero stand beside them.
+    """
+    import sympy as sp
+
+    from .smallsignal.poles import by_magnitude, exact_pair
+    from .smallsignal.tables import two_stage_table
+
+    table = table or two_stage_table()
+    model = two_stage()
+    table_values = {}
+    numbers = {symbol: value for symbol, value in model.numbers(values).items()}
+    for entry in ("wp1", "wp2", "Q", "wz1"):
+        table_values[entry] = float(table.derived[entry].subs(
+            {sp.Symbol(symbol.name, positive=True): value for symbol, value in numbers.items()}))
+
+    run = run_deck(linear_netlist(model, values, fstart=1.0, fstop=1e10), folder)
+    poles, zeros = parse_pz(run.output, 3, 1)
+    poles = by_magnitude(poles)
+    pair = exact_pair(poles[1], poles[2])
+    spice_values = {"wp1": abs(poles[0]), "wp2": pair.w0, "Q": pair.q, "wz1": abs(zeros[0])}
+    return {entry: (table_values[entry], float(spice_values[entry])) for entry in table_values}

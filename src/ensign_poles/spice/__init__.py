@@ -1,0 +1,1 @@
+"""ngspice netlists and runs"""

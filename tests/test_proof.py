@@ -1,0 +1,182 @@
+"""The engine against ngspice .pz and .ac"""
+
+import tomllib
+
+import numpy as np
+import pytest
+
+from ensign_poles.proof import (COUNT, SEED, ac_errors, draw, judge_ac, judge_roots, pair_roots, prove, prove_set,
+                                summary, table_against_spice, TABLE_TOLERANCE)
+from ensign_poles.smallsignal.transfer import NumericTransfer
+from ensign_poles.spice.linear import linear_netlist
+from ensign_poles.spice.runner import SpiceError, parse_pz, read_ac, run_deck
+from ensign_poles.smallsignal.models import two_stage
+
+from conftest import CASES
+
+BUDGET = tomllib.loads((CASES / "proof_budget.toml").read_text())
+
+
+# pairing of roots
+def test_pairing_of_unequal_lists_in_both_orders():
+    engine, spice = [-1.0, -100.0 + 50j, -100.0 - 50j], [-100.2 - 50j, -1.001]
+    for ours, theirs in ((engine, spice), (spice, engine)):
+        pairing = pair_roots(ours, theirs)
+        print(pairing)
+        assert len(pairing.pairs) == 2
+        assert len(pairing.unpaired_engine) + len(pairing.unpaired_spice) == 1
+        assert judge_roots("pole", pairing)
+
+
+def test_pairing_takes_the_nearest_root():
+    pairing = pair_roots([-10.0, -1000.0], [-1001.0, -10.05])
+    assert sorted((a.real, b.real) for a, b, _ in pairing.pairs) == [(-1000.0, -1001.0), (-10.0, -10.05)]
+    assert pairing.worst == pytest.approx(0.005)
+
+
+def test_missing_and_duplicated_roots_fail():
+    assert judge_roots("zero", pair_roots([-5.0, 7.0], [-5.0]))
+    assert judge_roots("pole", pair_roots([-5.0], [-5.0, -5.0]))
+    assert judge_roots("pole", pair_roots([-5.0, -8.0], [-5.0, -5.0])) != []
+    assert judge_roots("pole", pair_roots([], [-1.0]))
+
+
+# the limits
+def test_root_limit_just_inside_and_outside():
+    assert judge_roots("pole", pair_roots([-100.0], [-100.99])) == []
+    assert judge_roots("pole", pair_roots([-100.0], [-101.01]))
+    assert judge_roots("zero", pair_roots([100.0], [99.01])) == []
+    assert judge_roots("zero", pair_roots([100.0], [98.99]))
+
+
+def test_ac_limits_just_inside_and_outside():
+    assert judge_ac(0.099, 0.99) == []
+    assert judge_ac(0.101, 0.5) and judge_ac(0.05, 1.01)
+    assert judge_ac(float("nan"), 0.0)
+
+
+def test_ac_errors_by_hand():
+    # one pole at 1 rad/s: at w = 1 the engine gives 1/(1 + j); 0.1 dB higher and 1 degree later is outside
+    transfer = NumericTransfer(np.array([1.0]), np.array([1.0, 1.0]))
+    frequency = np.array([1 / (2 * np.pi)])
+    shifted = (1 / (1 + 1j)) * 10 ** (0.1 / 20) * np.exp(-1j * np.radians(1.0))
+    gain, phase = ac_errors(frequency, shifted, transfer)
+    assert gain == pytest.approx(0.1, abs=1e-9) and phase == pytest.approx(1.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        ac_errors(frequency, np.array([]), transfer)
+
+
+# reading ngspice's output
+def test_iteration_limit_fails():
+    output = (CASES / "pz_iteration_limit.out").read_text()
+    with pytest.raises(SpiceError, match="1 poles where the model has 6"):
+        parse_pz(output, 6, 1)
+
+
+def test_garbled_and_empty_output_fail():
+    with pytest.raises(SpiceError, match="unreadable"):
+        parse_pz((CASES / "pz_garbled.out").read_text(), 3, 1)
+    with pytest.raises(SpiceError, match="0 poles"):
+        parse_pz("", 3, 1)
+
+
+def test_fewer_roots_than_the_model_order_fail():
+    text = (CASES / "pz_truncated.out").read_text()
+    poles, zeros = parse_pz(text, 2, 1)
+    assert len(poles) == 2
+    with pytest.raises(SpiceError, match="2 poles where the model has 3"):
+        parse_pz(text, 3, 1)
+
+
+def test_run_failures(tmp_path):
+    with pytest.raises(SpiceError, match="exited with 1"):
+        run_deck("* broken\nR1 a 0 1k\n.control\nsource nothing.spice\n.endc\n.end\n", tmp_path / "broken")
+    with pytest.raises(SpiceError, match="printed 'Warning: a warning'"):
+        run_deck("* warns\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho Warning: a warning\necho proof finished\n.endc\n.end\n", tmp_path / "warns")
+    with pytest.raises(SpiceError, match="before the end"):
+        run_deck("* stops early\nR1 a 0 1k\n.control\nop\n.endc\n.end\n", tmp_path / "early")
+    with pytest.raises(SpiceError, match="no raw file"):
+        read_ac(tmp_path / "none.raw", "v(vout)")
+    (tmp_path / "bad.raw").write_text("Title: nothing\n")
+    with pytest.raises(SpiceError, match="unreadable raw file"):
+        read_ac(tmp_path / "bad.raw", "v(vout)")
+
+
+def test_zero_rc_is_left_out_of_the_netlist():
+    values = dict(BUDGET["two_stage"], COUT=2.25e-12, Rc=0.0)
+    text = linear_netlist(two_stage(), values)
+    print(text)
+    assert "RCC " not in text and "CCC vout vx 2e-12" in text
+    assert "RCC vout cc_mid 1000" in linear_netlist(two_stage(), values | {"Rc": 1e3})
+
+
+# fixed cases at the budget point
+FIXED = [(name, load, resistance) for name in ("two_stage", "folded_cascode") for load in BUDGET["loads"]
+         for resistance in BUDGET["resistances"]]
+
+
+@pytest.mark.parametrize("name, load, resistance", FIXED,
+                         ids=[f"{name}-{load * 1e12:g}p-rc{resistance:g}" for name, load, resistance in FIXED])
+def test_budget_point(tmp_path, name, load, resistance):
+    values = dict(BUDGET[name], COUT=load + BUDGET["wiring"], Rc=resistance)
+    result = prove_set(name, values, tmp_path / "run")
+    print(name, load, resistance, result.failures or "agrees", result.pole_error, result.zero_error)
+    assert result.passed, result.failures
+
+
+def test_as_drawn_zeros_against_pz(tmp_path):
+    # the as-drawn model's LHP zero near 5 MHz and RHP zero near 30 MHz, both found by .pz
+    values = dict(BUDGET["folded_cascode"], COUT=2.25e-12, Rc=0.0)
+    run = run_deck(linear_netlist(__import__("ensign_poles.proof", fromlist=["MODELS"]).MODELS["folded_cascode"](), values,
+                                  fstart=1.0, fstop=1e10), tmp_path / "zeros")
+    _poles, zeros = parse_pz(run.output, 5, 4)
+    real = sorted((z for z in zeros if abs(z.imag) < 1e-6 * abs(z)), key=abs)
+    print("real zeros in MHz", [z.real / 2 / np.pi / 1e6 for z in real])
+    assert real[0].real < 0 and 4e6 < abs(real[0]) / (2 * np.pi) < 6e6
+    assert real[1].real > 0 and 25e6 < abs(real[1]) / (2 * np.pi) < 35e6
+
+
+@pytest.mark.parametrize("load", [1e-12, 2.2e-12, 5e-12], ids=["1p", "2.2p", "5p"])
+def test_two_stage_table_against_pz(tmp_path, load):
+    values = dict(BUDGET["two_stage"], COUT=load + BUDGET["wiring"], Rc=0.0)
+    found = table_against_spice(values, tmp_path / "table")
+    for entry, (table, spice) in found.items():
+        print(f"{entry}: table {table:.5g}, ngspice {spice:.5g}")
+        assert abs(table / spice - 1) <= TABLE_TOLERANCE, f"table entry {entry} is {100 * abs(table / spice - 1):.1f} % from .pz"
+
+
+# the proof over fixed-seed draws
+@pytest.fixture(scope="module")
+def proofs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("proof")
+    results = {}
+    for name in ("two_stage", "folded_cascode", "rnmc"):
+        print(f"proving {name}: {COUNT} sets, seed {SEED}")
+        results[name] = prove(name, COUNT, SEED, folder, progress=print)
+        print(summary(results[name]))
+    return results
+
+
+@pytest.mark.parametrize("name", ["two_stage", "folded_cascode", "rnmc"])
+def test_solved_sets_agree(proofs, name):
+    solved = [result for result in proofs[name] if not any("ngspice" in failure or ".pz printed" in failure
+                                                         for failure in result.failures)]
+    print(f"{name}: {len(solved)} of {COUNT} sets solved by ngspice")
+    assert len(solved) >= COUNT * 0.8
+    for result in solved:
+        assert result.passed, f"set {result.index}: {result.failures}"
+
+
+@pytest.mark.parametrize("name", ["two_stage", "folded_cascode", "rnmc"])
+def test_ngspice_solved_every_set(proofs, name):
+    failed = [result for result in proofs[name] if not result.passed]
+    for result in failed:
+        print(f"set {result.index}: {'; '.join(result.failures)}")
+    assert not failed, f"{len(failed)} of {COUNT} sets failed: {[result.index for result in failed]}"
+
+
+def test_draw_is_fixed_and_refuses_unknown_models():
+    assert draw("rnmc", 3, SEED) == draw("rnmc", 3, SEED)
+    assert draw("rnmc", 3, SEED) != draw("rnmc", 3, SEED + 1)
+    with pytest.raises(ValueError, match="nokit_model"):
+        draw("nokit_model", 1, SEED)

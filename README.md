@@ -45,6 +45,7 @@ Every MOS cell has a dummy gate at each end and a body tap row below the devices
 | `make signoff` | Builds and runs `signoff run signoff/holdamp_sky130.toml` |
 | `ensign-poles solve MODEL.toml` | Solves a small-signal model and prints G(s), the form, poles, zeros, GBW and every unity crossing with its phase margin (`builtin:two_stage`, `builtin:folded_cascode` and `builtin:rnmc` are built in, `--set NAME=VALUE` gives a value) |
 | `ensign-poles tables` | Derives the reference's two-stage and three-stage tables from the symbolic results and compares each entry with the reference's |
+| `ensign-poles proof` or `make proof` | Holds the engine's roots and G(jw) to ngspice .pz and .ac over fixed-seed draws of 100 parameter sets of each model |
 | `ensign-poles study` | Compares Fig. 2 with the folded cascode as drawn and finds the gmB/gm1 ratio below which a second unity crossing appears |
 | `ensign-poles layout --cells LIST --out DIR` | Draws the cells of a cell list |
 | `ensign-poles netlist --cells LIST --out DIR` | Writes their schematic netlists |
@@ -53,7 +54,7 @@ A wrong kit name, a garbled kit file or cell list, a missing rule or a size the 
 
 ## The engine
 
-The engine does the pole-zero hand analysis of Pole-Zero Analysis of Multi-Stage Amplifiers: A Tutorial Overview in code. `doc/engine.rst` describes the model format, the rule that picks the form of the poles, the margins, the derived tables and the comparison of Fig. 2 with the folded cascode as drawn.
+The engine does the pole-zero hand analysis of Pole-Zero Analysis of Multi-Stage Amplifiers: A Tutorial Overview in code. `doc/engine.rst` describes the model format, the rule that picks the form of the poles, the margins, the derived tables and the comparison of Fig. 2 with the folded cascode as drawn. `doc/proof.rst` gives the proof of the engine against ngspice and its results.
 
 ## Open items
 
