@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +9,7 @@ from .kit import Kit, KitError
 from .layout.draw import Drawing, LayoutError
 from .layout import input_pair, mim, mos, rpoly
 from .netlist import render_cell
+from .tomlfile import read_toml
 
 # generator name: (layout function, schematic function, parameter names)
 GENERATORS = {
@@ -40,12 +40,7 @@ class CellEntry:
 def read_cells(path: Path | str) -> list[CellEntry]:
     """The [[cell]] entries of a cell list, each checked against its generator."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise KitError(f"cell list {path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"cell list {path} is not valid TOML: {error}") from None
+    data = read_toml(path, "cell list", KitError)
     entries, seen = [], set()
     for raw in data.get("cell", []):
         raw = dict(raw)

@@ -2,10 +2,11 @@
 
 from __future__ import annotations
 
-import tomllib
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
+
+from .tomlfile import read_toml
 
 KITS = ("sky130",)
 
@@ -92,14 +93,7 @@ def _lookup(data: dict, dotted: str):
 def read_kit(path: Path | str) -> Kit:
     """Read and check one kit file."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise KitError(f"kit file {path} does not exist") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"kit file {path} is not valid TOML: {error}") from None
+    data = read_toml(path, "kit file", KitError)
 
     # check every required key
     missing = []

@@ -3,11 +3,12 @@
 from __future__ import annotations
 
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import sympy as sp
+
+from ..tomlfile import read_toml
 
 GROUND = "0"
 KINDS = ("conductance", "resistor", "capacitor", "series_rc", "vccs")
@@ -183,12 +184,7 @@ class Model:
 def read_model(path: Path | str) -> Model:
     """A model from a TOML file with name, output, input, [values] and [[element]] tables."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ModelError(f"model file {path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ModelError(f"model file {path} is not valid TOML: {error}") from None
+    data = read_toml(path, "model file", ModelError)
     for key in ("name", "output", "element"):
         if key not in data:
             raise ModelError(f"model file {path} lacks '{key}'")
