@@ -180,3 +180,29 @@ def test_draw_is_fixed_and_refuses_unknown_models():
     assert draw("rnmc", 3, SEED) != draw("rnmc", 3, SEED + 1)
     with pytest.raises(ValueError, match="nokit_model"):
         draw("nokit_model", 1, SEED)
+
+
+def test_real_form_must_match_the_pz_poles(tmp_path, monkeypatch):
+    # an engine that claimed the real form for poles 10 apart must fail against .pz
+    import ensign_poles.proof as proof
+    from ensign_poles.smallsignal.models import pole_chain
+    from ensign_poles.smallsignal.poles import PoleReport
+
+    model = pole_chain([1.0, 10.0, 100.0])
+    claimed = lambda numeric: PoleReport("real", numeric.poles(), numeric.zeros())
+    monkeypatch.setattr(proof, "report", claimed)
+    result = proof.prove_set(model.name, {}, tmp_path / "run", model=model)
+    print(result.failures)
+    assert any("widely separated" in failure for failure in result.failures)
+
+
+def test_worst_errors_in_both_orders():
+    transfer = NumericTransfer(np.array([1.0]), np.array([1.0, 1.0]))
+    frequency = np.array([0.1, 1.0]) / (2 * np.pi)
+    exact = transfer(2 * np.pi * frequency)
+    off = exact * np.array([10 ** (0.02 / 20), 10 ** (0.07 / 20)])
+    for order in ([0, 1], [1, 0]):
+        gain, _phase = ac_errors(frequency[order], off[order], transfer)
+        assert gain == pytest.approx(0.07, abs=1e-9)
+    for engine, spice in (([-1.0, -100.0], [-1.002, -100.5]), ([-100.0, -1.0], [-100.5, -1.002])):
+        assert pair_roots(engine, spice).worst == pytest.approx(0.005)

@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import linear_sum_assignment
 
 from .smallsignal.models import folded_cascode, rnmc, two_stage
-from .smallsignal.poles import report
+from .smallsignal.poles import choose_form, report
 from .smallsignal.transfer import NumericTransfer, solve
 from .spice.linear import linear_netlist
 from .spice.runner import ROOT, SpiceError, parse_pz, read_ac, run_deck
@@ -181,6 +181,10 @@ def prove_set(name: str, values: dict, folder: Path, index: int = 0, transfer=No
     # .ac within 0.1 dB and 1 degree
     result.gain_error_db, result.phase_error_deg = ac_errors(frequency, spice_values, numeric)
     result.failures += judge_ac(result.gain_error_db, result.phase_error_deg)
+
+    # the real-pole form only where the .pz poles are real and widely separated
+    if poles_report.form == "real" and choose_form(spice_poles)[0] != "real":
+        result.failures.append(f"the engine reports widely separated real poles, but .pz gives {choose_form(spice_poles)[1]}")
 
     # a widely separated form only where its approximations hold
     for approximation, error in poles_report.errors().items():
