@@ -62,12 +62,12 @@ The figures are those of ``ensign-poles proof --count 100 --seed 1``, which took
 
 The parameters are drawn log-uniform over three to five decades each, and a quarter of the two-stage and as-drawn sets have Rc = 0. Every set that ngspice finished agrees with the engine to the six digits that ``.pz`` prints.
 
-ngspice did not finish 12 sets. On 7 Fig. 2 sets (5, 7, 18, 59, 75, 78 and 82, all with Rc above 5 kOhm) it printed ``Pole-zero iteration limit reached`` after it had printed every root, and those roots agree with the engine's within 1 %. On 4 as-drawn sets (0, 66, 70 and 77) it stopped at the iteration limit with one to three of the five or six poles. On as-drawn set 5 it printed all six poles but no zero, and no warning, which only the count of the roots shows. These are limits of ngspice's pole-zero search, and each stays a failure. They are listed as ``miss:proof:two_stage_draw`` and ``miss:proof:folded_cascode_draw`` on ``signoff/pending``.
+ngspice did not finish 12 sets. On 7 Fig. 2 sets (5, 7, 18, 59, 75, 78 and 82, all with Rc above 5 kOhm) it printed ``Pole-zero iteration limit reached`` after it had printed every root, and those roots agree with the engine's within 1 %. On 4 as-drawn sets (0, 66, 70 and 77) it stopped at the iteration limit with one to three of the five or six poles. On as-drawn set 5 it printed all six poles but no zero, and no warning, which only the count of the roots shows. In all 12 sets every root that ngspice printed lies within 1 % of the engine's, so the failures are roots that ngspice did not reach. These are limits of ngspice's pole-zero search, and each stays a failure. They are listed as ``miss:proof:two_stage_draw`` and ``miss:proof:folded_cascode_draw`` on ``signoff/pending``.
 
 Fixed cases
 -----------
 
-``tests/cases/proof_budget.toml`` holds the budget point of Fig. 2 and of the folded cascode as drawn, each with Rc = 0 and Rc = 1 mOhm at CL of 1, 1.5, 2.2, 3.3 and 5 pF. All ten Fig. 2 cases and the five as-drawn cases with Rc = 0 agree. With Rc = 1 mOhm the as-drawn model has a pole near 1e13 rad/s, and ``.pz`` stops at the iteration limit with one pole at 1, 1.5 and 3.3 pF, the failure that DR-5 describes. These three cases are listed as misses. At 2.2 and 5 pF it finishes and agrees.
+``tests/cases/proof_budget.toml`` holds the budget point of Fig. 2 and of the folded cascode as drawn, each with Rc = 0 and Rc = 1 mOhm at CL of 1, 1.5, 2.2, 3.3 and 5 pF. All ten Fig. 2 cases and the five as-drawn cases with Rc = 0 agree. With Rc = 1 mOhm the as-drawn model has a pole near 2e16 rad/s, and ``.pz`` stops at the iteration limit with one pole at 1, 1.5 and 3.3 pF, the failure that DR-5 describes. These three cases are listed as misses. At 2.2 and 5 pF it finishes and agrees.
 
 The as-drawn model's two real zeros at the budget point, the LHP zero near 5 MHz and the RHP zero near 30 MHz, are both found by ``.pz``. The derived two-stage table (wp1, wp2, Q and wz1) lies within 2.3 % of ``.pz`` at the budget point for CL of 1, 2.2 and 5 pF, and the cases of the form rule (DR-1) are run as chains of gm-C stages with the same poles, where ``.pz`` finds every pole within 1 % and the rule picks the same form from the ``.pz`` roots in both orders.
 

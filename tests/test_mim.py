@@ -10,7 +10,8 @@ from ensign_poles.layout.draw import LayoutError
 from ensign_poles.layout.mim import capacitance_ff, draw_mim, mim_schematic
 from ensign_poles.layout.rpoly import draw_rpoly
 
-CASES = Path(__file__).parent / "cases"
+from conftest import CASES
+
 KIT = load_kit("sky130")
 
 

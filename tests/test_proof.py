@@ -206,3 +206,13 @@ def test_worst_errors_in_both_orders():
         assert gain == pytest.approx(0.07, abs=1e-9)
     for engine, spice in (([-1.0, -100.0], [-1.002, -100.5]), ([-100.0, -1.0], [-100.5, -1.002])):
         assert pair_roots(engine, spice).worst == pytest.approx(0.005)
+
+
+def test_count_within_one_percent_with_unpaired_roots():
+    from ensign_poles.proof import within
+
+    # three printed of six: two near and one far; the three unpaired engine roots count for nothing
+    pairing = pair_roots([-1.0, -10.0, -100.0, -1e3, -1e4, -1e5], [-1.001, -10.02, -150.0])
+    assert within(pairing) == 2
+    assert within(pair_roots([-10.0, -1.0], [-1.001, -10.02])) == 2
+    assert within(pair_roots([-1.0], [])) == 0

@@ -11,7 +11,8 @@ from ensign_poles.layout.draw import LayoutError
 from ensign_poles.layout.mim import draw_mim
 from ensign_poles.layout.rpoly import draw_rpoly, resistance_ohm, rpoly_schematic
 
-CASES = Path(__file__).parent / "cases"
+from conftest import CASES
+
 KIT = load_kit("sky130")
 
 

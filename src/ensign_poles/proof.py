@@ -122,6 +122,11 @@ def judge_roots(kind: str, pairing: Pairing, tolerance: float = ROOT_TOLERANCE) 
     return failures
 
 
+def within(pairing: Pairing, tolerance: float = ROOT_TOLERANCE) -> int:
+    """How many paired roots lie within the tolerance."""
+    return sum(error <= tolerance for _engine, _spice, error in pairing.pairs)
+
+
 def judge_ac(gain_error_db: float, phase_error_deg: float) -> list[str]:
     """Failures of the .ac comparison; a value that is not a number fails."""
     failures = []
@@ -165,10 +170,9 @@ def prove_set(name: str, values: dict, folder: Path, index: int = 0, transfer=No
         # say how far the roots it printed got, then fail the set all the same
         output = (Path(folder) / "run.out").read_text() if (Path(folder) / "run.out").is_file() else ""
         poles, zeros = printed_roots(output)
-        held = [len(pair_roots(engine_poles, poles).pairs) - len(judge_roots("pole", pair_roots(engine_poles, poles))),
-                len(pair_roots(engine_zeros, zeros).pairs) - len(judge_roots("zero", pair_roots(engine_zeros, zeros)))]
+        held = [within(pair_roots(engine_poles, poles)), within(pair_roots(engine_zeros, zeros))]
         result.failures.append(f"{error} (it printed {len(poles)} poles and {len(zeros)} zeros, of which "
-                               f"{max(held[0], 0)} and {max(held[1], 0)} lie within 1 % of the engine's "
+                               f"{held[0]} and {held[1]} lie within 1 % of the engine's "
                                f"{len(engine_poles)} and {len(engine_zeros)})")
         return result
 

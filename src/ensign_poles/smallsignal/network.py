@@ -136,7 +136,8 @@ class Model:
 
         # numeric values, where given, are positive and finite; only a series R-C may have no resistance
         if self.values:
-            self.numbers({}) if set(self.values) >= {symbol.name for symbol in self.symbols()} else None
+            if set(self.values) >= {symbol.name for symbol in self.symbols()}:
+                self.numbers({})
             resistances = {symbol.name for symbol in self.series_resistances()}
             for key, value in self.values.items():
                 least = 0 if key in resistances else 1e-300

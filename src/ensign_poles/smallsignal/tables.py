@@ -108,7 +108,7 @@ def rnmc_table(transfer: Transfer | None = None) -> Table:
     table.derived["wp3"] = leading(b[2] / b[3], large, small)
     table.derived["wz1"] = leading(1 / a[1], large, small)
     table.derived["wz2"] = leading(a[1] / a[2], large + (Rc,), small)
-    table.derived["GBW"] = leading(sp.factor(transfer.adc.subs(gmF, gm3) * leading(1 / b[1], large, small)), large, small)
+    table.derived["GBW"] = leading(transfer.adc.subs(gmF, gm3) / b[1], large, small)
 
     # the reference's entries, as read from the scanned copy
     table.reference = {
