@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/src
 KITS := sky130
 CELLS_sky130 := designs/cells/sky130/cells.toml
 
-.PHONY: all setup layout netlist schematics test check-engine proof signoff clean
+.PHONY: all setup layout netlist schematics test check-engine proof gmid signoff clean
 
 all: layout netlist
 
@@ -35,6 +35,10 @@ check-engine:
 # the proof of the engine against ngspice, with its summary
 proof:
 	$(PYTHON) -m ensign_poles.cli proof --out build/proof
+
+# gm/ID tables of every MOS kind at every corner of the specification
+gmid:
+	$(PYTHON) -m ensign_poles.cli gmid --kit sky130 --out build/gmid/sky130
 
 signoff: all
 	signoff run signoff/holdamp_sky130.toml

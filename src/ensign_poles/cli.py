@@ -9,7 +9,9 @@ from pathlib import Path
 
 from .kit import KitError, load_kit
 from .layout.draw import LayoutError
+from .gmid.sweep import GmidError
 from .smallsignal.network import ModelError
+from .spice.runner import SpiceError
 
 
 def build_layouts(args) -> int:
@@ -138,6 +140,20 @@ def run_proof(args) -> int:
     return 1 if failed else 0
 
 
+def build_gmid(args) -> int:
+    import os
+
+    from .gmid.sweep import build_tables, read_corners
+
+    kit = load_kit(args.kit)
+    corners = read_corners(args.limits or f"signoff/holdamp_{kit.name}.limits.toml")
+    jobs = args.jobs or os.cpu_count() or 1
+    command = f"ensign-poles gmid --kit {kit.name} --out {args.out}"
+    progress(f"sweeping {', '.join(kit.gmid['kinds'])} at {', '.join(c.name for c in corners)}, {jobs} sessions at once")
+    build_tables(kit, corners, Path(args.out), jobs, command, progress=progress)
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="ensign-poles", description="Pole-zero analysis and the hold amplifier's cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -166,10 +182,17 @@ def main(argv: list[str] | None = None) -> int:
     command = commands.add_parser("study", help="zeros, margins and second-crossing ratio of both two-stage models")
     command.set_defaults(action=run_study)
 
+    command = commands.add_parser("gmid", help="sweep the kit's MOS devices at every corner into gm/ID tables")
+    command.add_argument("--kit", default="sky130")
+    command.add_argument("--out", required=True, help="table folder, such as build/gmid/sky130")
+    command.add_argument("--jobs", type=int, help="ngspice sessions at once (default: the number of cores)")
+    command.add_argument("--limits", help="limits file whose corners are swept (default: signoff/holdamp_KIT.limits.toml)")
+    command.set_defaults(action=build_gmid)
+
     args = parser.parse_args(argv)
     try:
         return args.action(args)
-    except (KitError, LayoutError, ModelError, ValueError) as error:
+    except (KitError, LayoutError, ModelError, GmidError, SpiceError, ValueError) as error:
         print(f"ensign-poles: {error}", file=sys.stderr)
         return 2
 

@@ -17,6 +17,9 @@ REQUIRED = {
     "labels": ("li", "met1", "met2", "met3", "met4"),
     "pins": ("li", "met1", "met2", "met3", "met4"),
     "devices": ("nfet", "pfet", "pfet_lvt", "mim", "rpoly"),
+    "fingers": ("nfet", "pfet", "pfet_lvt"),
+    "spice": ("lib", "pmos"),
+    "gmid": ("kinds", "lengths", "vgs_step", "vds", "vsb"),
     "rules.diff": ("width", "space", "poly_extension"),
     "rules.tap": ("width", "diff_space", "licon_enclosure"),
     "rules.poly": ("width", "space", "endcap", "diff_space"),
@@ -57,12 +60,22 @@ class Kit:
     devices: dict
     rules: dict
     source: str
+    fingers: dict
+    spice: dict
+    gmid: dict
 
     def layer(self, name: str) -> tuple[int, int]:
         try:
             return tuple(self.layers[name])
         except KeyError:
             raise KitError(f"kit {self.name}: no layer '{name}' in {self.source}") from None
+
+    def finger_width(self, kind: str) -> float:
+        """Width of one finger of a MOS kind, in um."""
+        try:
+            return float(self.fingers[kind])
+        except KeyError:
+            raise KitError(f"kit {self.name}: no finger width for '{kind}' in {self.source}") from None
 
     def rule(self, section: str, key: str):
         try:
@@ -117,7 +130,7 @@ def read_kit(path: Path | str) -> Kit:
 
     return Kit(name=data["name"], pdk=data["pdk"], grid=float(data["grid"]), layers=data["layers"],
                labels=data["labels"], pins=data["pins"], devices=data["devices"], rules=data["rules"],
-               source=str(path))
+               source=str(path), fingers=data["fingers"], spice=data["spice"], gmid=data["gmid"])
 
 
 def load_kit(name: str) -> Kit:
