@@ -6,9 +6,9 @@ export PYTHONPATH := $(CURDIR)/src
 KITS := sky130
 CELLS_sky130 := designs/cells/sky130/cells.toml
 
-.PHONY: all setup layout netlist schematics test check-engine proof gmid signoff clean
+.PHONY: all setup layout netlist holdamp schematics test check-engine proof gmid signoff clean
 
-all: layout netlist
+all: layout netlist holdamp
 
 # virtual environment with the package and its test tools
 setup:
@@ -21,9 +21,14 @@ layout:
 netlist:
 	$(PYTHON) -m ensign_poles.cli netlist --kit sky130 --cells $(CELLS_sky130) --out build/cells/sky130
 
+# sizes, netlist and bench parameters of the hold amplifier from the gm/ID tables
+holdamp: gmid
+	$(PYTHON) -m ensign_poles.cli size --kit sky130 --out build/holdamp/sky130
+
 # refresh the committed schematics from the generators
-schematics: netlist
+schematics: netlist holdamp
 	cp build/cells/sky130/*.spice designs/cells/sky130/
+	cp build/holdamp/sky130/sizes.toml build/holdamp/sky130/holdamp.spice build/holdamp/sky130/bias.spice designs/holdamp/sky130/
 
 test:
 	$(PYTHON) -m pytest -q

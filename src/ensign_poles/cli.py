@@ -10,6 +10,7 @@ from pathlib import Path
 from .kit import KitError, load_kit
 from .layout.draw import LayoutError
 from .gmid.sweep import GmidError
+from .sizing.design import SizingError
 from .smallsignal.network import ModelError
 from .spice.runner import SpiceError
 
@@ -143,6 +144,7 @@ def run_proof(args) -> int:
 def build_gmid(args) -> int:
     import os
 
+    from .gmid.plots import write_plots
     from .gmid.sweep import build_tables, read_corners
 
     kit = load_kit(args.kit)
@@ -151,6 +153,43 @@ def build_gmid(args) -> int:
     command = f"ensign-poles gmid --kit {kit.name} --out {args.out}"
     progress(f"sweeping {', '.join(kit.gmid['kinds'])} at {', '.join(c.name for c in corners)}, {jobs} sessions at once")
     build_tables(kit, corners, Path(args.out), jobs, command, progress=progress)
+    write_plots(kit, Path(args.out), [corner.name for corner in corners], progress=progress)
+    return 0
+
+
+def write_gmid_slices(args) -> int:
+    from .gmid.table import write_slices
+
+    kit = load_kit(args.kit)
+    command = (f"ensign-poles gmid-slice --kit {kit.name} --tables {args.tables} --corner {args.corner} "
+               f"--l {args.l:g} --vds {args.vds:g} --vsb {args.vsb:g} --out {args.out}")
+    write_slices(kit, args.tables, args.corner, args.l, args.vds, args.vsb, Path(args.out), command, progress=progress)
+    return 0
+
+
+def run_lookup(args) -> int:
+    from .gmid.table import load_table
+
+    table = load_table(args.kit, args.kind, args.corner, args.tables)
+    for quantity in args.quantity:
+        value = table.lookup(quantity, args.l, args.vds, args.vsb, vgs=args.vgs, gm_id=args.gm_id)
+        print(f"{quantity} = {value:.6g}")
+    return 0
+
+
+def run_size(args) -> int:
+    from .sizing.loop import report_lines, size
+
+    design = args.design or f"designs/holdamp/{args.kit}/design.toml"
+    out = args.out or f"designs/holdamp/{args.kit}"
+    result = size(args.kit, design, out, args.work, progress=progress, jobs=args.jobs)
+    for line in report_lines(result):
+        print(line)
+    print(f"n-well tie of the pair: {result.tie}")
+    for margin, level in result.spice_margins:
+        print(f"input {margin.vin:g} V at {margin.corner}: out {level:.4f} V, least saturation margin "
+              f"{margin.margin * 1e3:.0f} mV ({margin.device}, ngspice)")
+    print(f"wrote {out}/sizes.toml, holdamp.spice and bias.spice")
     return 0
 
 
@@ -188,11 +227,41 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--jobs", type=int, help="ngspice sessions at once (default: the number of cores)")
     command.add_argument("--limits", help="limits file whose corners are swept (default: signoff/holdamp_KIT.limits.toml)")
     command.set_defaults(action=build_gmid)
+    command = commands.add_parser("gmid-slice", help="write one L, Vds and Vsb of every kind's table as a text slice")
+    command.add_argument("--kit", default="sky130")
+    command.add_argument("--tables", required=True, help="table folder, such as build/gmid/sky130")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--l", type=float, required=True, help="length in um")
+    command.add_argument("--vds", type=float, required=True, help="V")
+    command.add_argument("--vsb", type=float, required=True, help="V")
+    command.add_argument("--out", required=True, help="slice folder, such as tests/cases/gmid_slice")
+    command.set_defaults(action=write_gmid_slices)
+    command = commands.add_parser("lookup", help="look up gm/ID table quantities at one point")
+    command.add_argument("--kit", default="sky130")
+    command.add_argument("--tables", required=True, help="folder of tables or slices")
+    command.add_argument("kind")
+    command.add_argument("corner")
+    command.add_argument("--l", type=float, required=True, help="length in um")
+    command.add_argument("--vds", type=float, required=True, help="V")
+    command.add_argument("--vsb", type=float, required=True, help="V")
+    against = command.add_mutually_exclusive_group(required=True)
+    against.add_argument("--gm-id", type=float, help="S/A")
+    against.add_argument("--vgs", type=float, help="V")
+    command.add_argument("quantity", nargs="+", help="gm_id, id_w, gm_gds, ft, cgg_w, vgs, a stored array, or a/b")
+    command.set_defaults(action=run_lookup)
+
+    command = commands.add_parser("size", help="size the hold amplifier from the gm/ID tables and the as-drawn model")
+    command.add_argument("--kit", default="sky130")
+    command.add_argument("--design", help="design choices (default: designs/holdamp/KIT/design.toml)")
+    command.add_argument("--out", help="folder of sizes.toml, holdamp.spice and bias.spice (default: designs/holdamp/KIT)")
+    command.add_argument("--work", default="build/size", help="run folders of the ngspice checks")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: the number of cores)")
+    command.set_defaults(action=run_size)
 
     args = parser.parse_args(argv)
     try:
         return args.action(args)
-    except (KitError, LayoutError, ModelError, GmidError, SpiceError, ValueError) as error:
+    except (KitError, LayoutError, ModelError, GmidError, SizingError, SpiceError, ValueError) as error:
         print(f"ensign-poles: {error}", file=sys.stderr)
         return 2
 

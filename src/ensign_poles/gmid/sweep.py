@@ -22,7 +22,7 @@ from ..tomlfile import read_toml
 PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cbd", "cbs", "capbd", "capbs",
               "cgso", "cgdo", "cgbo")
 
-# what a table stores, each positive, in A, S, V and F
+# what a table stores, as magnitudes for PMOS too, in A, S, V and F
 QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "csb")
 
 # a session loads the models once and sweeps some 200,000 device points; a hung one fails
@@ -81,11 +81,14 @@ def grid(kit: Kit, kind: str) -> dict:
 
 
 def source_drain(kit: Kit, width: float) -> tuple[float, float]:
-    """Area (um2) and perimeter (um) of the source or drain of one finger: half a shared region on each side."""
+    """Area (um2) and perimeter (um) of the source or drain of one finger: half a shared region on each side.
+
+    The perimeter counts the gate edge, because the SKY130 models set permod = 1.
+    """
     from ..layout.mos import region_width
 
     share = region_width(kit) / 2
-    return width * share, 2 * share
+    return width * share, 2 * share + width
 
 
 def deck(kit: Kit, session: Session) -> str:
@@ -141,10 +144,11 @@ def run_session(kit: Kit, session: Session, folder: Path) -> Path:
 
 
 def convert(kit: Kit, session: Session, raw: Path) -> dict:
-    """The arrays of a table from a sweep's raw file, shaped (L, Vsb, Vds, Vgs), as positive physical values.
+    """The arrays of a table from a sweep's raw file, shaped (L, Vsb, Vds, Vgs), as physical values.
 
     Capacitances: BSIM4 gives cgg, cgs and cgd without the overlap, and cgs, cgd, cbd and cbs as
-    negative terms of the capacitance matrix, while the junctions come apart as capbd and capbs.
+    negative terms of the capacitance matrix, while the junctions come apart as capbd and capbs. The
+    intrinsic terms are not reciprocal, so csb and cgd can come out negative at a few points in triode.
     """
     points = grid(kit, session.kind)
     shape = (len(points["vds"]), len(points["vgs"]))
@@ -202,11 +206,15 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
         names = [header[first + k].split()[1] for k in range(count)]
     except (StopIteration, ValueError, IndexError):
         raise GmidError(f"sweep output {path} has a garbled header") from None
+    if len(header) - first != count:
+        raise GmidError(f"sweep output {path} has a garbled header: it lists {len(header) - first} vectors and counts {count}")
     if "complex" in flags:
         raise GmidError(f"sweep output {path} is complex, not a DC sweep")
     body = blob[marker + len("Binary:\n"):]
     if len(body) < 8 * count * points:
         raise GmidError(f"sweep output {path} is cut short: {len(body)} bytes for {points} points of {count} vectors")
+    if len(body) > 8 * count * points:
+        raise GmidError(f"sweep output {path} holds {len(body) - 8 * count * points} bytes beyond its {points} points")
     values = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
     return {(name[2:-1] if name[:2] in ("i(", "v(") and name.startswith("@", 2) else name): values[:, k]
             for k, name in enumerate(names)}

@@ -1,0 +1,255 @@
+"""The sizing loop, first pass from the gm/ID tables"""
+
+from __future__ import annotations
+
+import math
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..gmid.table import load_table
+from ..kit import Kit, load_kit
+from .design import Design, Device, Limits, SizingError, mim_capacitance, mim_side, read_design, read_limits, size_devices
+from .headroom import Margin, least, spice_margins, table_margins
+from .operating import point_at
+from .predict import Prediction, gmb_ratio, model_values, predict, second_crossing_ratio, worst, zero_text
+from .topology import ROLES, WELL_TIES, render
+
+@dataclass
+class Candidate:
+    """One choice of Cc (typical value, F) and Rc (Ohm, 0 when left out) with its predictions."""
+
+    cc: float
+    rc: float
+    side: float
+    predictions: list
+    ok: bool
+    reason: str
+
+
+@dataclass
+class Result:
+    kit: Kit
+    design: Design
+    limits: Limits
+    devices: dict
+    points: dict                    # corner -> device -> Point
+    candidate: Candidate
+    ratios: dict                    # corner -> (gmB/gm1, second-crossing ratio or None)
+    tie: str
+    table_margins: list = field(default_factory=list)
+    spice_margins: list = field(default_factory=list)
+
+
+def load_all_tables(kit: Kit, design: Design, corners) -> dict:
+    kinds = sorted({role.kind for role in ROLES})
+    return {kind: {corner.name: load_table(kit, kind, corner.name, design.tables) for corner in corners} for kind in kinds}
+
+
+def operating_points(devices: dict[str, Device], tables: dict, corner: str) -> dict:
+    return {name: point_at(tables[device.kind][corner], device.fingers, device.current, device.l, device.vds, device.vsb)
+            for name, device in devices.items()}
+
+
+def smallest_rc(kit: Kit) -> tuple[float, float, float]:
+    """Width, length and resistance of the smallest drawable xhigh_po body."""
+    w, l = kit.rule("rpoly", "widths")[0], kit.rule("rpoly", "min_length")
+    c0, c1, c2 = kit.rule("rpoly", "end_ohm")
+    return w, l, kit.rule("rpoly", "sheet_ohm") * l / w + c0 / w**2 + c1 / w + c2
+
+
+def judge(predictions: list[Prediction], limits: Limits, margins: dict) -> tuple[bool, str]:
+    """Whether every prediction meets the rows with the design's margins, and the first reason it does not."""
+    for p in predictions:
+        where = f"{p.corner} at CL {p.load * 1e12:g} pF"
+        if p.gain_db < limits.gain_db:
+            return False, f"gain {p.gain_db:.1f} dB under {limits.gain_db:g} dB at {where}"
+        if not p.crossings:
+            return False, f"no unity crossing at {where}"
+        if len(p.crossings) > 1:
+            return False, f"{len(p.crossings)} unity crossings at {where}"
+        if min(f for f, _ in p.crossings) < margins["gbw"] * limits.gbw_mhz * 1e6:
+            return False, f"crossing {p.gbw_hz / 1e6:.3f} MHz under {margins['gbw']:g} x {limits.gbw_mhz:g} MHz at {where}"
+        if p.pm_deg < limits.pm_deg + margins["pm_deg"]:
+            return False, f"phase margin {p.pm_deg:.1f} deg under {limits.pm_deg + margins['pm_deg']:g} deg at {where}"
+    return True, "meets every row with margin"
+
+
+def evaluate(kit: Kit, design: Design, limits: Limits, points: dict, cc: float, rc: float) -> Candidate:
+    side = mim_side(kit, cc, design.units)
+    predictions = []
+    for corner in limits.corners:
+        value = mim_capacitance(kit, side, design.units, corner.cap)
+        values = model_values(points[corner.name], value, rc)
+        predictions += [predict(values, corner.name, load) for load in design.loads]
+    ok, reason = judge(predictions, limits, design.margins)
+    return Candidate(cc, rc, side, predictions, ok, reason)
+
+
+def place_compensation(kit: Kit, design: Design, limits: Limits, points: dict, progress) -> Candidate:
+    """The smallest Cc, with Rc left out or at its smallest drawable value, that meets every row with margin.
+
+    The smallest Cc gives the highest crossing and so the fastest settling; Rc is left out unless only the
+    smallest drawable Rc meets the rows, because Rc lowers the first zero and raises Q of the pair.
+    """
+    low, high, step = design.cc_range
+    _, _, rc_small = smallest_rc(kit)
+    tried = []
+    for cc_pf in np.round(np.arange(low, high + step / 2, step), 6):
+        for rc in (0.0, rc_small):
+            candidate = evaluate(kit, design, limits, points, float(cc_pf) * 1e-12, rc)
+            tried.append(candidate)
+            if candidate.ok:
+                progress(f"Cc {cc_pf:g} pF with Rc {'left out' if rc == 0 else f'{rc:.0f} Ohm'}: {candidate.reason}")
+                return candidate
+        progress(f"Cc {cc_pf:g} pF: {tried[-2].reason}")
+    raise SizingError(f"no Cc from {low:g} to {high:g} pF meets the rows with margin; at {high:g} pF: {tried[-1].reason}")
+
+
+def choose_tie(design: Design, devices: dict, tables: dict, limits: Limits) -> tuple[str, list[Margin]]:
+    """The n-well tie of the pair whose least table margin at the ends of the input range is the largest."""
+    corners = [corner for corner in limits.corners if corner.name in design.headroom_corners]
+    if len(corners) != len(design.headroom_corners):
+        raise SizingError(f"headroom corners {', '.join(design.headroom_corners)} are not all in {limits.source}")
+    found, least_by_tie = [], {}
+    for tie in WELL_TIES:
+        for corner in corners:
+            for vin in design.inputs:
+                name, value = least(table_margins(design, devices, tables, corner, vin, tie))
+                found.append(Margin(tie, corner.name, vin, name, value, "tables"))
+        least_by_tie[tie] = min(m.margin for m in found if m.tie == tie)
+    tie = max(least_by_tie, key=lambda key: (least_by_tie[key], -list(WELL_TIES).index(key)))
+    return tie, found
+
+
+def size(kit_name: str, design_path: Path | str, out: Path | str, work: Path | str, progress=print,
+         jobs: int | None = None) -> Result:
+    """Size the amplifier, write sizes.toml, holdamp.spice and bias.spice to `out`, and check the input range."""
+    kit = load_kit(kit_name)
+    design = read_design(design_path)
+    if design.kit != kit.name:
+        raise SizingError(f"design file {design.source} is for kit {design.kit}, not {kit.name}")
+    limits = read_limits(design.limits)
+    progress(f"reading gm/ID tables from {design.tables}")
+    tables = load_all_tables(kit, design, limits.corners)
+
+    # fingers at tt and the operating point at every corner
+    tt = next((c.name for c in limits.corners if c.process == "tt"), None)
+    if tt is None:
+        raise SizingError(f"{limits.source} has no typical corner to size at")
+    devices = size_devices(kit, design, {kind: by_corner[tt] for kind, by_corner in tables.items()})
+    for device in devices.values():
+        device.gm_id = point_at(tables[device.kind][tt], device.fingers, device.current, device.l, device.vds,
+                                device.vsb).values["gm"] / device.current
+    points = {corner.name: operating_points(devices, tables, corner.name) for corner in limits.corners}
+
+    # Cc and Rc, then gmB/gm1 against the second-crossing ratio
+    progress("placing Cc and Rc with the as-drawn model")
+    candidate = place_compensation(kit, design, limits, points, progress)
+    ratios = {}
+    for corner in limits.corners:
+        values = model_values(points[corner.name], mim_capacitance(kit, candidate.side, design.units,
+                                                                   corner.cap), candidate.rc)
+        ratios[corner.name] = (gmb_ratio(values), second_crossing_ratio(values, design.loads))
+    for name, (ratio, threshold) in ratios.items():
+        if threshold is not None and ratio < design.margins["ratio"] * threshold:
+            raise SizingError(f"gmB/gm1 of {ratio:.2f} at {name} is under {design.margins['ratio']:g} times the "
+                              f"second-crossing ratio {threshold:.2f}")
+
+    # n-well tie of the pair from the tables
+    tie, margins = choose_tie(design, devices, tables, limits)
+    result = Result(kit, design, limits, devices, points, candidate, ratios, tie, margins)
+    worst_table = min((m for m in margins if m.tie == tie), key=lambda m: m.margin)
+    if worst_table.margin < design.margins["saturation_mv"] * 1e-3:
+        raise SizingError(f"{worst_table.device} has {worst_table.margin * 1e3:.0f} mV of saturation margin at "
+                          f"{worst_table.corner}, input {worst_table.vin} V, by the tables")
+
+    # check the input range by ngspice on a netlist in the work folder, then write the views
+    staged = Path(work) / "views"
+    write_views(result, staged)
+    corners = [c for c in limits.corners if c.name in design.headroom_corners]
+    progress(f"checking the input range by ngspice at {', '.join(c.name for c in corners)}")
+    result.spice_margins = spice_margins(kit, corners, staged / "holdamp.spice", design.inputs,
+                                         design.currents["reference"], Path(work), tie, jobs or os.cpu_count() or 1)
+    for margin, level in result.spice_margins:
+        if margin.margin < design.margins["saturation_mv"] * 1e-3:
+            raise SizingError(f"{margin.device} has {margin.margin * 1e3:.0f} mV of saturation margin at {margin.corner}, "
+                              f"input {margin.vin} V, by ngspice")
+        if abs(level - margin.vin) > 0.01:
+            raise SizingError(f"the follower gives {level:.4f} V for {margin.vin} V at {margin.corner}")
+    write_views(result, Path(out))
+    return result
+
+
+def number(value: float, digits: int = 4) -> str:
+    return f"{value:.{digits}g}"
+
+
+def sizes_text(result: Result) -> str:
+    """sizes.toml: every device, Cc, Rc, the tie and the predictions."""
+    kit, design, candidate = result.kit, result.design, result.candidate
+    lines = [f"# Sizes of the hold amplifier on {kit.name}",
+             f"# Generated by `ensign-poles size --kit {kit.name}` from {design.source}, {result.limits.source} and the "
+             f"gm/ID tables; do not edit.", "", "[bias]",
+             f"ibias_ua = {number(design.currents['reference'] * 1e6)}",
+             f'well_tie = "{result.tie}"', "passes = 1", ""]
+    for name, device in result.devices.items():
+        lines += [f"[device.{name}]", f'kind = "{device.kind}"', f"fingers = {device.fingers}",
+                  f"w = {number(kit.finger_width(device.kind))}", f"l = {number(device.l)}",
+                  f"current_ua = {number(device.current * 1e6)}", f"gm_id_tt = {number(device.gm_id, 3)}",
+                  f'rule = "{device.rule}"', ""]
+    lines += ["[cc]", f"units = {design.units}", f"w = {number(candidate.side)}", f"l = {number(candidate.side)}"]
+    for cap in ("typ", "high", "low"):
+        lines.append(f"pf_{cap} = {number(mim_capacitance(kit, candidate.side, design.units, cap) * 1e12)}")
+    lines += ["", "[rc]", f"used = {'true' if candidate.rc else 'false'}"]
+    if candidate.rc:
+        w, l, ohm = smallest_rc(kit)
+        lines += [f"w = {number(w)}", f"l = {number(l)}", f"ohm = {number(ohm)}"]
+    lines.append("")
+    for name, (ratio, threshold) in result.ratios.items():
+        lines += ["[[ratio]]", f'corner = "{name}"', f"gmb_gm1 = {number(ratio, 3)}",
+                  f"second_crossing = {number(threshold, 3) if threshold is not None else 0}", ""]
+    for p in candidate.predictions:
+        lines += ["[[prediction]]", f'corner = "{p.corner}"', f"cl_pf = {number(p.load * 1e12)}",
+                  f"gain_db = {number(p.gain_db, 3)}",
+                  f"gbw_mhz = [{', '.join(number(f / 1e6, 3) for f, _ in p.crossings)}]",
+                  f"pm_deg = [{', '.join(number(pm, 3) for _, pm in p.crossings)}]",
+                  f"w0_mhz = {number(p.w0 / (2 * math.pi) / 1e6, 3) if math.isfinite(p.w0) else 0}",
+                  f"q = {number(p.q, 3) if math.isfinite(p.q) else 0}", f'zeros = "{zero_text(p.zeros)}"', ""]
+    for margin, level in result.spice_margins:
+        lines += ["[[headroom]]", f'corner = "{margin.corner}"', f"vin = {margin.vin:g}", f'device = "{margin.device}"',
+                  f"margin_mv = {margin.margin * 1e3:.0f}", f"out = {level:.4f}", ""]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def write_views(result: Result, out: Path) -> None:
+    """sizes.toml, the netlist and the bench parameters."""
+    import tomllib
+
+    out.mkdir(parents=True, exist_ok=True)
+    text = sizes_text(result)
+    sizes = tomllib.loads(text)
+    (out / "sizes.toml").write_text(text)
+    (out / "holdamp.spice").write_text(render(result.kit, sizes, "sizes.toml"))
+    (out / "bias.spice").write_text(
+        f"* Bench parameters of the hold amplifier on {result.kit.name}\n"
+        f"* Generated by `ensign-poles size --kit {result.kit.name}` from sizes.toml; do not edit.\n"
+        f".param ibias={sizes['bias']['ibias_ua']:g}u\n")
+
+
+def report_lines(result: Result) -> list[str]:
+    """The predictions at every corner and load, and gmB/gm1 at every corner."""
+    lines = [f"{'corner':8s} {'CL':>6s} {'gain':>8s} {'crossings (MHz, PM deg)':32s} {'w0':>9s} {'Q':>6s}  zeros"]
+    for p in result.candidate.predictions:
+        crossing = ", ".join(f"{f / 1e6:.3f} MHz {pm:.1f} deg" for f, pm in p.crossings) or "none"
+        w0 = f"{p.w0 / (2 * math.pi) / 1e6:.2f} MHz" if math.isfinite(p.w0) else "real"
+        q = f"{p.q:.2f}" if math.isfinite(p.q) else "-"
+        lines.append(f"{p.corner:8s} {p.load * 1e12:4.1f}pF {p.gain_db:6.1f}dB {crossing:32s} {w0:>9s} {q:>6s}  "
+                     f"{zero_text(p.zeros)}")
+    for name, (ratio, threshold) in result.ratios.items():
+        found = f"{threshold:.2f}" if threshold is not None else "none down to 0.5"
+        lines.append(f"gmB/gm1 at {name}: {ratio:.2f}, second crossing below {found}")
+    return lines
+

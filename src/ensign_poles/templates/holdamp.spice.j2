@@ -1,0 +1,20 @@
+* holdamp: the hold amplifier on {{ kit }}
+* Written by `ensign-poles size --kit {{ kit }}` from {{ source }} and the template holdamp.spice.j2; do not edit.
+* PMOS folded cascode (M1 to M8, tail M11), PMOS common source M9 with its sink M10, Cc{% if rc %} and Rc{% endif %} from out into vx,
+* and the bias network MB1 to MB6 fed from ibias. Every finger is an instance of its own.
+.subckt holdamp vdd vss inp inn out ibias
+{% for device in devices -%}
+* {{ device.name }}: {{ device.role }}
+{% for nets in device.fingers -%}
+X{{ device.name }}_{{ loop.index }} {{ nets | join(" ") }} {{ device.model }} W={{ device.w }} L={{ device.l }}
+{% endfor -%}
+{% endfor -%}
+* Cc: compensation capacitor, top plate on vx
+{% for unit in range(cc.units) -%}
+XCC_{{ unit + 1 }} vx {{ "vr" if rc else "out" }} {{ cc.model }} W={{ cc.w }} L={{ cc.l }}
+{% endfor -%}
+{% if rc -%}
+* Rc: nulling resistor from out to Cc
+XRC out vr vss {{ rc.model }} W={{ rc.w }} L={{ rc.l }}
+{% endif -%}
+.ends holdamp
