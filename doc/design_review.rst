@@ -5,7 +5,7 @@ The design review of the plan found nine faults in the hold amplifier and its en
 
 Every row has a key of the form ``review:DR-N`` (``review:DR-1`` and so on), which the ``review:*`` row of ``signoff/pending`` covers. A row stays open on ``signoff/pending`` until its test or run exists. CI prints ``signoff/pending`` last in every run, and you can read its ``review:*`` rows as the findings whose test or run is still missing.
 
-The fix to DR-4 is drawn in the first cells. The engine and its proof against ngspice bring the tests of DR-1 and DR-5 and the proof case of DR-2. None of the other tests or runs in the table exists yet. The last column names the part of the project that brings each of them:
+The fix to DR-4 is drawn in the first cells. The engine and its proof against ngspice bring the tests of DR-1 and DR-5 and the proof case of DR-2. The gm/ID tables and the first sizing pass on SKY130 bring part of the runs of DR-3, DR-4, DR-8 and DR-9, as each row says. None of the other tests or runs in the table exists yet. The last column names the part of the project that brings each of them:
 
 - the engine, which turns node equations into G(s) and derives the forms and the two tables,
 - the engine's proof against ngspice, which runs .pz and .ac on linear netlists,
@@ -51,7 +51,7 @@ Four findings are serious (DR-1 to DR-4). Each of them keeps its test or run in 
      - The ``cg_fifth_width`` fault cannot fail phase margin with the budgeted sizing. A gmB of 37.5 uS at 1.5 uA puts M6 in weak inversion, where a fifth of the width lowers gm + gmb by only 6 % to 21 % (46.2 uS to 40.3 uS at tt). gmB/gm1 stays near 2 and the phase margin stays above 90 degrees, so the patched design passes and the fault entry fails. A design near the cliff (gmB/gm1 of 1.4) catches the fault, but the as-drawn model then shows a second unity crossing with a phase margin near 40 degrees at ss_hot.
      - serious
      - The inversion level of M6 is a sizing variable. The clean design must meet every row at every corner and in mismatch with no second unity crossing, with gmB/gm1 well above the ratio where a second crossing appears. Within that, M6 is moved toward moderate inversion, where gms follows W, and current is found for it (a smaller tail with a smaller Cc raises gmB/gm1 for the same gmB). The sizing loop predicts the patched phase margin at every corner and load. If no sizing within 10 uA both keeps the clean margins and fails under the patch, the fault stays listed as a miss on ``signoff/pending`` with this analysis. The clean design is not moved toward the cliff to catch the fault.
-     - The sizing loop's prediction of the patched phase margin at all corners and loads. A run of ``signoff sim --schematic`` with the loop bench on the patched schematic at tt, ss_hot and ff_cold for CL of 1, 2.2 and 5 pF. The ``cg_fifth_width`` fault entry in signoff.
+     - The sizing loop's prediction of the patched phase margin at all corners and loads. A run of ``signoff sim --schematic`` with the loop bench on the patched schematic at tt, ss_hot and ff_cold for CL of 1, 2.2 and 5 pF. The ``cg_fifth_width`` fault entry in signoff. The first sizing pass on SKY130 keeps gmB/gm1 at 2.60 to 2.68 against a second-crossing ratio of 1.36 to 1.44 and prints both at every corner. The patched margin is not predicted yet.
      - Sizing (the patch in the layout comes with layout)
    * - DR-4
 
@@ -59,7 +59,7 @@ Four findings are serious (DR-1 to DR-4). Each of them keeps its test or run in 
      - The input range was worked at 0.5 uA per device, but the 2 uA tail gives 1 uA to each. At 1 uA, ss and -40 C, a pfet_01v8 of 40/1 needs a Vsg of 1.09 V with its bulk on the source and 1.13 V with its bulk on vdd. The highest input is then 0.55 V to 0.59 V, under the 0.6 V top of the step. At ff and 125 C, pfet_01v8_lvt needs only 0.09 V to 0.11 V. At an input of 0.2 V, Vx must then stay between about 0.14 V (M8 in saturation) and 0.18 V (pair in saturation). On SG13G2 the margin at the top is 60 mV to 80 mV, not 0.1 V.
      - serious
      - The range is worked at 1 uA per device and at the whole tail current, at both ends of the step, at ss_cold and ff_hot, with the well tie stated. On SKY130, M1 and M2 are pfet_01v8_lvt with a gm/ID table of their own. Their n-well tie (vdd or common source) is chosen by the headroom check, because a well on vdd raises the threshold when the source sits low. On SG13G2 the n-well of the pair is tied to its common source, and the tail Vsd at ss_cold is stated. The fix already shows in the first cells. The input pair is drawn in pfet_01v8_lvt with its n-well tap brought out as a port, so that the sizing loop can tie it to vdd or to the common source.
-     - A DC sweep of the follower input from 0.15 V to 0.65 V at ss_cold and ff_hot on both kits, and the step bench at those corners. This headroom sweep is still to come.
+     - A DC sweep of the follower input from 0.15 V to 0.65 V at ss_cold and ff_hot on both kits, and the step bench at those corners. On SKY130 the sizing loop chooses the n-well tie from the tables and then runs follower operating points at 0.2 V and 0.6 V at ss_cold and ff_hot, which chose the tie to vdd and kept every saturated device 105 mV or more in saturation (``doc/sizing.rst``). The sweep, the step bench and SG13G2 are still to come.
      - Sizing
    * - DR-5
 
@@ -91,7 +91,7 @@ Four findings are serious (DR-1 to DR-4). Each of them keeps its test or run in 
      - sg13_lv_pmos behaves unphysically in single fingers wider than about 20 um. At tt and 1 uA, a 40/1 device needs 0.451 V in one finger and 0.306 V in four.
      - minor
      - The SG13G2 gm/ID tables are swept at the finger width that the layout uses, and sizing works in fingers of that width.
-     - A test of the gm/ID table that fails when its finger width differs from that of the layout generator.
+     - A test of the gm/ID table that fails when its finger width differs from that of the layout generator. On SKY130 the finger widths are kit data, the tables are swept at them, and loading a table whose finger width differs from the kit's fails (``tests/test_gmid_table.py``). The SG13G2 tables are still to come.
      - Sizing on SG13G2
    * - DR-9
 
@@ -99,7 +99,7 @@ Four findings are serious (DR-1 to DR-4). Each of them keeps its test or run in 
      - The kit's sky130.lib.spice takes about 13 s to load at each start of ngspice. A flow that starts ngspice once per point spends most of its time loading models.
      - minor
      - The gm/ID sweeps and the sizing loop load the models once per ngspice session and sweep inside it.
-     - The time taken by ``make gmid`` and by the sizing loop, stated in the closing note and the user guide.
+     - The time taken by ``make gmid`` and by the sizing loop, stated in the closing note and the user guide. On SKY130 one session for each kind and corner loads the models once, and ``doc/gmid.rst`` and ``doc/sizing.rst`` give the times.
      - Sizing
 
 Cases from a second review

@@ -1,5 +1,5 @@
 * holdamp: the hold amplifier on sky130
-* Written by `ensign-poles size --kit sky130` from build/holdamp/sky130/sizes.toml and the template holdamp.spice.j2; do not edit.
+* Written by `ensign-poles size --kit sky130` from sizes.toml and the template holdamp.spice.j2; do not edit.
 * PMOS folded cascode (M1 to M8, tail M11), PMOS common source M9 with its sink M10, Cc from out into vx,
 * and the bias network MB1 to MB6 fed from ibias. Every finger is an instance of its own.
 .subckt holdamp vdd vss inp inn out ibias
@@ -93,6 +93,6 @@ XMB6_3 mb6_2 vcn mb6_3 vss sky130_fd_pr__nfet_01v8 W=1 L=8
 XMB6_4 mb6_3 vcn mb6_4 vss sky130_fd_pr__nfet_01v8 W=1 L=8
 XMB6_5 mb6_4 vcn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8
 * Cc: compensation capacitor, top plate on vx
-XCC_1 vx out sky130_fd_pr__cap_mim_m3_1 W=11.57 L=11.57
-XCC_2 vx out sky130_fd_pr__cap_mim_m3_1 W=11.57 L=11.57
+XCC_1 vx out sky130_fd_pr__cap_mim_m3_1 W=11.575 L=11.575
+XCC_2 vx out sky130_fd_pr__cap_mim_m3_1 W=11.575 L=11.575
 .ends holdamp

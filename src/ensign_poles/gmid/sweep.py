@@ -4,8 +4,6 @@ from __future__ import annotations
 
 import math
 import os
-import shutil
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -15,7 +13,7 @@ import jinja2
 import numpy as np
 
 from ..kit import Kit, KitError
-from ..spice.runner import SpiceError, last_lines
+from ..spice.runner import run_ngspice
 from ..tomlfile import read_toml
 
 # BSIM4 operating-point values saved at every point
@@ -121,26 +119,8 @@ def model_library(kit: Kit) -> Path:
 
 def run_session(kit: Kit, session: Session, folder: Path) -> Path:
     """Run one sweep in its own folder on one thread; returns the raw file."""
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not on the PATH")
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "sweep.spice").write_text(deck(kit, session))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "sweep.spice"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=HANG_SECONDS, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice did not finish the sweep in {folder}") from None
-    output = done.stdout + done.stderr
-    (folder / "run.out").write_text(output)
-    if done.returncode != 0 or "gm/ID sweep finished" not in output:
-        raise SpiceError(f"the sweep in {folder} failed (exit {done.returncode}): {last_lines(output)}")
-    for line in output.splitlines():
-        if line.lower().lstrip().startswith(("error", "fatal")) or "timestep too small" in line.lower():
-            raise SpiceError(f"ngspice printed '{line.strip()}' in {folder}")
-    return folder / "sweep.raw"
+    run_ngspice(deck(kit, session), folder, "gm/ID sweep finished", name="sweep.spice", seconds=HANG_SECONDS)
+    return Path(folder) / "sweep.raw"
 
 
 def convert(kit: Kit, session: Session, raw: Path) -> dict:

@@ -2,24 +2,21 @@
 
 from __future__ import annotations
 
-import os
+import math
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..gmid.sweep import model_library
 from ..kit import Kit
-from ..spice.runner import SpiceError, last_lines
+from ..spice.runner import SpiceError, run_ngspice
 from .design import Corner, Design, SizingError
 from .operating import point_at
 from .topology import ROLES
 
 # devices whose saturation is not asked: diodes are saturated by their connection, and MB6 works in triode
 EXEMPT = {"M3", "MB1", "MB3", "MB5", "MB6"}
-HANG_SECONDS = 300
 
 
 @dataclass
@@ -96,14 +93,19 @@ def parse_follower(output: str) -> tuple[dict[str, float], float]:
         if match := VALUE.match(line):
             name, key, text = match.groups()
             try:
-                found.setdefault(name.upper(), {})[key.lower()] = abs(float(text))
+                value = abs(float(text))
             except ValueError:
-                raise SpiceError(f"unreadable operating point line '{line}'") from None
+                value = math.nan
+            if not math.isfinite(value):
+                raise SpiceError(f"unreadable operating point line '{line}' ({name.upper()})")
+            found.setdefault(name.upper(), {})[key.lower()] = value
         elif line.startswith("v(out)"):
             try:
                 out = float(line.split("=")[1])
             except (IndexError, ValueError):
-                raise SpiceError(f"unreadable output line '{line}'") from None
+                out = math.nan
+            if not math.isfinite(out):
+                raise SpiceError(f"unreadable output line '{line}'")
     missing = [role.name for role in ROLES if set(found.get(role.name, {})) != {"vds", "vdsat"}]
     if missing or out is None:
         raise SpiceError(f"the follower's operating point lacks {', '.join(missing) or 'v(out)'}")
@@ -111,22 +113,8 @@ def parse_follower(output: str) -> tuple[dict[str, float], float]:
 
 
 def run_follower(kit: Kit, corner: Corner, netlist: Path, vin: float, ibias: float, folder: Path) -> tuple[dict, float]:
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not on the PATH")
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "follower.spice").write_text(follower_deck(kit, corner, netlist, vin, ibias))
-    try:
-        done = subprocess.run(["ngspice", "-b", "follower.spice"], cwd=folder, capture_output=True, text=True,
-                              timeout=HANG_SECONDS, stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice did not finish in {folder}") from None
-    output = done.stdout + done.stderr
-    (folder / "run.out").write_text(output)
-    if done.returncode != 0 or "follower finished" not in output:
-        raise SpiceError(f"the follower run in {folder} failed: {last_lines(output)}")
-    return parse_follower(output)
+    deck = follower_deck(kit, corner, netlist, vin, ibias)
+    return parse_follower(run_ngspice(deck, folder, "follower finished", name="follower.spice"))
 
 
 def spice_margins(kit: Kit, corners: list[Corner], netlist: Path, inputs: list[float], ibias: float, folder: Path,

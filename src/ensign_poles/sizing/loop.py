@@ -15,7 +15,7 @@ from .design import Design, Device, Limits, SizingError, mim_capacitance, mim_si
 from .headroom import Margin, least, spice_margins, table_margins
 from .operating import point_at
 from .predict import Prediction, gmb_ratio, model_values, predict, second_crossing_ratio, worst, zero_text
-from .topology import ROLES, WELL_TIES, render
+from .topology import ROLE, ROLES, WELL_TIES, render
 
 @dataclass
 class Candidate:
@@ -49,8 +49,9 @@ def load_all_tables(kit: Kit, design: Design, corners) -> dict:
 
 
 def operating_points(devices: dict[str, Device], tables: dict, corner: str) -> dict:
+    """Points of the devices whose fingers are in parallel; a series chain has no point in the tables."""
     return {name: point_at(tables[device.kind][corner], device.fingers, device.current, device.l, device.vds, device.vsb)
-            for name, device in devices.items()}
+            for name, device in devices.items() if not ROLE[name].series}
 
 
 def smallest_rc(kit: Kit) -> tuple[float, float, float]:
@@ -124,6 +125,27 @@ def choose_tie(design: Design, devices: dict, tables: dict, limits: Limits) -> t
     return tie, found
 
 
+FOLLOWING = 0.01    # V, greatest difference of the follower's output from its input
+
+
+def check_ratios(ratios: dict, margin: float) -> None:
+    """gmB/gm1 at every corner at least `margin` times its second-crossing ratio."""
+    for name, (ratio, threshold) in ratios.items():
+        if threshold is not None and ratio < margin * threshold:
+            raise SizingError(f"gmB/gm1 of {ratio:.3f} at {name} is under {margin:g} times the second-crossing ratio "
+                              f"{threshold:.2f}, that is {margin * threshold:.3f}")
+
+
+def check_headroom(margins: list, saturation_mv: float) -> None:
+    """Every (Margin, output level) at least `saturation_mv` in saturation, with the output on the input."""
+    for margin, level in margins:
+        if not margin.margin >= saturation_mv * 1e-3:
+            raise SizingError(f"{margin.device} has {margin.margin * 1e3:.1f} mV of saturation margin at {margin.corner}, "
+                              f"input {margin.vin} V, by {margin.source}, under {saturation_mv:g} mV")
+        if not abs(level - margin.vin) <= FOLLOWING:
+            raise SizingError(f"the follower gives {level:.4f} V for {margin.vin} V at {margin.corner}")
+
+
 def size(kit_name: str, design_path: Path | str, out: Path | str, work: Path | str, progress=print,
          jobs: int | None = None) -> Result:
     """Size the amplifier, write sizes.toml, holdamp.spice and bias.spice to `out`, and check the input range."""
@@ -140,7 +162,7 @@ def size(kit_name: str, design_path: Path | str, out: Path | str, work: Path | s
     if tt is None:
         raise SizingError(f"{limits.source} has no typical corner to size at")
     devices = size_devices(kit, design, {kind: by_corner[tt] for kind, by_corner in tables.items()})
-    for device in devices.values():
+    for device in (device for name, device in devices.items() if not ROLE[name].series):
         device.gm_id = point_at(tables[device.kind][tt], device.fingers, device.current, device.l, device.vds,
                                 device.vsb).values["gm"] / device.current
     points = {corner.name: operating_points(devices, tables, corner.name) for corner in limits.corners}
@@ -153,18 +175,12 @@ def size(kit_name: str, design_path: Path | str, out: Path | str, work: Path | s
         values = model_values(points[corner.name], mim_capacitance(kit, candidate.side, design.units,
                                                                    corner.cap), candidate.rc)
         ratios[corner.name] = (gmb_ratio(values), second_crossing_ratio(values, design.loads))
-    for name, (ratio, threshold) in ratios.items():
-        if threshold is not None and ratio < design.margins["ratio"] * threshold:
-            raise SizingError(f"gmB/gm1 of {ratio:.2f} at {name} is under {design.margins['ratio']:g} times the "
-                              f"second-crossing ratio {threshold:.2f}")
+    check_ratios(ratios, design.margins["ratio"])
 
     # n-well tie of the pair from the tables
     tie, margins = choose_tie(design, devices, tables, limits)
     result = Result(kit, design, limits, devices, points, candidate, ratios, tie, margins)
-    worst_table = min((m for m in margins if m.tie == tie), key=lambda m: m.margin)
-    if worst_table.margin < design.margins["saturation_mv"] * 1e-3:
-        raise SizingError(f"{worst_table.device} has {worst_table.margin * 1e3:.0f} mV of saturation margin at "
-                          f"{worst_table.corner}, input {worst_table.vin} V, by the tables")
+    check_headroom([(m, m.vin) for m in margins if m.tie == tie], design.margins["saturation_mv"])
 
     # check the input range by ngspice on a netlist in the work folder, then write the views
     staged = Path(work) / "views"
@@ -173,12 +189,7 @@ def size(kit_name: str, design_path: Path | str, out: Path | str, work: Path | s
     progress(f"checking the input range by ngspice at {', '.join(c.name for c in corners)}")
     result.spice_margins = spice_margins(kit, corners, staged / "holdamp.spice", design.inputs,
                                          design.currents["reference"], Path(work), tie, jobs or os.cpu_count() or 1)
-    for margin, level in result.spice_margins:
-        if margin.margin < design.margins["saturation_mv"] * 1e-3:
-            raise SizingError(f"{margin.device} has {margin.margin * 1e3:.0f} mV of saturation margin at {margin.corner}, "
-                              f"input {margin.vin} V, by ngspice")
-        if abs(level - margin.vin) > 0.01:
-            raise SizingError(f"the follower gives {level:.4f} V for {margin.vin} V at {margin.corner}")
+    check_headroom(result.spice_margins, design.margins["saturation_mv"])
     write_views(result, Path(out))
     return result
 
@@ -198,9 +209,11 @@ def sizes_text(result: Result) -> str:
     for name, device in result.devices.items():
         lines += [f"[device.{name}]", f'kind = "{device.kind}"', f"fingers = {device.fingers}",
                   f"w = {number(kit.finger_width(device.kind))}", f"l = {number(device.l)}",
-                  f"current_ua = {number(device.current * 1e6)}", f"gm_id_tt = {number(device.gm_id, 3)}",
-                  f'rule = "{device.rule}"', ""]
-    lines += ["[cc]", f"units = {design.units}", f"w = {number(candidate.side)}", f"l = {number(candidate.side)}"]
+                  f"current_ua = {number(device.current * 1e6)}"]
+        if math.isfinite(device.gm_id):
+            lines.append(f"gm_id_tt = {number(device.gm_id, 3)}")
+        lines += [f'rule = "{device.rule}"', ""]
+    lines += ["[cc]", f"units = {design.units}", f"w = {candidate.side:g}", f"l = {candidate.side:g}"]
     for cap in ("typ", "high", "low"):
         lines.append(f"pf_{cap} = {number(mim_capacitance(kit, candidate.side, design.units, cap) * 1e12)}")
     lines += ["", "[rc]", f"used = {'true' if candidate.rc else 'false'}"]

@@ -31,7 +31,7 @@ def model_values(points: dict, cc: float, rc: float) -> dict:
     return {
         "gm1": p["M2"].gm,
         "gx": p["M8"].gds + p["M2"].gds,
-        "Cx": p["M8"].cdb + p["M2"].cdb + p["M6"].csb + p["M6"].cgs,
+        "Cx": p["M8"].cdb + p["M8"].cgd + p["M2"].cdb + p["M2"].cgd + p["M6"].csb + p["M6"].cgs,
         "gm6": p["M6"].gm, "gmb6": p["M6"].gmb, "gds6": p["M6"].gds,
         "gm3": p["M3"].gm + p["M3"].gds,
         "Cm": p["M3"].cgg - p["M3"].cgd + p["M3"].cdb + p["M4"].cgg + p["M5"].cdb + p["M5"].cgd,

@@ -62,6 +62,9 @@ def render(kit, sizes: dict, source: str) -> str:
     if well_tie not in WELL_TIES:
         raise ValueError(f"well tie '{well_tie}' is not one of {', '.join(WELL_TIES)}")
     devices = []
+    missing = [role.name for role in ROLES if role.name not in sizes.get("device", {})]
+    if missing:
+        raise ValueError(f"the sizes table lacks the devices {', '.join(missing)}")
     for role in ROLES:
         size = sizes["device"][role.name]
         devices.append({"name": role.name, "role": role.about,

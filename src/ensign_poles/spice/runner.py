@@ -25,31 +25,44 @@ class Run:
     output: str
 
 
-def run_deck(deck: str, folder: Path, finished: str = "proof finished") -> Run:
-    """Run one deck in batch mode, in its own folder and on one thread; every failure raises SpiceError."""
+def run_ngspice(deck: str, folder: Path, finished: str, name: str = "deck.spice", seconds: int = HANG_SECONDS) -> str:
+    """Run one deck in batch mode, in a fresh folder of its own and on one thread; returns what ngspice printed.
+
+    A missing ngspice, a hang, a non-zero exit, an error line or a deck that stops before printing `finished`
+    raises SpiceError.
+    """
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on the PATH")
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "deck.spice").write_text(deck)
+    (folder / name).write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=HANG_SECONDS, stdin=subprocess.DEVNULL)
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=seconds, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice did not finish in {folder}") from None
     output = done.stdout + done.stderr
     (folder / "run.out").write_text(output)
     if done.returncode != 0:
         raise SpiceError(f"ngspice exited with {done.returncode} in {folder}: {last_lines(output)}")
+    for line in output.splitlines():
+        if line.lower().lstrip().startswith(("error", "fatal")) or "timestep too small" in line.lower():
+            raise SpiceError(f"ngspice printed '{line.strip()}' in {folder}")
+    if finished not in output:
+        raise SpiceError(f"ngspice stopped before the end of the deck in {folder}: {last_lines(output)}")
+    return output
+
+
+def run_deck(deck: str, folder: Path, finished: str = "proof finished") -> Run:
+    """A linear deck of the proof, where any warning, singular matrix or iteration limit fails the run too."""
+    output = run_ngspice(deck, folder, finished)
     for pattern in (r"(?i)\berror\b", r"(?i)iteration limit", r"(?i)\bwarning\b", r"(?i)singular", r"(?i)timestep too small"):
         if found := re.search(pattern + r".*", output):
             raise SpiceError(f"ngspice printed '{found.group(0).strip()}' in {folder}")
-    if finished not in output:
-        raise SpiceError(f"ngspice stopped before the end of the deck in {folder}: {last_lines(output)}")
-    return Run(folder, output)
+    return Run(Path(folder), output)
 
 
 def last_lines(text: str, count: int = 3) -> str:

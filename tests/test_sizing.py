@@ -1,0 +1,596 @@
+"""Figures and checks of the sizing loop"""
+
+import copy
+import dataclasses
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from ensign_poles.cli import main
+from ensign_poles.gmid.table import load_table
+from ensign_poles.sizing import loop
+from ensign_poles.sizing.design import (Device, Limits, SizingError, mim_capacitance, mim_side, mirror_fingers,
+                                        read_design, read_limits)
+from ensign_poles.sizing.headroom import Margin, least, parse_follower, run_follower, table_margins
+from ensign_poles.sizing.loop import Candidate, Result, choose_tie, judge, place_compensation, smallest_rc, write_views
+from ensign_poles.sizing.operating import Point, point_at
+from ensign_poles.sizing.predict import Prediction, gmb_ratio, model_values, predict, second_crossing_ratio, worst
+from ensign_poles.sizing.topology import ROLES, render
+from ensign_poles.smallsignal.study import AS_DRAWN, LOADS, WIRING, with_ratio
+from ensign_poles.spice.runner import SpiceError
+
+from conftest import CASES
+
+ROOT = Path(__file__).parent.parent
+DESIGN = ROOT / "designs" / "holdamp" / "sky130"
+LIMITS = ROOT / "signoff" / "holdamp_sky130.limits.toml"
+TABLES = ROOT / "build" / "gmid" / "sky130"
+SLICES = CASES / "gmid_slice"
+KINDS = ("nfet", "pfet", "pfet_lvt")
+
+# relative step past and inside each limit
+NUDGE = 1e-3
+
+# the rows and margins of the judge cases
+ROWS = Limits(corners=[], supply_ua=10.0, gain_db=60.0, gbw_mhz=1.0, pm_deg=55.0, source="judge cases")
+MARGINS = {"gbw": 1.2, "pm_deg": 10.0, "ratio": 1.3, "saturation_mv": 50.0}
+
+# the point of the second simulation and its agreement
+HEADROOM_CORNER, HEADROOM_VIN, HEADROOM_DEVICE = "ff_hot", 0.2, "M10"
+HEADROOM_TOLERANCE = 0.030
+
+
+def prediction(**change) -> Prediction:
+    """A prediction that meets every row of ROWS with MARGINS, changed where given."""
+    base = dict(corner="tt", load=1e-12, gain_db=80.0, crossings=[(2e6, 80.0)])
+    return Prediction(**(base | change))
+
+
+@pytest.fixture(scope="module")
+def design():
+    return read_design(DESIGN / "design.toml")
+
+
+@pytest.fixture(scope="module")
+def limits():
+    return read_limits(LIMITS)
+
+
+@pytest.fixture(scope="module")
+def committed_sizes():
+    return tomllib.loads((DESIGN / "sizes.toml").read_text())
+
+
+@pytest.fixture(scope="module")
+def devices(design, committed_sizes):
+    """The devices of the committed sizes.toml with the Vds and Vsb estimates of the design file."""
+    found = {}
+    for name, entry in committed_sizes["device"].items():
+        choice = design.devices[name]
+        found[name] = Device(name, entry["kind"], float(entry["l"]), int(entry["fingers"]), entry["current_ua"] * 1e-6,
+                             float(choice["vds"]), float(choice["vsb"]), entry["rule"],
+                             float(entry.get("gm_id_tt", math.nan)))
+    return found
+
+
+def full_tables(kinds, corner: str) -> dict:
+    """Full gm/ID tables of some kinds at one corner; missing tables fail the test."""
+    paths = [TABLES / f"{kind}_{corner}.npz" for kind in kinds]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        pytest.fail(f"missing gm/ID tables {', '.join(missing)}: make gmid builds them")
+    return {kind: {corner: load_table("sky130", kind, corner, TABLES)} for kind in kinds}
+
+
+# judge: each row just past its limit and just inside
+@pytest.mark.parametrize("case, reason", [
+    (prediction(gain_db=60.0 * (1 - NUDGE)), r"gain 59\.9 dB under 60 dB at tt at CL 1 pF"),
+    (prediction(gain_db=60.0 * (1 + NUDGE)), None),
+    (prediction(crossings=[]), r"no unity crossing at tt at CL 1 pF"),
+    (prediction(crossings=[(2e6, 80.0), (9e6, 70.0)]), r"2 unity crossings at tt at CL 1 pF"),
+    (prediction(crossings=[(1.2e6 * (1 - NUDGE), 80.0)]), r"crossing 1\.199 MHz under 1\.2 x 1 MHz at tt"),
+    (prediction(crossings=[(1.2e6 * (1 + NUDGE), 80.0)]), None),
+    (prediction(crossings=[(2e6, 65.0 * (1 - NUDGE))]), r"phase margin 64\.9 deg under 65 deg at tt"),
+    (prediction(crossings=[(2e6, 65.0 * (1 + NUDGE))]), None),
+], ids=["gain_past", "gain_inside", "no_crossing", "two_crossings", "crossing_past", "crossing_inside", "pm_past",
+        "pm_inside"])
+def test_judge_at_each_limit(case, reason):
+    ok, text = judge([case], ROWS, MARGINS)
+    print(f"gain {case.gain_db:.3f} dB, crossings {case.crossings}: {ok}, {text}")
+    if reason is None:
+        assert ok and text == "meets every row with margin"
+    else:
+        assert not ok
+        assert re.search(reason, text), text
+
+
+def test_judge_names_the_failing_corner_and_load():
+    cases = [prediction(), prediction(corner="ss_hot", load=5e-12, crossings=[(2e6, 60.0)])]
+    ok, text = judge(cases, ROWS, MARGINS)
+    print(text)
+    assert not ok and text == "phase margin 60.0 deg under 65 deg at ss_hot at CL 5 pF"
+
+
+# checks inside size(), with the tables, the model and ngspice replaced by given figures
+CANDIDATE = Candidate(0.55e-12, 0.0, 11.575, [], True, "meets every row with margin")
+
+
+@pytest.fixture
+def sizing_run(monkeypatch, tmp_path, devices):
+    """size() on the committed design file with its steps replaced, so that only its own checks run on the figures."""
+    monkeypatch.chdir(ROOT)
+    written = []
+
+    def run(ratios=None, margins=None, spice=None):
+        corners = [corner.name for corner in read_limits(LIMITS).corners]
+        ratios = ratios or {}
+        ratios = {name: ratios.get(name, (2.6, 1.4)) for name in corners}
+        if margins is None:
+            margins = [Margin("vdd", "ff_hot", 0.2, "M10", 0.103, "tables")]
+        if spice is None:
+            spice = [(Margin("vdd", "ff_hot", 0.2, "M10", 0.105, "ngspice"), 0.2002)]
+        monkeypatch.setattr(loop, "load_all_tables", lambda kit, design, corners: {
+            kind: {corner.name: None for corner in corners} for kind in KINDS})
+        monkeypatch.setattr(loop, "size_devices", lambda kit, design, tables: copy.deepcopy(devices))
+        monkeypatch.setattr(loop, "point_at",
+                            lambda table, fingers, current, l, vds, vsb: Point(0.5, {"gm": 15 * current}))
+        monkeypatch.setattr(loop, "operating_points", lambda devices, tables, corner: {"corner": corner})
+        monkeypatch.setattr(loop, "place_compensation", lambda kit, design, limits, points, progress: CANDIDATE)
+        monkeypatch.setattr(loop, "model_values", lambda points, cc, rc: points)
+        monkeypatch.setattr(loop, "gmb_ratio", lambda values: ratios[values["corner"]][0])
+        monkeypatch.setattr(loop, "second_crossing_ratio", lambda values, loads: ratios[values["corner"]][1])
+        monkeypatch.setattr(loop, "choose_tie", lambda design, devices, tables, limits: ("vdd", margins))
+        monkeypatch.setattr(loop, "write_views", lambda result, out: written.append(out))
+        monkeypatch.setattr(loop, "spice_margins", lambda *args, **kwargs: spice)
+        return loop.size("sky130", DESIGN / "design.toml", tmp_path / "out", tmp_path / "work", progress=print, jobs=1)
+
+    run.written, run.out = written, tmp_path / "out"
+    return run
+
+
+def test_size_ratio_margin_past(sizing_run):
+    bound = 1.3 * 1.4
+    with pytest.raises(SizingError, match=r"gmB/gm1 of 1\.818 at ff_hot is under 1\.3 times the second-crossing "
+                                          r"ratio 1\.40, that is 1\.820") as caught:
+        sizing_run(ratios={"ff_hot": (bound * (1 - NUDGE), 1.4)})
+    print(caught.value)
+    assert sizing_run.written == []
+
+
+def test_size_ratio_margin_inside(sizing_run):
+    bound = 1.3 * 1.4
+    result = sizing_run(ratios={"ff_hot": (bound * (1 + NUDGE), 1.4), "ss_hot": (0.6, None)})
+    print("ratios", result.ratios)
+    assert result.ratios["ff_hot"] == (bound * (1 + NUDGE), 1.4)
+    assert len(sizing_run.written) == 2 and sizing_run.written[-1] == sizing_run.out
+
+
+@pytest.mark.parametrize("order", ["low_first", "low_last"])
+def test_size_table_saturation_past(sizing_run, order):
+    margins = [Margin("vdd", "ff_hot", 0.2, "M10", 0.050 * (1 - NUDGE), "tables"),
+               Margin("vdd", "ss_cold", 0.6, "M7", 0.080, "tables"),
+               Margin("source", "ss_cold", 0.2, "M2", 0.0, "tables")]
+    if order == "low_last":
+        margins = margins[::-1]
+    reason = r"M10 has 50\.0 mV of saturation margin at ff_hot, input 0\.2 V, by tables, under 50 mV"
+    with pytest.raises(SizingError, match=reason) as caught:
+        sizing_run(margins=margins)
+    print(caught.value)
+    assert sizing_run.written == []
+
+
+def test_size_table_saturation_inside(sizing_run):
+    # the source tie's margin of 0 is not the chosen tie's, so it does not count
+    margins = [Margin("vdd", "ff_hot", 0.2, "M10", 0.050 * (1 + NUDGE), "tables"),
+               Margin("source", "ss_cold", 0.2, "M2", 0.0, "tables")]
+    result = sizing_run(margins=margins)
+    print("tie", result.tie, "margins", result.table_margins)
+    assert result.tie == "vdd" and len(sizing_run.written) == 2 and sizing_run.written[-1] == sizing_run.out
+
+
+@pytest.mark.parametrize("margin, level, reason", [
+    (0.050 * (1 - NUDGE), 0.2, r"M10 has 50\.0 mV of saturation margin at ff_hot, input 0\.2 V, by ngspice, under 50 mV"),
+    (0.050 * (1 + NUDGE), 0.2, None),
+    (0.105, 0.2 + 0.0101, r"the follower gives 0\.2101 V for 0\.2 V at ff_hot"),
+    (0.105, 0.2 - 0.0101, r"the follower gives 0\.1899 V for 0\.2 V at ff_hot"),
+    (0.105, 0.2 + 0.0099, None),
+    (0.105, 0.2 - 0.0099, None),
+], ids=["margin_past", "margin_inside", "level_high_past", "level_low_past", "level_high_inside", "level_low_inside"])
+def test_size_ngspice_checks(sizing_run, margin, level, reason):
+    spice = [(Margin("vdd", "ss_cold", 0.6, "M7", 0.116, "ngspice"), 0.6001),
+             (Margin("vdd", "ff_hot", 0.2, "M10", margin, "ngspice"), level)]
+    print(f"margin {margin * 1e3:.2f} mV, level {level:.4f} V")
+    if reason is None:
+        result = sizing_run(spice=spice)
+        assert result.spice_margins == spice and sizing_run.written[-1] == sizing_run.out
+    else:
+        with pytest.raises(SizingError, match=reason) as caught:
+            sizing_run(spice=spice)
+        print(caught.value)
+        assert sizing_run.out not in sizing_run.written
+
+
+# mirror_fingers: a ratio just off whole and just inside
+@pytest.mark.parametrize("scale, fingers", [(1.011, None), (0.989, None), (1.009, 3), (0.991, 3), (1.0, 3),
+                                            (0.4 / 3, None)],
+                         ids=["over_past", "under_past", "over_inside", "under_inside", "whole", "below_one"])
+def test_mirror_fingers_at_one_percent(scale, fingers):
+    current = 3 * 1e-6 * scale
+    print(f"M10 at {current * 1e6:.4f} uA from MB1 at 1 uA in 1 finger")
+    if fingers is None:
+        with pytest.raises(SizingError, match=r"M10 would need [\d.]+ fingers to mirror MB1"):
+            mirror_fingers(current, 1e-6, 1, "M10", "MB1")
+    else:
+        assert mirror_fingers(current, 1e-6, 1, "M10", "MB1") == fingers
+
+
+# mim_side: the kit's capm width and max_size
+@pytest.mark.parametrize("side, fits", [(1.0, True), (0.995, False), (30.0, True), (30.005, False)],
+                         ids=["width_inside", "width_past", "max_inside", "max_past"])
+def test_mim_side_at_the_kit_sizes(sky130, side, fits):
+    assert sky130.rule("capm", "width") == 1.0 and sky130.rule("capm", "max_size") == 30.0
+    cc = 2 * 2.0e-15 * (side + 0.15) ** 2
+    print(f"Cc {cc * 1e15:.4f} fF in 2 units: side {side} um")
+    if fits:
+        assert mim_side(sky130, cc, 2) == side
+    else:
+        with pytest.raises(SizingError, match=rf"needs MiM units of {side} um, outside the kit's 1.0 to 30.0 um"):
+            mim_side(sky130, cc, 2)
+
+
+# pickers with unequal values in both orders
+def test_worst_lowest_and_highest_in_both_orders():
+    low = prediction(corner="ss_hot", gain_db=70.0, crossings=[(3e6, 80.0), (9e6, 40.0)])
+    high = prediction(corner="ff_cold", gain_db=80.0, crossings=[(4e6, 75.0)])
+    for order in ([low, high], [high, low]):
+        print("order", [p.corner for p in order])
+        assert worst(order, "gain_db") is low and worst(order, "gain_db", lowest=False) is high
+        assert worst(order, "pm_deg") is low and worst(order, "pm_deg", lowest=False) is high
+        assert worst(order, "gbw_hz") is low and worst(order, "gbw_hz", lowest=False) is high
+    assert low.pm_deg == 40.0 and low.gbw_hz == 3e6
+
+    # a tie goes to the first
+    first, second = prediction(corner="tt"), prediction(corner="ss_cold")
+    assert worst([first, second], "gain_db") is first and worst([second, first], "gain_db") is second
+    with pytest.raises(ValueError, match="no predictions"):
+        worst([], "gain_db")
+
+
+def test_least_in_both_orders():
+    for margins in ({"M7": 0.10, "M10": 0.12}, {"M10": 0.12, "M7": 0.10}):
+        print(margins, least(margins))
+        assert least(margins) == ("M7", 0.10)
+    assert least({"M9": 0.2, "M8": 0.2}) == ("M9", 0.2)
+    with pytest.raises(SizingError, match="no device margins"):
+        least({})
+
+
+def fake_table_margins(least_by_tie: dict):
+    """table_margins giving each tie its least margin on M10 at ff_hot and 0.2 V, and more everywhere else."""
+    def table_margins(design, devices, tables, corner, vin, tie):
+        low = least_by_tie[tie] if (corner.name, vin) == ("ff_hot", 0.2) else 0.5
+        return {"M11": 0.9, "M2": low + 0.01, "M8": low + 0.02, "M10": low, "M9": 1.2}
+    return table_margins
+
+
+@pytest.mark.parametrize("least_by_tie, chosen", [({"vdd": 0.10, "source": 0.20}, "source"),
+                                                  ({"vdd": 0.20, "source": 0.10}, "vdd"),
+                                                  ({"vdd": 0.15, "source": 0.15}, "vdd")],
+                         ids=["source_larger", "vdd_larger", "equal"])
+def test_choose_tie_takes_the_larger_least_margin(monkeypatch, design, limits, least_by_tie, chosen):
+    monkeypatch.setattr(loop, "table_margins", fake_table_margins(least_by_tie))
+    tie, margins = choose_tie(design, {}, {}, limits)
+    print(least_by_tie, "->", tie)
+    assert tie == chosen
+    assert len(margins) == 2 * len(design.headroom_corners) * len(design.inputs)
+    worst_of_tie = min((m for m in margins if m.tie == tie), key=lambda m: m.margin)
+    assert (worst_of_tie.device, worst_of_tie.corner, worst_of_tie.vin) == ("M10", "ff_hot", 0.2)
+    assert worst_of_tie.margin == least_by_tie[chosen]
+
+
+def test_choose_tie_needs_the_headroom_corners(design, limits):
+    strange = dataclasses.replace(design, headroom_corners=["ss_cold", "nocorner"])
+    with pytest.raises(SizingError, match="headroom corners ss_cold, nocorner are not all in"):
+        choose_tie(strange, {}, {}, limits)
+
+
+def fake_evaluate(passing: set, calls: list):
+    """evaluate that meets the rows only at the given (Cc in pF, 'none' or 'small' Rc)."""
+    def evaluate(kit, design, limits, points, cc, rc):
+        key = (round(cc * 1e12, 6), "small" if rc else "none")
+        calls.append(key)
+        ok = key in passing
+        reason = "meets every row with margin" if ok else f"fails at {key[0]:g} pF {key[1]}"
+        return Candidate(cc, rc, 1.0, [], ok, reason)
+    return evaluate
+
+
+@pytest.mark.parametrize("passing, cc_pf, rc", [({(0.9, "none"), (0.7, "none")}, 0.7, "none"),
+                                               ({(0.7, "none"), (0.6, "small")}, 0.6, "small"),
+                                               ({(0.6, "small"), (0.7, "none")}, 0.6, "small"),
+                                               ({(0.65, "small"), (0.65, "none")}, 0.65, "none")],
+                         ids=["two_without_rc", "rc_first", "rc_first_other_order", "both_at_one_cc"])
+def test_place_compensation_takes_the_smallest_cc(monkeypatch, sky130, design, limits, passing, cc_pf, rc):
+    calls = []
+    monkeypatch.setattr(loop, "evaluate", fake_evaluate(passing, calls))
+    chosen = place_compensation(sky130, design, limits, {}, print)
+    print("tried", calls[:3], "...", calls[-2:])
+    assert chosen.cc == pytest.approx(cc_pf * 1e-12, rel=1e-9)
+    assert chosen.rc == (smallest_rc(sky130)[2] if rc == "small" else 0.0)
+    assert calls[-1] == (cc_pf, rc) and calls[0] == (0.5, "none")
+
+
+def test_place_compensation_none_passes(monkeypatch, sky130, design, limits):
+    monkeypatch.setattr(loop, "evaluate", fake_evaluate(set(), []))
+    reason = "no Cc from 0.5 to 3 pF meets the rows with margin; at 3 pF: fails at 3 pF small"
+    with pytest.raises(SizingError, match=reason):
+        place_compensation(sky130, design, limits, {}, lambda text: None)
+
+
+# design and limits files
+def test_read_design_of_the_test_case():
+    design = read_design(CASES / "sizing_design.toml")
+    print(design.currents, design.cc_range)
+    assert design.currents == pytest.approx({"reference": 0.25e-6, "tail": 1.5e-6, "branch": 1.5e-6, "second": 3e-6})
+    assert design.loads == pytest.approx([1e-12, 5e-12]) and design.cc_range == (0.5, 3.0, 0.05) and design.units == 2
+    assert set(design.devices) == {role.name for role in ROLES}
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("sizing_design_absent.toml", r"design file \S+sizing_design_absent.toml does not exist"),
+    ("sizing_design_garbled.toml", r"design file \S+sizing_design_garbled.toml is not valid TOML"),
+    ("sizing_design_no_margins.toml", r"design file \S+sizing_design_no_margins.toml lacks margins"),
+    ("sizing_design_no_m10.toml", r"devices missing M10, unknown none"),
+    ("sizing_design_m12.toml", r"devices missing none, unknown M12"),
+    ("sizing_design_two_rules.toml", r"\[device.M7\]: give exactly one of gm_id, mirror, replica, series"),
+], ids=["missing", "garbled", "no_margins", "device_missing", "device_unknown", "two_rules"])
+def test_read_design_faults(name, reason):
+    with pytest.raises(SizingError, match=reason) as caught:
+        read_design(CASES / name)
+    print(caught.value)
+
+
+def test_read_limits_of_the_test_case():
+    limits = read_limits(CASES / "sizing_limits.toml")
+    print(limits)
+    assert [(c.name, c.process, c.temp, c.vdd, c.cap) for c in limits.corners] == [
+        ("tt", "tt", 27.0, 1.8, "typ"), ("ss_hot", "ss", 125.0, 1.8, "high")]
+    assert (limits.supply_ua, limits.gain_db, limits.gbw_mhz, limits.pm_deg) == (10.0, 60.0, 1.0, 55.0)
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("sizing_limits_absent.toml", r"limits file \S+sizing_limits_absent.toml does not exist"),
+    ("sizing_limits_no_corner.toml", r"limits file \S+sizing_limits_no_corner.toml names no corner"),
+    ("sizing_limits_no_pm.toml", r"limits file \S+sizing_limits_no_pm.toml has no min on the row phase_margin"),
+], ids=["missing", "no_corner", "no_phase_margin"])
+def test_read_limits_faults(name, reason):
+    with pytest.raises(SizingError, match=reason) as caught:
+        read_limits(CASES / name)
+    print(caught.value)
+
+
+# sizes.toml and the netlist rendered from it
+def test_render_of_the_committed_sizes(sky130, committed_sizes):
+    committed = (DESIGN / "holdamp.spice").read_text()
+    source = re.search(r"^\* Written by .* from (\S+) and the template", committed, re.M)
+    assert source, "the committed holdamp.spice names no sizes table it was written from"
+    text = render(sky130, committed_sizes, source.group(1))
+    print(f"{len(text.splitlines())} lines rendered from the committed sizes.toml as {source.group(1)}")
+    assert text == committed
+
+
+def test_render_unknown_well_tie(sky130, committed_sizes):
+    sizes = copy.deepcopy(committed_sizes)
+    sizes["bias"]["well_tie"] = "bulk"
+    with pytest.raises(ValueError, match="well tie 'bulk' is not one of vdd, source"):
+        render(sky130, sizes, "test")
+
+
+def test_render_device_missing(sky130, committed_sizes):
+    sizes = copy.deepcopy(committed_sizes)
+    del sizes["device"]["M10"]
+    try:
+        render(sky130, sizes, "test")
+    except ValueError as problem:
+        print(problem)
+        assert "M10" in str(problem)
+    except Exception as problem:
+        pytest.fail(f"a sizes table without M10 raised {type(problem).__name__}: {problem!r}, "
+                    f"not a message that names the missing device")
+    else:
+        pytest.fail("a sizes table without M10 rendered a netlist")
+
+
+def made_result(kit, design, limits, devices, side: float) -> Result:
+    predictions = [prediction(corner="tt", gain_db=94.1, crossings=[(3.91e6, 91.7)]),
+                   prediction(corner="ss_hot", load=5e-12, gain_db=92.2, crossings=[(3.12e6, 80.3)])]
+    candidate = Candidate(0.55e-12, 0.0, side, predictions, True, "meets every row with margin")
+    ratios = {"tt": (2.64, 1.4), "ss_hot": (2.6, None)}
+    return Result(kit, design, limits, copy.deepcopy(devices), {}, candidate, ratios, "source")
+
+
+def test_sizes_round_trip_keeps_the_devices(sky130, design, limits, devices, tmp_path):
+    write_views(made_result(sky130, design, limits, devices, 11.5), tmp_path)
+    sizes = tomllib.loads((tmp_path / "sizes.toml").read_text())
+    netlist = (tmp_path / "holdamp.spice").read_text()
+    print((tmp_path / "bias.spice").read_text())
+    assert sizes["bias"]["well_tie"] == "source" and sizes["bias"]["ibias_ua"] == 0.25
+    for name, device in devices.items():
+        assert (sizes["device"][name]["fingers"], sizes["device"][name]["l"]) == (device.fingers, device.l)
+        assert sum(line.startswith(f"X{name}_") for line in netlist.splitlines()) == device.fingers
+    assert "XM1_1 vy inn vs vs " in netlist
+    assert [r["second_crossing"] for r in sizes["ratio"]] == [1.4, 0]
+    assert sizes["prediction"][1]["gbw_mhz"] == [3.12] and sizes["prediction"][1]["cl_pf"] == 5
+    assert ".param ibias=0.25u" in (tmp_path / "bias.spice").read_text()
+
+
+def test_sizes_round_trip_keeps_the_cc_side(sky130, design, limits, devices, tmp_path):
+    # 11.575 um is on the kit's grid and is the side that the committed sizes.toml was priced at
+    write_views(made_result(sky130, design, limits, devices, 11.575), tmp_path)
+    sizes = tomllib.loads((tmp_path / "sizes.toml").read_text())
+    drawn = [line for line in (tmp_path / "holdamp.spice").read_text().splitlines() if line.startswith("XCC_")]
+    print("sizes.toml cc:", sizes["cc"], "netlist:", drawn)
+    assert sizes["cc"]["w"] == 11.575 and sizes["cc"]["l"] == 11.575
+    assert all(line.endswith("W=11.575 L=11.575") for line in drawn)
+
+
+def test_committed_cc_prices_the_drawn_side(sky130, committed_sizes):
+    cc = committed_sizes["cc"]
+    for cap in ("typ", "high", "low"):
+        drawn = mim_capacitance(sky130, cc["w"], cc["units"], cap) * 1e12
+        print(f"{cap}: {cc['units']} units of {cc['w']} um give {drawn:.5f} pF, sizes.toml says {cc[f'pf_{cap}']} pF")
+        assert drawn == pytest.approx(cc[f"pf_{cap}"], rel=1.5e-4)
+
+
+def test_size_unknown_kit(tmp_path, capsys):
+    out, work = tmp_path / "out", tmp_path / "work"
+    code = main(["size", "--kit", "nokit", "--out", str(out), "--work", str(work)])
+    error = capsys.readouterr().err
+    print(code, error)
+    assert code == 2 and "unknown kit 'nokit'" in error
+    assert not out.exists() and not work.exists()
+
+
+# the follower's operating point
+def test_parse_follower_output():
+    margins, out = parse_follower((CASES / "sizing_follower.out").read_text())
+    print({name: f"{value * 1e3:.1f} mV" for name, value in margins.items()}, out)
+    assert set(margins) == {role.name for role in ROLES}
+    assert margins["M10"] == pytest.approx(2.002070e-01 - 9.534325e-02, rel=1e-12)
+    assert margins["M1"] == pytest.approx(3.210734e-01 - 9.166899e-02, rel=1e-12)
+    assert out == 2.002425e-01
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("sizing_follower_no_m10.out", r"the follower's operating point lacks M10$"),
+    ("sizing_follower_garbled.out", r"unreadable operating point line '@m.xdut.xm7_1.msky130_fd_pr__nfet_01v8\[vdsat\] "
+                                    r"= 9.53O308e-02'"),
+    ("sizing_follower_nan.out", r"M10"),
+    ("sizing_follower_no_out.out", r"the follower's operating point lacks v\(out\)"),
+], ids=["device_missing", "unreadable", "nan", "no_out"])
+def test_parse_follower_faults(name, reason):
+    text = (CASES / name).read_text()
+    try:
+        found = parse_follower(text)
+    except SpiceError as problem:
+        print(problem)
+        assert re.search(reason, str(problem)), str(problem)
+    else:
+        pytest.fail(f"{name} parsed to {found}")
+
+
+# hand calculations at one point
+def test_mim_capacitance_by_hand(sky130):
+    # C = units ca (W + dw)^2 with ca 2.0 and 2.23 fF/um2, dw 0.15 and 0.245 um
+    typ = 2 * 2.0e-15 * (11.575 + 0.15) ** 2
+    high = 2 * 2.23e-15 * (11.575 + 0.245) ** 2
+    assert typ == pytest.approx(549.9025e-15, rel=1e-12) and high == pytest.approx(623.117304e-15, rel=1e-12)
+    print(f"typ {typ * 1e15:.4f} fF, high {high * 1e15:.4f} fF")
+    assert mim_capacitance(sky130, 11.575, 2, "typ") == pytest.approx(typ, rel=1e-12)
+    assert mim_capacitance(sky130, 11.575, 2, "high") == pytest.approx(high, rel=1e-12)
+
+
+@pytest.mark.parametrize("kind, row", [("nfet", 70), ("pfet", 90)])
+def test_point_at_a_stored_row(sky130, kind, row):
+    table = load_table(sky130, kind, "tt", SLICES)
+    lines = [line.split() for line in (SLICES / f"sky130_{kind}_tt.txt").read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    stored = dict(zip(lines[0], (float(value) for value in lines[1 + row])))
+    fingers = 3
+    current = fingers * stored["id"]
+    point = point_at(table, fingers, current, 1.0, 0.4, 0.0)
+    print(f"{kind}: {fingers} fingers of {table.w} um at {current:.4g} A: Vgs {point.vgs:.6g} V, gm {point.gm:.4g} S, "
+          f"cgg {point.cgg:.4g} F")
+    assert point.vgs == pytest.approx(stored["vgs"], abs=1e-9)
+    assert point.gm == pytest.approx(fingers * stored["gm"], rel=1e-6)
+    assert point.cgg == pytest.approx(fingers * stored["cgg"], rel=1e-6)
+    assert point.gds == pytest.approx(fingers * stored["gds"], rel=1e-6)
+    assert point.vdsat == pytest.approx(stored["vdsat"], rel=1e-6) and point.id == current
+
+
+def numbered_points() -> dict:
+    """Points whose every value names its device n and quantity: gm (100 + n) uS, gds (200 + n) nS,
+    gmb (300 + n) nS, and cgg, cgs, cgd, cdb, csb of (100, 200, 300, 400, 500) + n fF."""
+    numbers = {f"M{n}": n for n in range(1, 12)}
+    points = {}
+    for name, n in numbers.items():
+        values = {"gm": (100 + n) * 1e-6, "gds": (200 + n) * 1e-9, "gmb": (300 + n) * 1e-9}
+        values |= {cap: (100 * k + n) * 1e-15 for k, cap in enumerate(("cgg", "cgs", "cgd", "cdb", "csb"), 1)}
+        points[name] = Point(0.5, values)
+    return points
+
+
+def test_model_values_by_hand():
+    values = model_values(numbered_points(), 2e-12, 0.0)
+    print({key: f"{value:.6g}" for key, value in values.items()})
+    femto, nano = 1e-15, 1e-9
+    # M8 cdb 408 + M2 cdb 402 + M6 csb 506 + M6 cgs 206
+    assert values["Cx"] == pytest.approx(1522 * femto, rel=1e-12)
+    # M4 cgd 304 + M4 cdb 404 + M6 cgd 306 + M6 cdb 406 + M9 cgg 109 - M9 cgd 309
+    assert values["C1"] == pytest.approx(1220 * femto, rel=1e-12)
+    # M8 gds 208 + M2 gds 202
+    assert values["gx"] == pytest.approx(410 * nano, rel=1e-12)
+    # 1 / (M9 gds 209 + M10 gds 210)
+    assert values["ROUT"] == pytest.approx(1 / (419 * nano), rel=1e-12)
+    # M3 cgg 103 - M3 cgd 303 + M3 cdb 403 + M4 cgg 104 + M5 cdb 405 + M5 cgd 305
+    assert values["Cm"] == pytest.approx(1017 * femto, rel=1e-12)
+    # M9 cgd 309 + M9 cdb 409 + M10 cgd 310 + M10 cdb 410 + M1 cgg 101
+    assert values["COUT_own"] == pytest.approx(1539 * femto, rel=1e-12)
+    assert values["gm1"] == pytest.approx(102e-6) and values["gm2"] == pytest.approx(109e-6)
+    assert values["gm3"] == pytest.approx(103e-6 + 203 * nano) and values["g1"] == pytest.approx(204 * nano)
+    assert (values["gm6"], values["gmb6"], values["gds6"]) == pytest.approx((106e-6, 306 * nano, 206 * nano))
+    assert (values["Cc"], values["Rc"]) == (2e-12, 0.0)
+
+
+def test_predict_one_pole_case():
+    # gmB far above gx and tiny parasitics: one dominant pole and every other one far above the crossing
+    values = dict(gm1=10e-6, gx=1e-9, Cx=1e-15, gm6=10e-3, gmb6=2e-3, gds6=1e-9, gm3=1e-3, Cm=1e-15, g1=10e-9,
+                  C1=1e-15, gm2=1e-3, ROUT=1e6, COUT_own=1e-15, Cc=1e-12, Rc=0.0)
+    found = predict(values, "tt", 1e-12)
+
+    # the DC product: half of gm1 into each folding node, the share that passes gmB, the mirror, g1 and the output
+    gmb = values["gm6"] + values["gmb6"] + values["gds6"]
+    cascode = values["gds6"] * values["gx"] / (values["gx"] + gmb)
+    into_v1 = values["gm1"] / 2 * gmb / (gmb + values["gx"]) * (1 + values["gm3"] / (values["gm3"] + cascode))
+    gain = into_v1 / (values["g1"] + cascode) * values["gm2"] * values["ROUT"]
+    gbw = values["gm1"] / (2 * math.pi * values["Cc"])
+    print(f"gain {found.gain_db:.4f} dB against {20 * math.log10(gain):.4f} dB; crossing {found.gbw_hz / 1e6:.4f} MHz "
+          f"against {gbw / 1e6:.4f} MHz")
+    assert found.gain_db == pytest.approx(20 * math.log10(gain), abs=0.1)
+    assert found.gain_db == pytest.approx(120.0, abs=0.1)
+    assert len(found.crossings) == 1 and found.gbw_hz == pytest.approx(gbw, rel=0.05)
+
+
+def test_second_crossing_ratio_of_the_study():
+    values = AS_DRAWN | {"COUT_own": WIRING}
+    sized = gmb_ratio(values)
+    ratio = second_crossing_ratio(values, LOADS)
+    print(f"gmB/gm1 {sized:.4f}, second crossing below {ratio}")
+    assert ratio is not None and ratio < sized
+    assert abs(ratio / 0.02 - round(ratio / 0.02)) < 1e-9
+
+    def doubled(at):
+        return any(len(predict(with_ratio(values, at), "", load).crossings) > 1 for load in LOADS)
+
+    assert doubled(ratio) and not doubled(ratio + 0.02)
+
+    # with the floor above that ratio, no second crossing appears down to it
+    assert not doubled(1.6)
+    assert second_crossing_ratio(values, LOADS, floor=1.6) is None
+
+
+# the input range by the tables against ngspice at one point
+def test_table_margin_against_ngspice(sky130, design, limits, devices, tmp_path):
+    corner = next(c for c in limits.corners if c.name == HEADROOM_CORNER)
+    tables = full_tables(KINDS, HEADROOM_CORNER)
+    tie = tomllib.loads((DESIGN / "sizes.toml").read_text())["bias"]["well_tie"]
+    by_tables = table_margins(design, devices, tables, corner, HEADROOM_VIN, tie)[HEADROOM_DEVICE]
+    margins, out = run_follower(sky130, corner, DESIGN / "holdamp.spice", HEADROOM_VIN, design.currents["reference"],
+                                tmp_path / "follower")
+    by_ngspice = margins[HEADROOM_DEVICE]
+    print(f"{HEADROOM_DEVICE} at {HEADROOM_CORNER}, input {HEADROOM_VIN} V: {by_tables * 1e3:.1f} mV by the tables, "
+          f"{by_ngspice * 1e3:.1f} mV by ngspice (out {out:.4f} V)")
+    assert abs(by_tables - by_ngspice) <= HEADROOM_TOLERANCE

@@ -1,6 +1,6 @@
 # ensign-poles
 
-ensign-poles does the pole-zero hand analysis of multi-stage amplifiers in code and uses it to size one real block, the hold amplifier of a microwatt sample-and-hold (PMOS folded cascode, common-source second stage, cascode compensation), on SKY130 and IHP SG13G2. This release holds the first parts of that work: the central SKY130 cells of the amplifier, drawn by gdstk generators and signed off in CI, and the pole-zero engine with the reference's two tables derived from its symbolic results.
+ensign-poles does the pole-zero hand analysis of multi-stage amplifiers in code and uses it to size one real block, the hold amplifier of a microwatt sample-and-hold (PMOS folded cascode, common-source second stage, cascode compensation), on SKY130 and IHP SG13G2. This release holds the first parts of that work: the central SKY130 cells of the amplifier, drawn by gdstk generators and signed off in CI, the pole-zero engine with the reference's two tables derived from its symbolic results, gm/ID tables of the SKY130 devices at the five corners of the specification, and the whole amplifier as a transistor netlist sized from those tables and held to the loop rows of the specification on its schematic.
 
 ## Quick start
 
@@ -8,7 +8,7 @@ You need a machine of the project's kind (Debian with the open PDKs under `$PDK_
 
 | What | Command |
 |---|---|
-| Set up and run the main job (build every layout and netlist, then sign off) | `make setup signoff` |
+| Set up and run the main job (build every layout, table and netlist, size the amplifier, then sign off) | `make setup signoff` |
 | Set up and pass the tests | `make setup test` |
 
 `make setup` makes a virtual environment in `.venv` and installs the package with its dependencies from PyPI. CI runs `.ci/run`, which installs the system packages it needs, runs both commands and prints `signoff/pending` last.
@@ -35,22 +35,36 @@ The generators draw every cell from the kit data in `src/ensign_poles/kits/sky13
 
 Every MOS cell has a dummy gate at each end and a body tap row below the devices. The dummy gates and the diffusion beyond them are tied to the source, so LVS drops them. The input pair's n-well tap is a port of its own, so that the amplifier can tie it to vdd or to the common source. The schematic netlist of each cell is written from a Jinja2 template with the same sizes and committed in `designs/cells/sky130/`. `signoff`'s rebuilt check holds the committed netlists to the ones just written.
 
+## The hold amplifier
+
+`designs/holdamp/sky130/` holds the amplifier as sized: `design.toml` (your design choices, the one hand-written input), and the generated `sizes.toml`, `holdamp.spice` (`.subckt holdamp vdd vss inp inn out ibias`) and `bias.spice` (the reference current that the benches feed into ibias). `doc/sizing.rst` describes the circuit, the sizing loop and its results beside the loop bench, and `doc/gmid.rst` the gm/ID tables. The layout of the amplifier is not drawn yet, so `signoff` holds its schematic to the loop rows (items such as `gbw/schematic`), and the rows themselves stay on `signoff/pending`.
+
+| Bench | Prints |
+|---|---|
+| `benches/loop.sp` | `idd_ua`, `gain_db` at 1 Hz, and `gbw_mhz` and `pm_deg` at every unity crossing of the loop gain, measured by double injection in the follower's feedback wire |
+
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` or `make all` | Draws `build/gds/sky130/*.gds` and writes `build/cells/sky130/*.spice` |
-| `make schematics` | Copies the written netlists into `designs/cells/sky130/` for a commit |
 | `make test` | Runs pytest |
+| `make gmid` | Sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at the five corners into `build/gmid/sky130/*.npz` with their plots (about 40 s on 8 cores) |
+| `make holdamp` | Builds the tables and sizes the amplifier into `build/holdamp/sky130/` (about 85 s on 8 cores, of which `ensign-poles size` takes about 50 s) |
+| `make schematics` | Copies the written cell netlists and the sized amplifier into `designs/` for a commit |
 | `make signoff` | Builds and runs `signoff run signoff/holdamp_sky130.toml` |
 | `ensign-poles solve MODEL.toml` | Solves a small-signal model and prints G(s), the form, poles, zeros, GBW and every unity crossing with its phase margin (`builtin:two_stage`, `builtin:folded_cascode` and `builtin:rnmc` are built in, `--set NAME=VALUE` gives a value) |
 | `ensign-poles tables` | Derives the reference's two-stage and three-stage tables from the symbolic results and compares each entry with the reference's |
 | `ensign-poles proof` or `make proof` | Holds the engine's roots and G(jw) to ngspice .pz and .ac over fixed-seed draws of 100 parameter sets of each model |
 | `ensign-poles study` | Compares Fig. 2 with the folded cascode as drawn and finds the gmB/gm1 ratio below which a second unity crossing appears |
+| `ensign-poles gmid --kit sky130 --out DIR [--jobs N]` | Builds the gm/ID tables, at most N ngspice sessions at once (default: the number of cores) |
+| `ensign-poles lookup --tables DIR KIND CORNER --l L --vds V --vsb V (--gm-id X \| --vgs X) QUANTITY...` | Looks up gm/ID table quantities (`gm_id`, `id_w`, `gm_gds`, `ft`, `cgg_w`, any stored one, or `a/b`) at one point |
+| `ensign-poles gmid-slice --tables DIR --corner C --l L --vds V --vsb V --out DIR` | Writes one length, Vds and Vsb of every kind's table as a small text slice, as the tests use |
+| `ensign-poles size --kit sky130 [--out DIR]` | Sizes the amplifier and prints the predicted gain, every crossing with its margin, w0 and Q of the pair and the zeros at every corner and load, and gmB/gm1 at every corner |
 | `ensign-poles layout --cells LIST --out DIR` | Draws the cells of a cell list |
 | `ensign-poles netlist --cells LIST --out DIR` | Writes their schematic netlists |
 
-A wrong kit name, a garbled kit file or cell list, a missing rule or a size the generator cannot draw stops the command with a message that names the cause, and nothing is written.
+A wrong kit name, a garbled kit file, cell list, design file, limits file or gm/ID table, a lookup outside a table's grid, a missing rule or a size the generator cannot draw stops the command with a message that names the cause, and nothing is written.
 
 ## The engine
 
