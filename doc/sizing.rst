@@ -103,7 +103,7 @@ Every device is drawn as whole fingers at the kit's finger width (1 um for nfet_
      - 0.25
      - 19.6 and 19.7
 
-Cc is two cap_mim_m3_1 units of 11.57 by 11.57 um, 0.55 pF at the typical corner, 0.62 pF at cap high and 0.48 pF at cap low. Rc is left out. The reference current is 0.25 uA, and the whole block draws 7.76 uA to 8.10 uA from vdd with it (``supply_current/schematic`` of the sign-off run of 2026-12-25).
+Cc is two cap_mim_m3_1 units of 11.575 by 11.575 um, 0.55 pF at the typical corner, 0.62 pF at cap high and 0.48 pF at cap low. Rc is left out. The reference current is 0.25 uA, and the whole block draws 7.76 uA to 8.10 uA from vdd with it (``supply_current/schematic`` of the sign-off run of 2026-12-25).
 
 The bias network is drawn from kit devices only. The reference current enters MB1, whose gate voltage sets M7, M8, M10 and MB2 by whole-finger ratios. MB2 pulls the reference current out of the PMOS diode MB3, which sets M11 and MB4. MB4 feeds MB5 and MB6, whose gates are tied together. MB6 is in triode, so the cascode gate vcn sits one Vgs of M6 above the drain voltage of MB6, and vx follows that voltage over the corners. In follower operating points at vcm = 0.4 V on 2026-12-25, vx sat at 0.225 V at tt, 0.29 V at ss_hot, 0.18 V at ss_cold, 0.28 V at ff_hot and 0.18 V at ff_cold.
 
@@ -129,7 +129,7 @@ A check that fails stops the command with a message that names the corner and th
    * - gx
      - gds8 + gds2
    * - Cx
-     - cdb8 + cdb2 + csb6 + cgs6
+     - cdb8 + cgd8 + cdb2 + cgd2 + csb6 + cgs6
    * - gm6, gmb6, gds6
      - those of M6 (M5 takes the same in the model)
    * - gm3
@@ -187,16 +187,16 @@ The n-well of the pair is tied to vdd. With the well on the common source, the l
      - 1.40
    * - ss_hot
      - 2.60
-     - 1.40
+     - 1.42
    * - ss_cold
      - 2.60
      - 1.44
    * - ff_hot
      - 2.68
-     - 1.36
+     - 1.38
    * - ff_cold
      - 2.68
-     - 1.38
+     - 1.40
 
 The table below puts the loop that the engine predicts next to the loop bench on the schematic. The predictions are those of ``sizes.toml`` from ``make holdamp``, and the bench figures are those of ``signoff run signoff/holdamp_sky130.toml`` (items ``ROW/schematic``), both run on 2026-12-25. ``sizes.toml`` holds the prediction at every corner and load, with the pair's w0 and Q and the zeros.
 
@@ -216,56 +216,56 @@ The table below puts the loop that the engine predicts next to the loop bench on
      - 94.1 dB
      - 95.0 dB
      - 3.91 MHz
-     - 3.98 MHz
+     - 3.97 MHz
      - 91.7 deg
      - 92.6 deg
    * - tt
      - 5 pF
      - 94.1 dB
      - 95.0 dB
-     - 4.06 MHz
-     - 4.21 MHz
-     - 75.4 deg
+     - 4.07 MHz
+     - 4.20 MHz
+     - 75.3 deg
      - 74.3 deg
    * - ss_hot
      - 1 pF
      - 92.2 dB
      - 92.6 dB
      - 3.00 MHz
-     - 3.14 MHz
+     - 3.13 MHz
      - 93.2 deg
      - 94.2 deg
    * - ss_hot
      - 5 pF
      - 92.2 dB
      - 92.6 dB
-     - 3.12 MHz
-     - 3.33 MHz
+     - 3.13 MHz
+     - 3.32 MHz
      - 80.3 deg
      - 79.6 deg
    * - ff_hot
      - 5 pF
      - 92.0 dB
      - 92.1 dB
-     - 3.93 MHz
+     - 3.94 MHz
      - 4.29 MHz
-     - 69.4 deg
-     - 66.3 deg
+     - 69.3 deg
+     - 66.4 deg
    * - ff_cold
      - 5 pF
      - 95.3 dB
      - 96.2 dB
-     - 5.20 MHz
+     - 5.21 MHz
      - 5.29 MHz
-     - 69.3 deg
+     - 69.2 deg
      - 67.7 deg
 
-Over all 25 corners and loads of that run, the predicted crossing lies within 9 % of the bench's and the predicted phase margin within 3.1 degrees. The model is most optimistic at ff_hot with 5 pF, where the bench's margin of 66.3 degrees is the least of all points. The whole sign-off run met supply_current, dc_gain, gbw, phase_margin and phase_margin_mismatch on the schematic, the last at 65.3 degrees or more in 30 mismatch samples at tt.
+Over all 25 corners and loads of that run, the predicted crossing lies within 8.2 % of the bench's and the predicted phase margin within 2.9 degrees. The model is most optimistic at ff_hot with 5 pF, where the bench's margin of 66.4 degrees is the least of all points. The whole sign-off run met supply_current (7.76 uA to 8.10 uA), dc_gain (92.1 dB or more), gbw (3.13 MHz or more), phase_margin and phase_margin_mismatch on the schematic, the last at 65.4 degrees or more in 30 mismatch samples at tt with CL of 1, 2.2 and 5 pF.
 
 The loop bench
 --------------
 
-``benches/loop.sp`` closes the amplifier as a unity-gain follower and measures the loop gain with Middlebrook's double injection in the form of Tian and others: a voltage source in series with the feedback wire and a current source into out, driven one at a time. It prints ``idd_ua`` at the operating point, ``gain_db`` at 1 Hz and ``gbw_mhz`` and ``pm_deg`` at every unity crossing. ``tests/test_loop_bench.py`` holds it to an open-loop .ac of the same amplifier at tt with CL of 2.2 pF, whose operating point is held by a 1e12 H feedback inductor. In the test run of 2026-12-25 on the sized netlist, the probe gave a crossing of 4.0845 MHz with 87.49 degrees and the open loop 4.0832 MHz with 87.57 degrees, against limits of 3 % and 2 degrees. An earlier run on a provisional sizing with three crossings agreed within 0.8 % and 0.35 degrees at every crossing.
+``benches/loop.sp`` closes the amplifier as a unity-gain follower and measures the loop gain with Middlebrook's double injection in the form of Tian and others: a voltage source in series with the feedback wire and a current source into out, driven one at a time. It prints ``idd_ua`` at the operating point, ``gain_db`` at 1 Hz and ``gbw_mhz`` and ``pm_deg`` at every unity crossing. ``tests/test_loop_bench.py`` holds it to an open-loop .ac of the same amplifier at tt with CL of 2.2 pF, whose operating point is held by a 1e12 H feedback inductor. In the test run of 2026-12-25 on the sized netlist, the probe gave a crossing of 4.0807 MHz with 87.52 degrees and the open loop 4.0794 MHz with 87.59 degrees, against limits of 3 % and 2 degrees. An earlier run on a provisional sizing with three crossings agreed within 0.8 % and 0.35 degrees at every crossing.
 
 What is not done yet
 --------------------
