@@ -126,9 +126,7 @@ def run_session(kit: Kit, session: Session, folder: Path) -> Path:
 def convert(kit: Kit, session: Session, raw: Path) -> dict:
     """The arrays of a table from a sweep's raw file, shaped (L, Vsb, Vds, Vgs), as physical values.
 
-    Capacitances: BSIM4 gives cgg, cgs and cgd without the overlap, and cgs, cgd, cbd and cbs as
-    negative terms of the capacitance matrix, while the junctions come apart as capbd and capbs. The
-    intrinsic terms are not reciprocal, so csb and cgd can come out negative at a few points in triode.
+    The intrinsic capacitances are not reciprocal, so csb and cgd can come out negative at a few points in triode.
     """
     points = grid(kit, session.kind)
     shape = (len(points["vds"]), len(points["vgs"]))
@@ -154,18 +152,22 @@ def convert(kit: Kit, session: Session, raw: Path) -> dict:
             def value(name: str) -> np.ndarray:
                 return trace(f"@m.xm{i}_{j}.m{model}[{name}]")
 
-            table["id"][i, j] = np.abs(value("id"))
-            table["gm"][i, j] = value("gm")
-            table["gds"][i, j] = value("gds")
-            table["gmb"][i, j] = value("gmbs")
-            table["vth"][i, j] = np.abs(value("vth"))
-            table["vdsat"][i, j] = np.abs(value("vdsat"))
-            table["cgg"][i, j] = value("cgg") + value("cgso") + value("cgdo") + value("cgbo")
-            table["cgs"][i, j] = -value("cgs") + value("cgso")
-            table["cgd"][i, j] = -value("cgd") + value("cgdo")
-            table["cdb"][i, j] = value("capbd") - value("cbd")
-            table["csb"][i, j] = value("capbs") - value("cbs")
+            for name, found in physical(value).items():
+                table[name][i, j] = found
     return points | table
+
+
+def physical(value) -> dict:
+    """The stored quantities from BSIM4's operating-point values, `value(name)` giving each one.
+
+    BSIM4 gives cgg, cgs and cgd without the overlap, and cgs, cgd, cbd and cbs as negative terms of the
+    capacitance matrix, while the junctions come apart as capbd and capbs.
+    """
+    return {"id": np.abs(value("id")), "gm": value("gm"), "gds": value("gds"), "gmb": value("gmbs"),
+            "vth": np.abs(value("vth")), "vdsat": np.abs(value("vdsat")),
+            "cgg": value("cgg") + value("cgso") + value("cgdo") + value("cgbo"),
+            "cgs": -value("cgs") + value("cgso"), "cgd": -value("cgd") + value("cgdo"),
+            "cdb": value("capbd") - value("cbd"), "csb": value("capbs") - value("cbs")}
 
 
 def read_raw(path: Path) -> dict[str, np.ndarray]:

@@ -12,6 +12,7 @@ import numpy as np
 from ..gmid.table import load_table
 from ..kit import Kit, load_kit
 from .design import Design, Device, Limits, SizingError, mim_capacitance, mim_side, read_design, read_limits, size_devices
+from . import annotate
 from .headroom import Margin, least, spice_margins, table_margins
 from .operating import point_at
 from .predict import Prediction, gmb_ratio, model_values, predict, second_crossing_ratio, worst, zero_text
@@ -41,6 +42,8 @@ class Result:
     tie: str
     table_margins: list = field(default_factory=list)
     spice_margins: list = field(default_factory=list)
+    passes: int = 1
+    fifth_width: list = field(default_factory=list)      # predictions with M6 at a fifth of its width
 
 
 def load_all_tables(kit: Kit, design: Design, corners) -> dict:
@@ -126,6 +129,50 @@ def choose_tie(design: Design, devices: dict, tables: dict, limits: Limits) -> t
 
 
 FOLLOWING = 0.01    # V, greatest difference of the follower's output from its input
+MAX_PASSES = 6
+SETTLED_GBW = 0.01  # relative move of a crossing between passes
+SETTLED_PM = 0.5    # deg
+
+
+@dataclass
+class Movement:
+    """The largest move of a crossing (relative) and of a phase margin (deg) between two passes."""
+
+    gbw: float
+    pm: float
+
+    @property
+    def settled(self) -> bool:
+        return self.gbw < SETTLED_GBW and self.pm < SETTLED_PM
+
+    def __str__(self) -> str:
+        return f"{100 * self.gbw:.2f} % in crossing and {self.pm:.2f} deg in phase margin"
+
+
+def settling(before: list[Prediction], after: list[Prediction]) -> Movement:
+    """How far the predictions of a pass moved from those of the pass before, point by point."""
+    if [(p.corner, p.load) for p in before] != [(p.corner, p.load) for p in after]:
+        raise SizingError("two passes predicted different corners and loads")
+    gbw = pm = 0.0
+    for old, new in zip(before, after):
+        if len(old.crossings) != len(new.crossings):
+            return Movement(math.inf, math.inf)
+        for (f0, pm0), (f1, pm1) in zip(old.crossings, new.crossings):
+            gbw, pm = max(gbw, abs(f1 / f0 - 1)), max(pm, abs(pm1 - pm0))
+    return Movement(gbw, pm)
+
+
+def fifth_width(kit: Kit, design: Design, limits: Limits, devices: dict, tables: dict, points: dict,
+                candidate: Candidate) -> list[Prediction]:
+    """The loop with M6 at a fifth of its width, its point taken from the tables at the same current."""
+    m6 = devices["M6"]
+    found = []
+    for corner in limits.corners:
+        patched = dict(points[corner.name])
+        patched["M6"] = point_at(tables[m6.kind][corner.name], m6.fingers / 5, m6.current, m6.l, m6.vds, m6.vsb)
+        values = model_values(patched, mim_capacitance(kit, candidate.side, design.units, corner.cap), candidate.rc)
+        found += [predict(values, corner.name, load) for load in design.loads]
+    return found
 
 
 def check_ratios(ratios: dict, margin: float) -> None:
@@ -166,10 +213,30 @@ def size(kit_name: str, design_path: Path | str, out: Path | str, work: Path | s
         device.gm_id = point_at(tables[device.kind][tt], device.fingers, device.current, device.l, device.vds,
                                 device.vsb).values["gm"] / device.current
     points = {corner.name: operating_points(devices, tables, corner.name) for corner in limits.corners}
+    tie, margins = choose_tie(design, devices, tables, limits)
+    check_headroom([(m, m.vin) for m in margins if m.tie == tie], design.margins["saturation_mv"])
 
-    # Cc and Rc, then gmB/gm1 against the second-crossing ratio
-    progress("placing Cc and Rc with the as-drawn model")
+    # first pass from the tables, then passes on the netlist's operating points until the prediction settles
+    progress("pass 1: placing Cc and Rc with the as-drawn model on the tables' operating points")
     candidate = place_compensation(kit, design, limits, points, progress)
+    staged = Path(work) / "views"
+    fingers = {name: device.fingers for name, device in devices.items()}
+    passes = 1
+    while True:
+        if passes == MAX_PASSES:
+            raise SizingError(f"the prediction did not settle in {MAX_PASSES} passes; the last moved by {movement}")
+        passes += 1
+        write_views(Result(kit, design, limits, devices, points, candidate, {}, tie, margins), staged)
+        progress(f"pass {passes}: operating points of the netlist at every corner")
+        points = annotate.operating_points(kit, limits.corners, staged / "holdamp.spice", design.vcm,
+                                           design.currents["reference"], fingers, Path(work), jobs or os.cpu_count() or 1)
+        previous, candidate = candidate, place_compensation(kit, design, limits, points, progress)
+        movement = settling(previous.predictions, candidate.predictions)
+        progress(f"pass {passes}: Cc {candidate.cc * 1e12:g} pF, the prediction moved by {movement}")
+        if movement.settled:
+            break
+
+    # gmB/gm1 against the second-crossing ratio
     ratios = {}
     for corner in limits.corners:
         values = model_values(points[corner.name], mim_capacitance(kit, candidate.side, design.units,
@@ -177,13 +244,10 @@ def size(kit_name: str, design_path: Path | str, out: Path | str, work: Path | s
         ratios[corner.name] = (gmb_ratio(values), second_crossing_ratio(values, design.loads))
     check_ratios(ratios, design.margins["ratio"])
 
-    # n-well tie of the pair from the tables
-    tie, margins = choose_tie(design, devices, tables, limits)
-    result = Result(kit, design, limits, devices, points, candidate, ratios, tie, margins)
-    check_headroom([(m, m.vin) for m in margins if m.tie == tie], design.margins["saturation_mv"])
+    result = Result(kit, design, limits, devices, points, candidate, ratios, tie, margins, passes=passes)
+    result.fifth_width = fifth_width(kit, design, limits, devices, tables, points, candidate)
 
-    # check the input range by ngspice on a netlist in the work folder, then write the views
-    staged = Path(work) / "views"
+    # check the input range by ngspice on the final netlist in the work folder, then write the views
     write_views(result, staged)
     corners = [c for c in limits.corners if c.name in design.headroom_corners]
     progress(f"checking the input range by ngspice at {', '.join(c.name for c in corners)}")
@@ -205,7 +269,7 @@ def sizes_text(result: Result) -> str:
              f"# Generated by `ensign-poles size --kit {kit.name}` from {design.source}, {result.limits.source} and the "
              f"gm/ID tables; do not edit.", "", "[bias]",
              f"ibias_ua = {number(design.currents['reference'] * 1e6)}",
-             f'well_tie = "{result.tie}"', "passes = 1", ""]
+             f'well_tie = "{result.tie}"', f"passes = {result.passes}", ""]
     for name, device in result.devices.items():
         lines += [f"[device.{name}]", f'kind = "{device.kind}"', f"fingers = {device.fingers}",
                   f"w = {number(kit.finger_width(device.kind))}", f"l = {number(device.l)}",
@@ -231,6 +295,10 @@ def sizes_text(result: Result) -> str:
                   f"pm_deg = [{', '.join(number(pm, 3) for _, pm in p.crossings)}]",
                   f"w0_mhz = {number(p.w0 / (2 * math.pi) / 1e6, 3) if math.isfinite(p.w0) else 0}",
                   f"q = {number(p.q, 3) if math.isfinite(p.q) else 0}", f'zeros = "{zero_text(p.zeros)}"', ""]
+    for p in result.fifth_width:
+        lines += ["[[fifth_width]]", f'corner = "{p.corner}"', f"cl_pf = {number(p.load * 1e12)}",
+                  f"gbw_mhz = [{', '.join(number(f / 1e6, 3) for f, _ in p.crossings)}]",
+                  f"pm_deg = [{', '.join(number(pm, 3) for _, pm in p.crossings)}]", ""]
     for margin, level in result.spice_margins:
         lines += ["[[headroom]]", f'corner = "{margin.corner}"', f"vin = {margin.vin:g}", f'device = "{margin.device}"',
                   f"margin_mv = {margin.margin * 1e3:.0f}", f"out = {level:.4f}", ""]
@@ -264,5 +332,9 @@ def report_lines(result: Result) -> list[str]:
     for name, (ratio, threshold) in result.ratios.items():
         found = f"{threshold:.2f}" if threshold is not None else "none down to 0.5"
         lines.append(f"gmB/gm1 at {name}: {ratio:.2f}, second crossing below {found}")
+    for p in result.fifth_width:
+        crossing = ", ".join(f"{f / 1e6:.3f} MHz {pm:.1f} deg" for f, pm in p.crossings) or "none"
+        lines.append(f"M6 at a fifth of its width, {p.corner} at CL {p.load * 1e12:g} pF: {crossing}")
+    lines.append(f"settled after {result.passes} passes")
     return lines
 

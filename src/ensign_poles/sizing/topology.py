@@ -6,6 +6,8 @@ from dataclasses import dataclass
 
 import jinja2
 
+from ..gmid.sweep import source_drain
+
 PORTS = ("vdd", "vss", "inp", "inn", "out", "ibias")
 WELL_TIES = {"vdd": "vdd", "source": "vs"}
 
@@ -67,7 +69,8 @@ def render(kit, sizes: dict, source: str) -> str:
         raise ValueError(f"the sizes table lacks the devices {', '.join(missing)}")
     for role in ROLES:
         size = sizes["device"][role.name]
-        devices.append({"name": role.name, "role": role.about,
+        area, perimeter = source_drain(kit, kit.finger_width(role.kind))
+        devices.append({"name": role.name, "role": role.about, "area": f"{area:.6g}", "perimeter": f"{perimeter:.6g}",
                         "fingers": finger_nets(role, int(size["fingers"]), well_tie), "model": kit.devices[role.kind],
                         "w": f"{kit.finger_width(role.kind):g}", "l": f"{float(size['l']):g}"})
     cc = sizes["cc"]

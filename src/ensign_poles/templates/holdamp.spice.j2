@@ -1,12 +1,13 @@
 * holdamp: the hold amplifier on {{ kit }}
 * Written by `ensign-poles size --kit {{ kit }}` from {{ source }} and the template holdamp.spice.j2; do not edit.
 * PMOS folded cascode (M1 to M8, tail M11), PMOS common source M9 with its sink M10, Cc{% if rc %} and Rc{% endif %} from out into vx,
-* and the bias network MB1 to MB6 fed from ibias. Every finger is an instance of its own.
+* and the bias network MB1 to MB6 fed from ibias. Every finger is an instance of its own, with the source
+* and drain area and perimeter of a finger between two others.
 .subckt holdamp vdd vss inp inn out ibias
 {% for device in devices -%}
 * {{ device.name }}: {{ device.role }}
 {% for nets in device.fingers -%}
-X{{ device.name }}_{{ loop.index }} {{ nets | join(" ") }} {{ device.model }} W={{ device.w }} L={{ device.l }}
+X{{ device.name }}_{{ loop.index }} {{ nets | join(" ") }} {{ device.model }} W={{ device.w }} L={{ device.l }} ad={{ device.area }} as={{ device.area }} pd={{ device.perimeter }} ps={{ device.perimeter }}
 {% endfor -%}
 {% endfor -%}
 * Cc: compensation capacitor, top plate on vx
