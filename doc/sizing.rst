@@ -112,12 +112,15 @@ How the loop sizes
 
 #. The currents come from the budget: a tail of 1.5 uA, 1.5 uA in each common-gate branch, 3 uA in the second stage and 0.25 uA in each of the three bias branches. A tail of 1.5 uA rather than 2 uA raises gmB/gm1, which DR-3 asks for, and leaves the total at 8.25 uA.
 #. Each device has a length, an estimate of its Vds and Vsb, and one rule: a gm/ID at tt, from which ``Table.fingers_for`` takes the whole fingers, a mirror of a reference, whose finger current it copies in a whole ratio, a replica, or a series chain.
-#. The operating point of every device at every corner comes from the tables at its finger current, Vds and Vsb (``sizing/operating.py``). Its values map onto the as-drawn model as the table below gives.
+#. In the first pass, the operating point of every device at every corner comes from the tables at its finger current, Vds and Vsb (``sizing/operating.py``). Its values map onto the as-drawn model as the table below gives.
 #. Cc is stepped from 0.5 pF upward in 0.05 pF steps, each with Rc left out and at its smallest drawable value. The first choice at which every corner and load shows exactly one unity crossing, a gain of 60 dB, a crossing of at least 1.2 times 1 MHz and a phase margin of at least 65 degrees is kept. Cc takes its cap-high value at ss and its cap-low value at ff.
+#. Every later pass writes the netlist, runs an ngspice operating point of the follower at vcm = 0.4 V at every corner (one session a corner, ``sizing/annotate.py``), reads gm, gmb, gds and the BSIM4 capacitances of the first finger of every device, converts them as the gm/ID tables do and multiplies them by the fingers. Cc is placed again on these points. The loop stops when no predicted crossing moves by 1 % or more and no phase margin by 0.5 degree or more from the pass before, and it gives up after six passes with a message and writes nothing. The operating point does not depend on Cc, so the loop settles in the pass after the first one that runs on the netlist.
 #. gmB/gm1 must be at least 1.3 times the ratio below which the as-drawn model shows a second unity crossing at any load, at every corner.
 #. The n-well tie of the pair is chosen from the tables at 0.2 V and 0.6 V at ss_cold and ff_hot, and an ngspice operating point of the follower on the written netlist then confirms that every saturated device keeps 50 mV of vds - vdsat and that the output follows the input within 10 mV.
 
-A check that fails stops the command with a message that names the corner and the figure, and nothing is written to the output folder. The run of ``ensign-poles size`` takes about 50 s on 8 cores, of which the second-crossing search takes most. ``make holdamp`` takes about 85 s with the tables.
+A check that fails stops the command with a message that names the corner and the figure, and nothing is written to the output folder. The run of ``ensign-poles size`` took 73 s on 8 cores on 2026-12-25 (three passes), of which the second-crossing search takes most. ``make gmid`` adds about 40 s.
+
+The netlist gives every finger the source and drain area and perimeter that the tables assume (``ad``, ``as``, ``pd`` and ``ps``), so the schematic carries junction capacitances before the layout exists. Netgen's SKY130 set-up drops these properties from the LVS comparison. MB6 is left out of the operating points, because its chain of fingers has no point in the tables, and the model does not read it.
 
 .. list-table:: Parameters of the as-drawn model from the devices
    :header-rows: 1
@@ -267,7 +270,50 @@ The loop bench
 
 ``benches/loop.sp`` closes the amplifier as a unity-gain follower and measures the loop gain with Middlebrook's double injection in the form of Tian and others: a voltage source in series with the feedback wire and a current source into out, driven one at a time. It prints ``idd_ua`` at the operating point, ``gain_db`` at 1 Hz and ``gbw_mhz`` and ``pm_deg`` at every unity crossing. ``tests/test_loop_bench.py`` holds it to an open-loop .ac of the same amplifier at tt with CL of 2.2 pF, whose operating point is held by a 1e12 H feedback inductor. In the test run of 2026-12-25 on the sized netlist, the probe gave a crossing of 4.0807 MHz with 87.52 degrees and the open loop 4.0794 MHz with 87.59 degrees, against limits of 3 % and 2 degrees. An earlier run on a provisional sizing with three crossings agreed within 0.8 % and 0.35 degrees at every crossing.
 
+Faults that phase margin guards
+-------------------------------
+
+Two planted bugs in ``tests/faults/`` change the schematic, and signoff's faults check simulates ``phase_margin/schematic`` on a copy of the project with each one.
+
+.. list-table:: Loop bench on the patched schematic (``signoff sim ... loop --schematic --samples 0`` on copies of the project, 2026-12-25)
+   :header-rows: 1
+
+   * - Corner and CL
+     - M6 at a fifth of its width, simulated
+     - Same, predicted by the sizing loop
+     - Vx shorted to V1, simulated
+     - Clean design, simulated
+   * - tt, 1 pF
+     - 4.25 MHz, 95.7 deg
+     - 4.16 MHz, 95.8 deg
+     - 3.20 MHz, 45.4 deg
+     - 3.98 MHz, 92.4 deg
+   * - tt, 5 pF
+     - 4.82 MHz, 72.6 deg
+     - 4.67 MHz, 74.8 deg
+     - 1.93 MHz, 27.2 deg
+     - 4.21 MHz, 73.8 deg
+   * - ss_hot, 5 pF
+     - 3.84 MHz, 80.2 deg
+     - 3.73 MHz, 81.2 deg
+     - 1.09 MHz, 64.1 deg
+     - 3.33 MHz, 79.1 deg
+   * - ff_hot, 5 pF
+     - 4.92 MHz, 62.6 deg
+     - 4.84 MHz, 64.4 deg
+     - 0.833 MHz, 79.8 deg
+     - 4.29 MHz, 65.8 deg
+   * - ff_cold, 5 pF
+     - 5.89 MHz, 64.3 deg
+     - 5.72 MHz, 67.5 deg
+     - 2.40 MHz, 25.6 deg
+     - 5.29 MHz, 67.2 deg
+
+``vx_short_pm`` moves every net vx onto v1, and phase margin catches it (25.6 degrees at ff_cold with 5 pF in the faults check). At the hot corners the short puts M2 into deep triode and the gain falls under the 60 dB row as well, so there the margin alone does not catch it.
+
+``cg_fifth_width`` replaces the four 1 um fingers of M6 by one finger of 0.8 um. Over the five corners and CL of 1 pF to 5 pF the loop bench gives 62.6 to 98.2 degrees with one unity crossing at every point, so the 55 degree row does not catch it, and the fault stays on ``signoff/pending`` as a miss. M6 carries 1.5 uA at a gm/ID of 16 to 22 in the clean design, which is weak to moderate inversion, where gm follows the current much more than the width. A fifth of the width raises the current density five times and lowers gmB = gm6 + gmb6 + gds6 by only 27 % to 31 %, so gmB/gm1 falls from 2.37 to 2.49 to 1.68 to 1.89, still above the 1.36 to 1.42 at which the as-drawn model shows a second crossing. The lower gmB lowers the left-half-plane zero near gmB/Cc, which adds phase lead and raises the crossing by 6 % to 15 %, and it lowers w0 of the pair and raises its Q. At 1 pF the zero wins and the margin rises by 2 to 4 degrees. At 5 pF the pair comes near the crossing and the margin moves by -3 to +1 degree. To fail the row, the clean gmB/gm1 would have to sit close to the second-crossing ratio, which the design's margin of 1.3 times that ratio forbids, so the clean design is not moved toward the cliff to catch the fault. The sizing loop's prediction agrees with the patched bench within 3.3 degrees.
+
 What is not done yet
 --------------------
 
-The loop does not yet read the transistor netlist's operating point back into the model (one pass only), and it does not predict the phase margin of the ``cg_fifth_width`` patch. The DC sweep of the input from 0.15 V to 0.65 V and the step bench at ss_cold and ff_hot, which DR-4 also asks for, are not run yet.
+The loop does not yet change currents or widths between passes, only Cc and Rc. The DC sweep of the input from 0.15 V to 0.65 V and the step bench at ss_cold and ff_hot, which DR-4 also asks for, are not run yet. The layout patches of both faults come with the layout.

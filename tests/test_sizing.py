@@ -114,15 +114,19 @@ def test_judge_names_the_failing_corner_and_load():
     assert not ok and text == "phase margin 60.0 deg under 65 deg at ss_hot at CL 5 pF"
 
 
-# checks inside size(), with the tables, the model and ngspice replaced by given figures
+# checks inside size(), with the tables, the model, the netlist's operating points and ngspice replaced
 CANDIDATE = Candidate(0.55e-12, 0.0, 11.575, [], True, "meets every row with margin")
 
 
 @pytest.fixture
 def sizing_run(monkeypatch, tmp_path, devices):
-    """size() on the committed design file with its steps replaced, so that only its own checks run on the figures."""
+    """size() on the committed design file with its steps replaced, so that only its own checks run on the figures.
+
+    The netlist's operating points come back at the first annotation pass with the predictions unmoved, so the
+    loop settles in two passes; write_views is recorded and writes nothing.
+    """
     monkeypatch.chdir(ROOT)
-    written = []
+    written, annotated = [], []
 
     def run(ratios=None, margins=None, spice=None):
         corners = [corner.name for corner in read_limits(LIMITS).corners]
@@ -132,14 +136,23 @@ def sizing_run(monkeypatch, tmp_path, devices):
             margins = [Margin("vdd", "ff_hot", 0.2, "M10", 0.103, "tables")]
         if spice is None:
             spice = [(Margin("vdd", "ff_hot", 0.2, "M10", 0.105, "ngspice"), 0.2002)]
+        candidate = dataclasses.replace(CANDIDATE, predictions=[prediction(corner=name) for name in corners])
+
+        def netlist_points(kit, corners, netlist, vcm, ibias, fingers, folder, jobs):
+            annotated.append((Path(netlist), vcm, ibias, dict(fingers), Path(folder), jobs))
+            return {corner.name: {"corner": corner.name, "source": "netlist"} for corner in corners}
+
         monkeypatch.setattr(loop, "load_all_tables", lambda kit, design, corners: {
             kind: {corner.name: None for corner in corners} for kind in KINDS})
         monkeypatch.setattr(loop, "size_devices", lambda kit, design, tables: copy.deepcopy(devices))
         monkeypatch.setattr(loop, "point_at",
                             lambda table, fingers, current, l, vds, vsb: Point(0.5, {"gm": 15 * current}))
-        monkeypatch.setattr(loop, "operating_points", lambda devices, tables, corner: {"corner": corner})
-        monkeypatch.setattr(loop, "place_compensation", lambda kit, design, limits, points, progress: CANDIDATE)
+        monkeypatch.setattr(loop, "operating_points",
+                            lambda devices, tables, corner: {"corner": corner, "source": "tables"})
+        monkeypatch.setattr(loop.annotate, "operating_points", netlist_points)
+        monkeypatch.setattr(loop, "place_compensation", lambda kit, design, limits, points, progress: candidate)
         monkeypatch.setattr(loop, "model_values", lambda points, cc, rc: points)
+        monkeypatch.setattr(loop, "predict", lambda values, corner, load: prediction(corner=corner, load=load))
         monkeypatch.setattr(loop, "gmb_ratio", lambda values: ratios[values["corner"]][0])
         monkeypatch.setattr(loop, "second_crossing_ratio", lambda values, loads: ratios[values["corner"]][1])
         monkeypatch.setattr(loop, "choose_tie", lambda design, devices, tables, limits: ("vdd", margins))
@@ -147,7 +160,8 @@ def sizing_run(monkeypatch, tmp_path, devices):
         monkeypatch.setattr(loop, "spice_margins", lambda *args, **kwargs: spice)
         return loop.size("sky130", DESIGN / "design.toml", tmp_path / "out", tmp_path / "work", progress=print, jobs=1)
 
-    run.written, run.out = written, tmp_path / "out"
+    run.written, run.annotated = written, annotated
+    run.out, run.staged = tmp_path / "out", tmp_path / "work" / "views"
     return run
 
 
@@ -157,15 +171,23 @@ def test_size_ratio_margin_past(sizing_run):
                                           r"ratio 1\.40, that is 1\.820") as caught:
         sizing_run(ratios={"ff_hot": (bound * (1 - NUDGE), 1.4)})
     print(caught.value)
-    assert sizing_run.written == []
+    assert sizing_run.written == [sizing_run.staged] and len(sizing_run.annotated) == 1
 
 
-def test_size_ratio_margin_inside(sizing_run):
+def test_size_ratio_margin_inside(sizing_run, devices):
     bound = 1.3 * 1.4
     result = sizing_run(ratios={"ff_hot": (bound * (1 + NUDGE), 1.4), "ss_hot": (0.6, None)})
     print("ratios", result.ratios)
+    print("annotated", sizing_run.annotated)
     assert result.ratios["ff_hot"] == (bound * (1 + NUDGE), 1.4)
-    assert len(sizing_run.written) == 2 and sizing_run.written[-1] == sizing_run.out
+    assert sizing_run.written == [sizing_run.staged, sizing_run.staged, sizing_run.out]
+
+    # the ratios are taken on the netlist's operating points of the one annotation pass
+    assert result.passes == 2 and all(points["source"] == "netlist" for points in result.points.values())
+    netlist, vcm, ibias, fingers, folder, jobs = sizing_run.annotated[0]
+    assert len(sizing_run.annotated) == 1 and netlist == sizing_run.staged / "holdamp.spice"
+    assert (vcm, ibias, jobs) == (0.4, pytest.approx(0.25e-6), 1)
+    assert fingers == {name: device.fingers for name, device in devices.items()}
 
 
 @pytest.mark.parametrize("order", ["low_first", "low_last"])
@@ -179,7 +201,7 @@ def test_size_table_saturation_past(sizing_run, order):
     with pytest.raises(SizingError, match=reason) as caught:
         sizing_run(margins=margins)
     print(caught.value)
-    assert sizing_run.written == []
+    assert sizing_run.written == [] and sizing_run.annotated == []
 
 
 def test_size_table_saturation_inside(sizing_run):
@@ -188,7 +210,8 @@ def test_size_table_saturation_inside(sizing_run):
                Margin("source", "ss_cold", 0.2, "M2", 0.0, "tables")]
     result = sizing_run(margins=margins)
     print("tie", result.tie, "margins", result.table_margins)
-    assert result.tie == "vdd" and len(sizing_run.written) == 2 and sizing_run.written[-1] == sizing_run.out
+    assert result.tie == "vdd"
+    assert sizing_run.written == [sizing_run.staged, sizing_run.staged, sizing_run.out]
 
 
 @pytest.mark.parametrize("margin, level, reason", [
@@ -205,12 +228,13 @@ def test_size_ngspice_checks(sizing_run, margin, level, reason):
     print(f"margin {margin * 1e3:.2f} mV, level {level:.4f} V")
     if reason is None:
         result = sizing_run(spice=spice)
-        assert result.spice_margins == spice and sizing_run.written[-1] == sizing_run.out
+        assert result.spice_margins == spice
+        assert sizing_run.written == [sizing_run.staged, sizing_run.staged, sizing_run.out]
     else:
         with pytest.raises(SizingError, match=reason) as caught:
             sizing_run(spice=spice)
         print(caught.value)
-        assert sizing_run.out not in sizing_run.written
+        assert sizing_run.written == [sizing_run.staged, sizing_run.staged]
 
 
 # mirror_fingers: a ratio just off whole and just inside
