@@ -51,7 +51,7 @@ Four findings are serious (DR-1 to DR-4). Each of them keeps its test or run in 
      - The ``cg_fifth_width`` fault cannot fail phase margin with the budgeted sizing. A gmB of 37.5 uS at 1.5 uA puts M6 in weak inversion, where a fifth of the width lowers gm + gmb by only 6 % to 21 % (46.2 uS to 40.3 uS at tt). gmB/gm1 stays near 2 and the phase margin stays above 90 degrees, so the patched design passes and the fault entry fails. A design near the cliff (gmB/gm1 of 1.4) catches the fault, but the as-drawn model then shows a second unity crossing with a phase margin near 40 degrees at ss_hot.
      - serious
      - The inversion level of M6 is a sizing variable. The clean design must meet every row at every corner and in mismatch with no second unity crossing, with gmB/gm1 well above the ratio where a second crossing appears. Within that, M6 is moved toward moderate inversion, where gms follows W, and current is found for it (a smaller tail with a smaller Cc raises gmB/gm1 for the same gmB). The sizing loop predicts the patched phase margin at every corner and load. If no sizing within 10 uA both keeps the clean margins and fails under the patch, the fault stays listed as a miss on ``signoff/pending`` with this analysis. The clean design is not moved toward the cliff to catch the fault.
-     - The sizing loop's prediction of the patched phase margin at all corners and loads. A run of ``signoff sim --schematic`` with the loop bench on the patched schematic at tt, ss_hot and ff_cold for CL of 1, 2.2 and 5 pF. The ``cg_fifth_width`` fault entry in signoff. The first sizing pass on SKY130 keeps gmB/gm1 at 2.60 to 2.68 against a second-crossing ratio of 1.38 to 1.44 and prints both at every corner. The patched margin is not predicted yet.
+     - The sizing loop's prediction of the patched phase margin at all corners and loads. A run of ``signoff sim --schematic`` with the loop bench on the patched schematic at tt, ss_hot and ff_cold for CL of 1, 2.2 and 5 pF. The ``cg_fifth_width`` fault entry in signoff. On the SKY130 schematic all three exist. The sized design keeps gmB/gm1 at 2.37 to 2.49 against a second-crossing ratio of 1.38 to 1.44. With M6 at a fifth of its width the loop bench gives 62.6 to 98.2 degrees, so the fault is not caught and stays listed as a miss with the analysis of ``doc/sizing.rst``. The layout patch and SG13G2 are still to come.
      - Sizing (the patch in the layout comes with layout)
    * - DR-4
 

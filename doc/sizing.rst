@@ -179,26 +179,26 @@ The n-well of the pair is tied to vdd. With the well on the common source, the l
      - 0.6002 V
      - 187 mV (M7)
 
-.. list-table:: gmB/gm1 and the ratio below which a second unity crossing appears (``make holdamp``, 2026-12-25)
+.. list-table:: gmB/gm1 on the netlist's operating points and the ratio below which a second unity crossing appears (``make holdamp``, 2026-12-25)
    :header-rows: 1
 
    * - Corner
      - gmB/gm1
      - Second crossing below
    * - tt
-     - 2.64
+     - 2.45
      - 1.40
    * - ss_hot
-     - 2.60
+     - 2.37
      - 1.42
    * - ss_cold
-     - 2.60
+     - 2.49
      - 1.44
    * - ff_hot
-     - 2.68
+     - 2.40
      - 1.38
    * - ff_cold
-     - 2.68
+     - 2.48
      - 1.40
 
 The table below puts the loop that the engine predicts next to the loop bench on the schematic. The predictions are those of ``sizes.toml`` from ``make holdamp``, and the bench figures are those of ``signoff run signoff/holdamp_sky130.toml`` (items ``ROW/schematic``), both run on 2026-12-25. ``sizes.toml`` holds the prediction at every corner and load, with the pair's w0 and Q and the zeros.
@@ -216,54 +216,54 @@ The table below puts the loop that the engine predicts next to the loop bench on
      - PM bench
    * - tt
      - 1 pF
-     - 94.1 dB
      - 95.0 dB
-     - 3.91 MHz
-     - 3.97 MHz
-     - 91.7 deg
-     - 92.6 deg
+     - 95.0 dB
+     - 4.02 MHz
+     - 3.98 MHz
+     - 92.0 deg
+     - 92.4 deg
    * - tt
      - 5 pF
-     - 94.1 dB
      - 95.0 dB
-     - 4.07 MHz
-     - 4.20 MHz
-     - 75.3 deg
+     - 95.0 dB
+     - 4.22 MHz
+     - 4.21 MHz
      - 74.3 deg
+     - 73.8 deg
    * - ss_hot
      - 1 pF
-     - 92.2 dB
      - 92.6 dB
-     - 3.00 MHz
-     - 3.13 MHz
-     - 93.2 deg
-     - 94.2 deg
+     - 92.6 dB
+     - 3.17 MHz
+     - 3.14 MHz
+     - 93.7 deg
+     - 94.0 deg
    * - ss_hot
      - 5 pF
-     - 92.2 dB
      - 92.6 dB
-     - 3.13 MHz
-     - 3.32 MHz
-     - 80.3 deg
-     - 79.6 deg
+     - 92.6 dB
+     - 3.34 MHz
+     - 3.33 MHz
+     - 79.5 deg
+     - 79.1 deg
    * - ff_hot
      - 5 pF
-     - 92.0 dB
+     - 92.2 dB
      - 92.1 dB
-     - 3.94 MHz
+     - 4.32 MHz
      - 4.29 MHz
-     - 69.3 deg
-     - 66.4 deg
+     - 66.7 deg
+     - 65.8 deg
    * - ff_cold
      - 5 pF
-     - 95.3 dB
      - 96.2 dB
-     - 5.21 MHz
+     - 96.2 dB
+     - 5.30 MHz
      - 5.29 MHz
-     - 69.2 deg
      - 67.7 deg
+     - 67.2 deg
 
-Over all 25 corners and loads of that run, the predicted crossing lies within 8.2 % of the bench's and the predicted phase margin within 2.9 degrees. The model is most optimistic at ff_hot with 5 pF, where the bench's margin of 66.4 degrees is the least of all points. The whole sign-off run met supply_current (7.76 uA to 8.10 uA), dc_gain (92.1 dB or more), gbw (3.13 MHz or more), phase_margin and phase_margin_mismatch on the schematic, the last at 65.4 degrees or more in 30 mismatch samples at tt with CL of 1, 2.2 and 5 pF.
+Over all 25 corners and loads of that run, the predicted crossing lies within 1.3 % of the bench's and the predicted phase margin within 0.95 degree. The prediction is that of the third pass, on the netlist's own operating points. The bench's least margin is 65.8 degrees, at ff_hot with 5 pF. The whole sign-off run met supply_current (7.76 uA to 8.10 uA), dc_gain (92.1 dB or more), gbw (3.14 MHz or more), phase_margin and phase_margin_mismatch on the schematic, the last at 64.3 degrees or more in 30 mismatch samples at tt with CL of 1, 2.2 and 5 pF.
 
 The loop bench
 --------------
@@ -311,7 +311,7 @@ Two planted bugs in ``tests/faults/`` change the schematic, and signoff's faults
 
 ``vx_short_pm`` moves every net vx onto v1, and phase margin catches it (25.6 degrees at ff_cold with 5 pF in the faults check). At the hot corners the short puts M2 into deep triode and the gain falls under the 60 dB row as well, so there the margin alone does not catch it.
 
-``cg_fifth_width`` replaces the four 1 um fingers of M6 by one finger of 0.8 um. Over the five corners and CL of 1 pF to 5 pF the loop bench gives 62.6 to 98.2 degrees with one unity crossing at every point, so the 55 degree row does not catch it, and the fault stays on ``signoff/pending`` as a miss. M6 carries 1.5 uA at a gm/ID of 16 to 22 in the clean design, which is weak to moderate inversion, where gm follows the current much more than the width. A fifth of the width raises the current density five times and lowers gmB = gm6 + gmb6 + gds6 by only 27 % to 31 %, so gmB/gm1 falls from 2.37 to 2.49 to 1.68 to 1.89, still above the 1.36 to 1.42 at which the as-drawn model shows a second crossing. The lower gmB lowers the left-half-plane zero near gmB/Cc, which adds phase lead and raises the crossing by 6 % to 15 %, and it lowers w0 of the pair and raises its Q. At 1 pF the zero wins and the margin rises by 2 to 4 degrees. At 5 pF the pair comes near the crossing and the margin moves by -3 to +1 degree. To fail the row, the clean gmB/gm1 would have to sit close to the second-crossing ratio, which the design's margin of 1.3 times that ratio forbids, so the clean design is not moved toward the cliff to catch the fault. The sizing loop's prediction agrees with the patched bench within 3.3 degrees.
+``cg_fifth_width`` replaces the four 1 um fingers of M6 by one finger of 0.8 um. Over the five corners and CL of 1 pF to 5 pF the loop bench gives 62.6 to 98.2 degrees with one unity crossing at every point, so the 55 degree row does not catch it, and the fault stays on ``signoff/pending`` as a miss. M6 carries 1.5 uA at a gm/ID of 16 to 22 in the clean design, which is weak to moderate inversion, where gm follows the current much more than the width. A fifth of the width raises the current density five times and lowers gmB = gm6 + gmb6 + gds6 by only 27 % to 31 %, so gmB/gm1 falls from 2.37 to 2.49 to 1.68 to 1.89, still above the 1.38 to 1.44 at which the as-drawn model of the clean design shows a second crossing (``sizes.toml``). The lower gmB lowers the left-half-plane zero near gmB/Cc, which adds phase lead and raises the crossing by 6 % to 15 %, and it lowers w0 of the pair and raises its Q. At 1 pF the zero wins and the margin rises by 2 to 4 degrees. At 5 pF the pair comes near the crossing and the margin moves by -3 to +1 degree. To fail the row, the clean gmB/gm1 would have to sit close to the second-crossing ratio, which the design's margin of 1.3 times that ratio forbids, so the clean design is not moved toward the cliff to catch the fault. The sizing loop's prediction agrees with the patched bench within 3.3 degrees.
 
 What is not done yet
 --------------------
