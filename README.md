@@ -37,7 +37,7 @@ Every MOS cell has a dummy gate at each end and a body tap row below the devices
 
 ## The hold amplifier
 
-`designs/holdamp/sky130/` holds the amplifier as sized: `design.toml` (your design choices, the one hand-written input), and the generated `sizes.toml`, `holdamp.spice` (`.subckt holdamp vdd vss inp inn out ibias`) and `bias.spice` (the reference current that the benches feed into ibias). `doc/sizing.rst` describes the circuit, the sizing loop and its results beside the loop bench, and `doc/gmid.rst` the gm/ID tables. The layout of the amplifier is not drawn yet, so `signoff` holds its schematic to the loop rows (items such as `gbw/schematic`), and the rows themselves stay on `signoff/pending`.
+`designs/holdamp/sky130/` holds the amplifier as sized: `design.toml` (your design choices, the one hand-written input), and the generated `sizes.toml`, `holdamp.spice` (`.subckt holdamp vdd vss inp inn out ibias`) and `bias.spice` (the reference current that the benches feed into ibias). `doc/sizing.rst` describes the circuit, the sizing loop and its results beside the loop bench, `doc/gmid.rst` the gm/ID tables, and `doc/prediction.rst` the prediction report. The layout of the amplifier is not drawn yet, so `signoff` holds its schematic to the loop rows (items such as `gbw/schematic`), and the rows themselves stay on `signoff/pending`.
 
 | Bench | Prints |
 |---|---|
@@ -61,6 +61,7 @@ Every MOS cell has a dummy gate at each end and a body tap row below the devices
 | `ensign-poles lookup --tables DIR KIND CORNER --l L --vds V --vsb V (--gm-id X \| --vgs X) QUANTITY...` | Looks up gm/ID table quantities (`gm_id`, `id_w`, `gm_gds`, `ft`, `cgg_w`, any stored one, or `a/b`) at one point |
 | `ensign-poles gmid-slice --tables DIR --corner C --l L --vds V --vsb V --out DIR` | Writes one length, Vds and Vsb of every kind's table as a small text slice, as the tests use |
 | `ensign-poles size --kit sky130 [--out DIR]` | Sizes the amplifier and prints the predicted gain, every crossing with its margin, w0 and Q of the pair and the zeros at every corner and load, and gmB/gm1 at every corner |
+| `ensign-poles report --kit sky130 [--out DIR]` | Holds the engine's prediction to ngspice .pz and .ac of the transistor netlist at every corner and CL 1, 2.2 and 5 pF, beside the reference's Fig. 2 model (`doc/prediction.rst`) |
 | `ensign-poles layout --cells LIST --out DIR` | Draws the cells of a cell list |
 | `ensign-poles netlist --cells LIST --out DIR` | Writes their schematic netlists |
 
