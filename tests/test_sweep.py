@@ -1,0 +1,275 @@
+"""Load sweep: signoff sim output, limits, worst points and the command"""
+
+import csv
+import math
+import os
+import re
+import stat
+from pathlib import Path
+
+import pytest
+
+from ensign_poles.cli import main
+from ensign_poles.sweep import (LOADS, Limit, OutputError, Point, SweepError, judge, read_loads, read_output, read_setup,
+                                run_bench, value_of, worst)
+
+from conftest import CASES
+
+ROOT = Path(__file__).parent.parent
+CONFIG = ROOT / "signoff" / "holdamp_sky130.toml"
+
+
+@pytest.fixture(scope="module")
+def setup():
+    cwd = Path.cwd()
+    os.chdir(ROOT)
+    try:
+        return read_setup(CONFIG.relative_to(ROOT))
+    finally:
+        os.chdir(cwd)
+
+
+def recorded(name: str) -> str:
+    return (CASES / name).read_text()
+
+
+def fake_signoff(folder: Path, script: str) -> Path:
+    """A signoff on the PATH that runs a shell script in place of the real one."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "signoff"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    return folder
+
+
+# the configuration
+def test_setup_reads_the_rows(setup):
+    print("reading", CONFIG.name)
+    assert setup.corners == ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+    assert setup.required["loop"] == ["idd_ua", "gain_db", "gbw_mhz", "pm_deg"]
+    assert setup.required["step"] == ["settle_rise_us", "settle_fall_us"]
+    assert setup.limits["loop.pm_deg"].least == 55 and setup.limits["loop.pm_deg"].most is None
+    assert setup.limits["step.settle_rise_us"].most == 3
+    assert "noise.noise_uvrms" not in setup.limits      # a stretch row gates nothing
+
+
+def test_missing_config_fails(tmp_path):
+    print("a configuration that does not exist")
+    with pytest.raises(SweepError, match="does not exist"):
+        read_setup(tmp_path / "absent.toml")
+
+
+def test_garbled_config_fails(tmp_path):
+    print("a configuration that is not TOML, and one without a limits file")
+    (tmp_path / "garbled.toml").write_text("include = [unclosed\n")
+    with pytest.raises(SweepError, match="not valid TOML"):
+        read_setup(tmp_path / "garbled.toml")
+    (tmp_path / "bare.toml").write_text("[spice]\ninclude = []\n")
+    with pytest.raises(SweepError, match="includes no limits file"):
+        read_setup(tmp_path / "bare.toml")
+
+
+def test_loads():
+    print("load lists")
+    assert read_loads(",".join(LOADS)) == list(LOADS) and len(LOADS) >= 8
+    for bad, message in (("1p,1p", "twice"), ("2p,1p", "rise"), ("1n", "not a capacitance"), ("", "at least one")):
+        with pytest.raises(SweepError, match=message):
+            read_loads(bad)
+
+
+# signoff sim output
+def test_normal_output(setup):
+    print("nine loads of the loop bench at tt")
+    points = read_output(recorded("sweep_loop_normal.out"), "loop", "tt", list(LOADS))
+    assert list(points) == list(LOADS)
+    first, last = points["1p"], points["5p"]
+    assert first.figures == {"idd_ua": [7.9318], "gain_db": [94.991], "gbw_mhz": [3.9777], "pm_deg": [92.396]}
+    assert last.figures["pm_deg"] == [73.767] and last.cload_pf == 5
+    assert not any(judge(point, setup).failed for point in points.values())
+
+
+def test_step_output(setup):
+    print("nine loads of the step bench at tt, with figures that no row names")
+    points = read_output(recorded("sweep_step_normal.out"), "step", "tt", list(LOADS))
+    assert points["5p"].figures["settle_fall_us"] == [1.1113] and points["5p"].figures["sr_fall"] == [0.53403]
+    assert not any(judge(point, setup).failed for point in points.values())
+    value, point = worst(list(points.values()), "step.settle_fall_us", setup.limits["step.settle_fall_us"])
+    assert (value, point.load) == (1.1113, "5p")
+
+
+def test_several_crossings(setup):
+    print("two crossings printed as least..greatest")
+    points = read_output(recorded("sweep_loop_crossings.out"), "loop", "ss_hot", ["1p", "3p"])
+    point = points["1p"]
+    assert point.figures["gbw_mhz"] == [3.1379, 41.5]
+    assert point.figures["pm_deg"] == [-12.25, 94.006]
+    assert value_of(point.figures["pm_deg"], setup.limits["loop.pm_deg"]) == -12.25
+    assert value_of(point.figures["gbw_mhz"], setup.limits["loop.gbw_mhz"]) == 3.1379
+    judge(point, setup)
+    assert point.failed and any("pm_deg -12.25 is below 55" in problem for problem in point.problems)
+
+
+def test_missing_figure_fails(setup):
+    print("a bench that printed no pm_deg")
+    points = read_output(recorded("sweep_loop_missing.out"), "loop", "ss_hot", ["1p", "3p"])
+    for point in points.values():
+        judge(point, setup)
+        assert point.problems == ["pm_deg was not printed"]
+
+
+def test_garbled_output_fails():
+    print("a garbled phase margin")
+    with pytest.raises(OutputError, match=r"line 4 .* the figure 'pm_deg=8S.132' cannot be read"):
+        read_output(recorded("sweep_loop_garbled.out"), "loop", "tt", list(LOADS))
+
+
+def test_failed_run_fails(setup):
+    print("an ngspice error in every run")
+    points = read_output(recorded("sweep_loop_fault.out"), "loop", "ff_cold", ["1p", "5p"])
+    for point in points.values():
+        assert judge(point, setup).failed and point.fault.startswith("ngspice: Error")
+
+
+def test_missed_rows_fail(setup):
+    print("the vx_short_pm fault: phase margin below its row")
+    points = read_output(recorded("sweep_loop_missed.out"), "loop", "tt", ["1p", "3p", "5p"])
+    assert all(judge(point, setup).problems == [f"pm_deg {point.figures['pm_deg'][0]:.5g} is below 55 (phase_margin, "
+                                                 "phase_margin_mismatch)"] for point in points.values())
+
+
+def test_absent_load_fails():
+    print("a load that signoff sim printed no line for")
+    points = read_output(recorded("sweep_loop_crossings.out"), "loop", "ss_hot", ["1p", "2p", "3p"])
+    assert points["2p"].fault == "signoff sim printed no line for this point"
+
+
+def test_unasked_lines_fail():
+    print("lines of a load or corner that were not asked for")
+    with pytest.raises(OutputError, match="cload=3p, which the sweep did not ask for"):
+        read_output(recorded("sweep_loop_crossings.out"), "loop", "ss_hot", ["1p"])
+    with pytest.raises(OutputError, match="of corner ss_hot, where only tt was run"):
+        read_output(recorded("sweep_loop_crossings.out"), "loop", "tt", ["1p", "3p"])
+
+
+# limits, each just past its bound
+@pytest.mark.parametrize("name, inside, outside", [
+    ("loop.idd_ua", 10.0, 10.001), ("loop.gain_db", 60.0, 59.999), ("loop.gbw_mhz", 1.0, 0.999),
+    ("loop.pm_deg", 55.0, 54.999), ("step.settle_rise_us", 3.0, 3.001), ("step.settle_fall_us", 3.0, 3.001)])
+def test_just_past_each_limit(setup, name, inside, outside):
+    print(f"{name}: {inside} meets its row, {outside} does not")
+    limit = setup.limits[name]
+    assert limit.problem(inside) == "" and limit.problem(outside)
+
+
+def test_negative_settling_fails(setup):
+    print("a negative settling time meets a lone max only by being negative")
+    assert "only by being negative" in setup.limits["step.settle_rise_us"].problem(-0.1)
+
+
+def test_negative_among_several_fails(setup):
+    print("a negative settling time among several values is the one that counts")
+    limit = setup.limits["step.settle_fall_us"]
+    assert value_of([-0.1, 0.5], limit) == -0.1 and value_of([0.5, 2.5], limit) == 2.5
+    point = judge(Point("step", "tt", "1p", {"settle_rise_us": [0.5], "settle_fall_us": [-0.1, 0.5]}), setup)
+    assert len(point.problems) == 1 and "only by being negative" in point.problems[0]
+
+
+def test_none_value_fails(setup):
+    print("a figure printed as none")
+    point = judge(Point("step", "tt", "1p", {"settle_rise_us": [math.nan], "settle_fall_us": [1.0]}), setup)
+    assert point.problems == ["settle_rise_us printed no number"]
+
+
+# worst points, in both orders
+def sweep_points(values: list[tuple[str, str, float]], name: str = "pm_deg") -> list[Point]:
+    return [Point("loop", corner, load, {name: [value]}) for corner, load, value in values]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_margin_is_least(setup, order):
+    print("the least phase margin, in either order")
+    points = sweep_points([("tt", "1p", 80.0), ("ff_hot", "5p", 65.75), ("ss_hot", "3p", 70.0)][::order])
+    value, point = worst(points, "loop.pm_deg", setup.limits["loop.pm_deg"])
+    assert (value, point.corner, point.load) == (65.75, "ff_hot", "5p")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_current_is_greatest(setup, order):
+    print("the greatest supply current, in either order")
+    points = sweep_points([("tt", "1p", 7.93), ("ff_hot", "1p", 8.10)][::order], "idd_ua")
+    value, point = worst(points, "loop.idd_ua", setup.limits["loop.idd_ua"])
+    assert (value, point.corner) == (8.10, "ff_hot")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_several_values(setup, order):
+    print("the worst of two crossings at one point against one crossing at another")
+    limit = setup.limits["loop.pm_deg"]
+    points = [Point("loop", "tt", "1p", {"pm_deg": [60.0, 90.0]}), Point("loop", "ss_hot", "5p", {"pm_deg": [62.0]})][::order]
+    value, point = worst(points, "loop.pm_deg", limit)
+    assert (value, point.corner) == (60.0, "tt")
+
+
+def test_worst_skips_failed_points(setup):
+    print("a failed point has no value to be worst")
+    points = [Point("loop", "tt", "1p", fault="ngspice: Error"), *sweep_points([("ss_hot", "1p", 70.0)])]
+    assert worst(points, "loop.pm_deg", setup.limits["loop.pm_deg"])[1].corner == "ss_hot"
+
+
+def test_limit_with_both_bounds():
+    print("a row with both bounds picks the value nearest either")
+    limit = Limit("x", ["row"], "", least=0.0, most=10.0)
+    assert value_of([1.0, 9.5], limit) == 9.5 and value_of([0.2, 9.5], limit) == 0.2
+
+
+# the call of signoff sim
+def test_signoff_error_fails_every_point(setup, tmp_path, monkeypatch):
+    print("signoff sim that stops with exit 2")
+    bin_folder = fake_signoff(tmp_path / "bin", "echo 'SIGNOFF ERROR: there is no bench step; there are: loop'\nexit 2\n")
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    points, _ = run_bench(setup, "step", "tt", ["1p", "5p"], tmp_path / "out", 1)
+    assert [point.fault for point in points] == ["signoff sim exited with 2: SIGNOFF ERROR: there is no bench step; "
+                                                 "there are: loop"] * 2
+
+
+def test_exit_one_without_a_failed_point_fails(setup, tmp_path, monkeypatch):
+    print("signoff sim that exits 1 while every figure is read and within its rows")
+    bin_folder = fake_signoff(tmp_path / "bin", f"cat '{CASES / 'sweep_loop_normal.out'}'\nexit 1\n")
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    points, _ = run_bench(setup, "loop", "tt", list(LOADS), tmp_path / "out", 1)
+    assert all(point.failed and "exited with 1" in point.problems[0] for point in points)
+
+
+def test_missing_signoff_fails(setup, tmp_path, monkeypatch):
+    print("no signoff on the PATH")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    points, _ = run_bench(setup, "loop", "tt", ["1p"], tmp_path / "out", 1)
+    assert points[0].fault == "signoff is not on the PATH"
+
+
+def test_command_writes_its_files(tmp_path, monkeypatch):
+    print("the sweep command with a signoff that runs the loop and has no step bench")
+    script = (f"case \"$3\" in\n  loop) cat '{CASES / 'sweep_loop_normal.out'}'; exit 0;;\n"
+              "  *) echo 'SIGNOFF ERROR: there is no bench step; there are: loop'; exit 2;;\nesac\n")
+    bin_folder = fake_signoff(tmp_path / "bin", script)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "sweep"
+    assert main(["sweep", "--kit", "sky130", "--corners", "tt", "--out", str(out), "--jobs", "1"]) == 1
+    with open(out / "sweep.csv") as stream:
+        assert stream.readline().startswith("# Generated by `ensign-poles sweep --kit sky130 --corners tt")
+        rows = list(csv.DictReader(stream))
+    assert len(rows) == len(LOADS) and all(row["status"] == "fail" for row in rows)
+    assert rows[0]["loop.pm_deg"] == "92.396" and rows[0]["step.settle_rise_us"] == ""
+    assert "step: signoff sim exited with 2" in rows[0]["problems"]
+    text = (out / "sweep.txt").read_text()
+    assert "9 of 18 runs pass" in text
+    assert re.search(r"^loop\.pm_deg +at least 55 +73\.77 +tt +5 +met$", text, re.M)
+    assert re.search(r"^step\.settle_rise_us +at most 3 +none +no point printed it$", text, re.M)
+    assert (out / "sweep.png").stat().st_size > 10_000
+
+
+def test_unknown_kit_fails(capsys):
+    print("a kit that does not exist")
+    assert main(["sweep", "--kit", "nokit"]) == 2
+    assert "nokit" in capsys.readouterr().err

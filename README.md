@@ -42,6 +42,13 @@ Every MOS cell has a dummy gate at each end and a body tap row below the devices
 | Bench | Prints |
 |---|---|
 | `benches/loop.sp` | `idd_ua`, `gain_db` at 1 Hz, and `gbw_mhz` and `pm_deg` at every unity crossing of the loop gain, measured by double injection in the follower's feedback wire |
+| `benches/step.sp` | `settle_rise_us` and `settle_fall_us` to 0.1 % of the 0.4 V step, and the slewing time and peak slew rate of each edge |
+| `benches/psrr.sp` | `psrr_db` at 10 kHz with ripple on vdd |
+| `benches/noise.sp` | `noise_uvrms` at the follower's output from 1 Hz to 1 MHz |
+| `benches/offset.sp` | `offset_mv`, out minus inp at the operating point |
+| `benches/range.sp` | `range_error_mv` over an input sweep from 0.15 V to 0.65 V, for the design runs of `signoff/crossings_sky130.toml` |
+
+`doc/benches.rst` gives every bench's figures at every corner, the load sweep and the runs at the crossings of the specification's ranges.
 
 ## Commands
 
@@ -62,6 +69,7 @@ Every MOS cell has a dummy gate at each end and a body tap row below the devices
 | `ensign-poles gmid-slice --tables DIR --corner C --l L --vds V --vsb V --out DIR` | Writes one length, Vds and Vsb of every kind's table as a small text slice, as the tests use |
 | `ensign-poles size --kit sky130 [--out DIR]` | Sizes the amplifier and prints the predicted gain, every crossing with its margin, w0 and Q of the pair and the zeros at every corner and load, and gmB/gm1 at every corner |
 | `ensign-poles report --kit sky130 [--out DIR]` | Holds the engine's prediction to ngspice .pz and .ac of the transistor netlist at every corner and CL 1, 2.2 and 5 pF, beside the reference's Fig. 2 model (`doc/prediction.rst`) |
+| `ensign-poles sweep --kit sky130` | Runs the loop and step benches through `signoff sim` over CL from 1 pF to 5 pF in nine steps at every corner, and writes a table and a plot to `build/sweep/sky130/` (about 1 minute on 8 cores) |
 | `ensign-poles layout --cells LIST --out DIR` | Draws the cells of a cell list |
 | `ensign-poles netlist --cells LIST --out DIR` | Writes their schematic netlists |
 
