@@ -48,13 +48,13 @@ def progress(text: str) -> None:
     print(f"... {text}", flush=True)
 
 
-def hertz(w: float) -> str:
+def hertz(w: float, digits: int = 4) -> str:
     """An angular frequency in rad/s as Hz with a prefix."""
     f = abs(w) / (2 * math.pi)
     for scale, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1, "")):
         if f >= scale:
-            return f"{f / scale:.4g} {prefix}Hz"
-    return f"{f:.4g} Hz"
+            return f"{f / scale:.{digits}g} {prefix}Hz"
+    return f"{f:.{digits}g} Hz"
 
 
 def solve_model(args) -> int:
@@ -66,7 +66,14 @@ def solve_model(args) -> int:
     from .smallsignal.poles import report, zero_sides
     from .smallsignal.transfer import s, solve
 
-    model = MODELS[args.model[len("builtin:"):]]() if args.model.startswith("builtin:") else read_model(args.model)
+    if args.model.startswith("builtin:"):
+        name = args.model[len("builtin:"):]
+        if name not in MODELS:
+            raise ModelError(f"there is no built-in model '{name}'; the built-in ones are "
+                             f"{', '.join(f'builtin:{known}' for known in MODELS)}")
+        model = MODELS[name]()
+    else:
+        model = read_model(args.model)
     overrides = {}
     for item in args.set or []:
         key, _, value = item.partition("=")
@@ -93,8 +100,11 @@ def solve_model(args) -> int:
     if poles.pair:
         print(f"exact pair of poles 2 and 3: w0 = {hertz(poles.pair.w0)}, Q = {poles.pair.q:.4g}")
     for name, value in poles.approximations.items():
-        shown = f"{value:.4g}" if name == "Q" else hertz(value)
-        print(f"approximation {name} = {shown} (exact {poles.exact[name]:.6g}, error {100 * poles.errors()[name]:.2f} %)")
+        if name == "Q":
+            shown, exact = f"{value:.6g}", f"{poles.exact[name]:.6g}"
+        else:
+            shown, exact = hertz(value, 6), hertz(poles.exact[name], 6)
+        print(f"approximation {name} = {shown} (exact {exact}, error {100 * poles.errors()[name]:.2f} %)")
 
     # margins
     gbw = numeric.adc / numeric.b[1]
