@@ -1,14 +1,17 @@
 """The engine against ngspice .pz and .ac"""
 
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ensign_poles.proof import (COUNT, SEED, ac_errors, draw, judge_ac, judge_roots, pair_roots, prove, prove_set,
-                                summary, table_against_spice, TABLE_TOLERANCE)
+from ensign_poles.proof import (COUNT, SCALE_TO, SEED, ac_errors, draw, judge_ac, judge_roots, pair_roots, prove,
+                                prove_set, summary, table_against_spice, TABLE_TOLERANCE)
+from ensign_poles.smallsignal.network import read_model
 from ensign_poles.smallsignal.transfer import NumericTransfer
-from ensign_poles.spice.linear import linear_netlist
+from ensign_poles.spice import runner
+from ensign_poles.spice.linear import Scaling, frequency_scale, impedance_scale, linear_netlist
 from ensign_poles.spice.runner import SpiceError, parse_pz, read_ac, run_deck
 from ensign_poles.smallsignal.models import two_stage
 
@@ -216,3 +219,171 @@ def test_count_within_one_percent_with_unpaired_roots():
     assert within(pairing) == 2
     assert within(pair_roots([-10.0, -1.0], [-1.001, -10.02])) == 2
     assert within(pair_roots([-1.0], [])) == 0
+
+
+# scaling of the .pz netlist
+LADDER_ROOTS = [(-3 + 5 ** 0.5) / 2 * 1e3, (-3 - 5 ** 0.5) / 2 * 1e3]
+LADDER_SCALINGS = [Scaling(1e3, 1e4), Scaling(1e-2, 1e-3), Scaling(1e3, 1e-3), Scaling(1e-2, 1e4), Scaling(381.966, 2.5e-4)]
+LADDER_IDS = ["frequency-up-impedance-up", "frequency-down-impedance-down", "frequency-up-impedance-down",
+              "frequency-down-impedance-up", "exact-factors"]
+
+
+def ladder():
+    return read_model(CASES / "pz_ladder.toml")
+
+
+def written_values(deck: str) -> dict[str, float]:
+    """Element values of a linear deck by element name."""
+    return {line.split()[0]: float(line.split()[-1]) for line in deck.splitlines() if line[:1] in ("R", "C")}
+
+
+@pytest.mark.parametrize("scaling", LADDER_SCALINGS, ids=LADDER_IDS)
+def test_scaled_ladder_by_hand(scaling):
+    deck = linear_netlist(ladder(), analyses=("pz",), scaling=scaling)
+    values = written_values(deck)
+    print(scaling, values)
+
+    # R times the impedance factor, C times frequency over impedance
+    assert values["RR1"] == pytest.approx(1e3 * scaling.impedance, rel=1e-11)
+    assert values["CC2"] == pytest.approx(1e-6 * scaling.frequency / scaling.impedance, rel=1e-11)
+
+    # roots of R1 R2 C1 C2 s^2 + (R1 C1 + R2 C2 + R1 C2) s + 1 from the written values, scaled back
+    r1, c1, r2, c2 = values["RR1"], values["CC1"], values["RR2"], values["CC2"]
+    roots = scaling.roots(np.roots([r1 * r2 * c1 * c2, r1 * c1 + r2 * c2 + r1 * c2, 1.0]))
+    print("roots scaled back", roots)
+    for found, hand in zip(sorted(roots.real, reverse=True), LADDER_ROOTS):
+        assert abs(found / hand - 1) <= 1e-9
+
+
+@pytest.mark.parametrize("scaling", LADDER_SCALINGS[:4], ids=LADDER_IDS[:4])
+def test_scaled_ladder_against_pz(tmp_path, scaling):
+    run = run_deck(linear_netlist(ladder(), analyses=("pz",), scaling=scaling), tmp_path / "ladder")
+    poles, zeros = parse_pz(run.output, 2, 0)
+    poles = sorted(scaling.roots(poles).real, reverse=True)
+    print(scaling, "poles scaled back", poles)
+    for found, hand in zip(poles, LADDER_ROOTS):
+        assert abs(found / hand - 1) <= 1e-5
+
+
+def test_unit_scaling_leaves_the_netlist_as_it_is():
+    values = dict(BUDGET["two_stage"], COUT=2.25e-12, Rc=1e3)
+    assert linear_netlist(two_stage(), values, scaling=Scaling()) == linear_netlist(two_stage(), values)
+    assert "Scaled" not in linear_netlist(two_stage(), values)
+
+
+def test_scaled_deck_runs_pz_alone():
+    model = ladder()
+    scaled = linear_netlist(model, analyses=("pz",), scaling=Scaling(1e3, 1e-3))
+    print(scaled)
+    assert "pz vs 0 n2 0 vol pz" in scaled and "ac dec" not in scaled
+    assert "times 1000 are the model's roots" in scaled
+    unscaled_ac = linear_netlist(model, analyses=("ac",))
+    assert "ac dec" in unscaled_ac and "pz vs" not in unscaled_ac
+    with pytest.raises(ValueError, match="runs .pz alone"):
+        linear_netlist(model, scaling=Scaling(1e3, 1e-3))
+    for analyses in ((), ("pz", "noise")):
+        with pytest.raises(ValueError, match="one or both of pz, ac"):
+            linear_netlist(model, analyses=analyses)
+
+
+def test_frequency_scale_in_both_orders_and_at_its_rounding():
+    poles = [-1e3, -1e5 + 1e5j, -1e5 - 1e5j]
+    for order in (poles, poles[::-1]):
+        # geometric mean (2e13)^(1/3) = 2.7e4 rad/s
+        assert frequency_scale(order) == 1e4
+        assert frequency_scale(order, target=1e2) == 1e2
+    assert frequency_scale([-3.1e4]) == 1e4 and frequency_scale([-3.2e4]) == 1e5
+    assert frequency_scale([0.0, -2e3]) == 1e3
+
+
+def test_frequency_scale_refuses_bad_poles_and_targets():
+    for poles in ([], [float("nan"), -1.0], [0.0, 0.0], [complex("inf")]):
+        with pytest.raises(ValueError, match="no frequency scale"):
+            frequency_scale(poles)
+    for target in (0.0, -1.0, float("nan"), True):
+        with pytest.raises(ValueError, match="target"):
+            frequency_scale([-1.0], target)
+
+
+def test_impedance_scale_in_both_orders():
+    model = ladder()
+    # 1e-3 S and 1e-5 S: the geometric mean 1e-4 S
+    values = dict(R1=1e3, R2=1e5, C1=1e-6, C2=1e-6)
+    reversed_model = read_model(CASES / "pz_ladder.toml")
+    reversed_model.elements.reverse()
+    assert impedance_scale(model, values) == impedance_scale(reversed_model, values) == 1e-4
+    assert impedance_scale(model) == 1e-3
+
+
+def test_scaling_refuses_bad_factors():
+    for frequency, impedance in ((0.0, 1.0), (1.0, -1e-3), (float("nan"), 1.0), (1.0, float("inf")), (True, 1.0)):
+        with pytest.raises(ValueError, match="must be a positive finite number"):
+            Scaling(frequency, impedance)
+
+
+def test_scaled_pz_on_a_set_that_stalled(tmp_path):
+    # as-drawn set 5 of seed 1: unscaled, .pz prints all six poles and no zero
+    values = draw("folded_cascode", 6, SEED)[5]
+    result = prove_set("folded_cascode", values, tmp_path / "set5", 5, scale_to=SCALE_TO)
+    print(result.scaling, result.failures or "agrees", result.pole_error, result.zero_error)
+    print("unscaled:", result.unscaled_failures)
+    assert any("0 zeros where the model has 4" in failure for failure in result.unscaled_failures)
+    assert result.passed, result.failures
+    assert result.only_after_scaling and "only after scaling [5]" in summary([result])
+
+
+def canned_scaled_run(monkeypatch, case: str):
+    """ngspice as it is, except that the scaled .pz run prints the given case."""
+    real = runner.run_ngspice
+
+    def run(deck, folder, finished, *args, **kwargs):
+        if Path(folder).name != "scaled":
+            return real(deck, folder, finished, *args, **kwargs)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        output = (CASES / case).read_text()
+        (Path(folder) / "run.out").write_text(output)
+        return output
+
+    monkeypatch.setattr(runner, "run_ngspice", run)
+
+
+CANNED = [("pz_scaled_iteration_limit.out", "iteration limit reached"),
+          ("pz_scaled_aberration.out", "numerical aberrations"),
+          ("pz_scaled_one_pole.out", "1 poles where the model has 2"),
+          ("pz_garbled.out", "unreadable .pz line"),
+          ("pz_scaled_outside.out", "1.01 %")]
+
+
+@pytest.mark.parametrize("case, message", CANNED, ids=[case for case, _message in CANNED])
+def test_a_scaled_failure_fails_the_set(tmp_path, monkeypatch, case, message):
+    canned_scaled_run(monkeypatch, case)
+    result = prove_set("ladder", {}, tmp_path / "run", model=ladder(), scale_to=SCALE_TO)
+    print(case, result.failures)
+    assert result.scaling == Scaling(1e3, 1e-3)
+    assert not result.passed and any(message in failure for failure in result.failures)
+    assert result.unscaled_failures == [] and result.broken_by_scaling
+    assert "unscaled it passes" in summary([result]) and "fail that pass unscaled [0]" in summary([result])
+
+
+def test_scaled_roots_just_inside_the_limit_pass(tmp_path, monkeypatch):
+    canned_scaled_run(monkeypatch, "pz_scaled_inside.out")
+    result = prove_set("ladder", {}, tmp_path / "run", model=ladder(), scale_to=SCALE_TO)
+    print(result.failures or "agrees", result.pole_error)
+    assert result.passed and 0.0099 < result.pole_error < 0.01
+
+
+def test_failed_scaled_run_counts_its_roots_scaled_back(tmp_path, monkeypatch):
+    canned_scaled_run(monkeypatch, "pz_scaled_iteration_limit.out")
+    result = prove_set("ladder", {}, tmp_path / "run", model=ladder(), scale_to=SCALE_TO)
+    print(result.failures)
+    assert "it printed 2 poles and 0 zeros, of which 2 and 0 lie within 1 %" in result.failures[0]
+
+
+def test_budget_points_refuse_a_garbled_file():
+    from ensign_poles.proof import budget_points
+
+    assert len(budget_points(BUDGET)) == 20
+    with pytest.raises(ValueError, match="lacks 'wiring'"):
+        budget_points({key: value for key, value in BUDGET.items() if key != "wiring"})
+    with pytest.raises(ValueError, match="none of the models"):
+        budget_points({"loads": [1e-12], "wiring": 0.0, "resistances": [0.0]})

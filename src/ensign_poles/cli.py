@@ -140,14 +140,30 @@ def run_study(args) -> int:
 
 
 def run_proof(args) -> int:
-    from .proof import COUNT, SEED, prove, summary
+    import tomllib
+
+    from .proof import budget_points, prove, prove_set, scaled_note, summary
 
     failed = 0
+    scaled = "unscaled" if args.scale_to is None else f"scaled to {args.scale_to:g} rad/s"
     for name in args.model or ["two_stage", "folded_cascode", "rnmc"]:
-        progress(f"proving {name}: {args.count} sets, seed {args.seed}")
-        results = prove(name, args.count, args.seed, Path(args.out), progress=progress)
+        progress(f"proving {name}: {args.count} sets, seed {args.seed}, {scaled}")
+        results = prove(name, args.count, args.seed, Path(args.out), progress=progress, scale_to=args.scale_to)
         print(summary(results))
         failed += sum(not result.passed for result in results)
+
+    # the fixed cases
+    if args.budget:
+        try:
+            points = budget_points(tomllib.loads(Path(args.budget).read_text()))
+        except (OSError, tomllib.TOMLDecodeError) as problem:
+            raise ValueError(f"budget file {args.budget}: {problem}") from None
+        progress(f"{len(points)} budget cases of {args.budget}, {scaled}")
+        for name, load, resistance, values in points:
+            label = f"{name}-{load * 1e12:g}p-rc{resistance:g}"
+            result = prove_set(name, values, Path(args.out) / "budget" / label, scale_to=args.scale_to)
+            print(f"budget {label}{scaled_note(result)}: {'; '.join(result.failures) or 'agrees'}")
+            failed += not result.passed
     return 1 if failed else 0
 
 
@@ -286,6 +302,8 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--count", type=int, default=100)
     command.add_argument("--seed", type=int, default=1)
     command.add_argument("--out", default="build/proof", help="run folders")
+    command.add_argument("--scale-to", type=float, help="scale the .pz netlists so that the poles sit near this (rad/s)")
+    command.add_argument("--budget", help="a budget file of fixed cases to run as well")
     command.set_defaults(action=run_proof)
     command = commands.add_parser("study", help="zeros, margins and second-crossing ratio of both two-stage models")
     command.set_defaults(action=run_study)

@@ -12,7 +12,7 @@ from scipy.optimize import linear_sum_assignment
 from .smallsignal.models import folded_cascode, rnmc, two_stage
 from .smallsignal.poles import choose_form, report
 from .smallsignal.transfer import NumericTransfer, solve
-from .spice.linear import linear_netlist
+from .spice.linear import Scaling, frequency_scale, impedance_scale, linear_netlist
 from .spice.runner import ROOT, SpiceError, parse_pz, read_ac, run_deck
 
 ROOT_TOLERANCE = 0.01     # relative distance of a .pz root from the engine's
@@ -21,6 +21,7 @@ PHASE_TOLERANCE_DEG = 1.0
 POINTS_PER_DECADE = 20
 COUNT = 100               # parameter sets of each model
 SEED = 1
+SCALE_TO = 1.0            # rad/s where a scaled .pz netlist puts the geometric mean of the poles
 
 # log-uniform ranges of each model's parameters; a quarter of the two-stage sets have no Rc
 RANGES = {
@@ -105,10 +106,20 @@ class SetResult:
     gain_error_db: float = float("nan")
     phase_error_deg: float = float("nan")
     failures: list[str] = field(default_factory=list)
+    scaling: Scaling | None = None             # factors of the .pz netlist, None where it ran unscaled
+    unscaled_failures: list[str] | None = None  # what the set gets with the same .pz run unscaled
 
     @property
     def passed(self) -> bool:
         return not self.failures
+
+    @property
+    def only_after_scaling(self) -> bool:
+        return self.passed and bool(self.unscaled_failures)
+
+    @property
+    def broken_by_scaling(self) -> bool:
+        return not self.passed and self.unscaled_failures == []
 
 
 def judge_roots(kind: str, pairing: Pairing, tolerance: float = ROOT_TOLERANCE) -> list[str]:
@@ -147,8 +158,48 @@ def printed_roots(output: str) -> tuple[np.ndarray, np.ndarray]:
     return np.array(poles), np.array(zeros)
 
 
-def prove_set(name: str, values: dict, folder: Path, index: int = 0, transfer=None, model=None) -> SetResult:
-    """Run .pz and .ac on one parameter set and hold them to the engine."""
+def run_pz(deck: str, folder: Path, scaling: Scaling, engine_poles, engine_zeros, trace: str | None = None):
+    """The roots of one .pz run scaled back to the model's, and its .ac trace where the deck has one.
+
+    A failed run returns its failure instead, with how far the roots it printed got.
+    """
+    try:
+        run = run_deck(deck, folder)
+        poles, zeros = parse_pz(run.output, len(engine_poles), len(engine_zeros))
+        ac = read_ac(run.folder / "ac.raw", trace) if trace else None
+    except SpiceError as error:
+        # say how far the roots it printed got, then fail the set all the same
+        output = (Path(folder) / "run.out").read_text() if (Path(folder) / "run.out").is_file() else ""
+        poles, zeros = (scaling.roots(roots) for roots in printed_roots(output))
+        held = [within(pair_roots(engine_poles, poles)), within(pair_roots(engine_zeros, zeros))]
+        return None, None, None, [f"{error} (it printed {len(poles)} poles and {len(zeros)} zeros, of which "
+                                  f"{held[0]} and {held[1]} lie within 1 % of the engine's "
+                                  f"{len(engine_poles)} and {len(engine_zeros)})"]
+    return scaling.roots(poles), scaling.roots(zeros), ac, []
+
+
+def judge_pz(engine_poles, engine_zeros, spice_poles, spice_zeros, form: str) -> tuple[list[str], float, float]:
+    """Failures of the .pz roots against the engine's, with the worst pole and zero errors."""
+    failures, worst = [], []
+    for kind, ours, theirs in (("pole", engine_poles, spice_poles), ("zero", engine_zeros, spice_zeros)):
+        pairing = pair_roots(ours, theirs)
+        worst.append(pairing.worst)
+        failures += judge_roots(kind, pairing)
+
+    # the real-pole form only where the .pz poles are real and widely separated
+    if form == "real" and choose_form(spice_poles)[0] != "real":
+        failures.append(f"the engine reports widely separated real poles, but .pz gives {choose_form(spice_poles)[1]}")
+    return failures, worst[0], worst[1]
+
+
+def prove_set(name: str, values: dict, folder: Path, index: int = 0, transfer=None, model=None,
+              scale_to: float | None = None) -> SetResult:
+    """Run .pz and .ac on one parameter set and hold them to the engine.
+
+    With scale_to, the .pz netlist is scaled so that the geometric mean of the poles sits near scale_to rad/s
+    and the conductances near 1 S. That run decides the set, the .ac runs on the netlist as it is, and
+    the same .pz run unscaled is kept beside it as unscaled_failures.
+    """
     model = model or MODELS[name]()
     evaluate = transfer or solve(model).compiled()
     result = SetResult(name, index, values)
@@ -156,53 +207,63 @@ def prove_set(name: str, values: dict, folder: Path, index: int = 0, transfer=No
     poles_report = report(numeric)
     result.form = poles_report.form
     engine_poles, engine_zeros = numeric.poles(), numeric.zeros()
+    trace = f"v({model.output})"
 
     # the frequency range holds every root with a decade to spare
     magnitudes = np.abs(np.concatenate([engine_poles, engine_zeros]))
     fstart = magnitudes.min() / (2 * math.pi) / 10
     fstop = magnitudes.max() / (2 * math.pi) * 10
-    deck = linear_netlist(model, values, fstart=fstart, fstop=fstop, points=POINTS_PER_DECADE)
-    try:
-        run = run_deck(deck, folder)
-        spice_poles, spice_zeros = parse_pz(run.output, len(engine_poles), len(engine_zeros))
-        frequency, spice_values = read_ac(run.folder / "ac.raw", f"v({model.output})")
-    except SpiceError as error:
-        # say how far the roots it printed got, then fail the set all the same
-        output = (Path(folder) / "run.out").read_text() if (Path(folder) / "run.out").is_file() else ""
-        poles, zeros = printed_roots(output)
-        held = [within(pair_roots(engine_poles, poles)), within(pair_roots(engine_zeros, zeros))]
-        result.failures.append(f"{error} (it printed {len(poles)} poles and {len(zeros)} zeros, of which "
-                               f"{held[0]} and {held[1]} lie within 1 % of the engine's "
-                               f"{len(engine_poles)} and {len(engine_zeros)})")
-        return result
-
-    # roots within 1 %
-    for kind, ours, theirs in (("pole", engine_poles, spice_poles), ("zero", engine_zeros, spice_zeros)):
-        pairing = pair_roots(ours, theirs)
-        setattr(result, f"{kind}_error", pairing.worst)
-        result.failures += judge_roots(kind, pairing)
-
-    # .ac within 0.1 dB and 1 degree
-    result.gain_error_db, result.phase_error_deg = ac_errors(frequency, spice_values, numeric)
-    result.failures += judge_ac(result.gain_error_db, result.phase_error_deg)
-
-    # the real-pole form only where the .pz poles are real and widely separated
-    if poles_report.form == "real" and choose_form(spice_poles)[0] != "real":
-        result.failures.append(f"the engine reports widely separated real poles, but .pz gives {choose_form(spice_poles)[1]}")
 
     # a widely separated form only where its approximations hold
-    for approximation, error in poles_report.errors().items():
-        if error > 0.10:
-            result.failures.append(f"{approximation} of the {poles_report.form} form is {100 * error:.3g} % off")
+    approximations = [f"{approximation} of the {poles_report.form} form is {100 * error:.3g} % off"
+                      for approximation, error in poles_report.errors().items() if error > 0.10]
+
+    # unscaled, one deck runs both analyses
+    if scale_to is None:
+        deck = linear_netlist(model, values, fstart=fstart, fstop=fstop, points=POINTS_PER_DECADE)
+        spice_poles, spice_zeros, ac, failed = run_pz(deck, folder, Scaling(), engine_poles, engine_zeros, trace)
+        if failed:
+            result.failures = failed
+            return result
+        result.failures, result.pole_error, result.zero_error = judge_pz(
+            engine_poles, engine_zeros, spice_poles, spice_zeros, poles_report.form)
+        result.gain_error_db, result.phase_error_deg = ac_errors(*ac, numeric)
+        result.failures += judge_ac(result.gain_error_db, result.phase_error_deg) + approximations
+        return result
+
+    # scaled, the .ac runs on the netlist as it is
+    common = []
+    try:
+        run = run_deck(linear_netlist(model, values, fstart=fstart, fstop=fstop, points=POINTS_PER_DECADE,
+                                      analyses=("ac",)), Path(folder) / "ac")
+        result.gain_error_db, result.phase_error_deg = ac_errors(*read_ac(run.folder / "ac.raw", trace), numeric)
+        common += judge_ac(result.gain_error_db, result.phase_error_deg)
+    except SpiceError as error:
+        common.append(f".ac run: {error}")
+    common += approximations
+
+    # the scaled .pz decides the set, and the unscaled one is kept beside it
+    def judged(scaling: Scaling, subfolder: str) -> tuple[list[str], float, float]:
+        deck = linear_netlist(model, values, analyses=("pz",), scaling=scaling)
+        spice_poles, spice_zeros, _ac, failed = run_pz(deck, Path(folder) / subfolder, scaling, engine_poles, engine_zeros)
+        if failed:
+            return failed, float("nan"), float("nan")
+        return judge_pz(engine_poles, engine_zeros, spice_poles, spice_zeros, poles_report.form)
+
+    result.scaling = Scaling(frequency_scale(engine_poles, scale_to), impedance_scale(model, values))
+    failed, result.pole_error, result.zero_error = judged(result.scaling, "scaled")
+    result.failures = failed + common
+    result.unscaled_failures = judged(Scaling(), "unscaled")[0] + common
     return result
 
 
-def prove(name: str, count: int, seed: int, folder: Path, progress=None) -> list[SetResult]:
+def prove(name: str, count: int, seed: int, folder: Path, progress=None, scale_to: float | None = None) -> list[SetResult]:
     """The proof of one model: a fixed-seed draw of `count` sets, each run in its own folder."""
     transfer = solve(MODELS[name]()).compiled()
     results = []
     for index, values in enumerate(draw(name, count, seed)):
-        results.append(prove_set(name, values, Path(folder) / f"{name}_{index:04d}", index, transfer))
+        results.append(prove_set(name, values, Path(folder) / f"{name}_{index:04d}", index, transfer,
+                                 scale_to=scale_to))
         if progress and (index + 1) % 25 == 0:
             progress(f"{name}: {index + 1} of {count} sets, {sum(not r.passed for r in results)} failed")
     return results
@@ -222,9 +283,23 @@ def summary(results: list[SetResult]) -> str:
              f"zero {100 * max(finite([r.zero_error for r in results]), default=0):.3g} %, "
              f"gain {max(finite([r.gain_error_db for r in results]), default=0):.3g} dB, "
              f"phase {max(finite([r.phase_error_deg for r in results]), default=0):.3g} deg"]
+    if any(result.scaling for result in results):
+        after = [result.index for result in results if result.only_after_scaling]
+        broken = [result.index for result in results if result.broken_by_scaling]
+        lines.append(f"  scaled .pz: {len(results) - len(failed)} sets pass, {len(after)} of them only after scaling "
+                     f"{after}; {len(broken)} sets fail that pass unscaled {broken}")
     for result in failed:
-        lines.append(f"  set {result.index}: " + "; ".join(result.failures))
+        lines.append(f"  set {result.index}{scaled_note(result)}: " + "; ".join(result.failures))
     return "\n".join(lines)
+
+
+def scaled_note(result: SetResult) -> str:
+    """The factors of a scaled set and whether it passes unscaled."""
+    if result.scaling is None:
+        return ""
+    verdict = "passes" if not result.unscaled_failures else "fails too"
+    return (f" (scaled by {result.scaling.frequency:.3g} rad/s and {result.scaling.impedance:.3g} S; "
+            f"unscaled it {verdict})")
 
 
 TABLE_TOLERANCE = 0.10
@@ -255,3 +330,15 @@ def table_against_spice(values: dict, folder: Path, table=None) -> dict[str, tup
     pair = exact_pair(poles[1], poles[2])
     spice_values = {"wp1": abs(poles[0]), "wp2": pair.w0, "Q": pair.q, "wz1": abs(zeros[0])}
     return {entry: (table_values[entry], float(spice_values[entry])) for entry in table_values}
+
+
+def budget_points(data: dict) -> list[tuple[str, float, float, dict]]:
+    """The fixed cases of a budget file: (model, CL, Rc, values) at each load and resistance."""
+    for key in ("loads", "wiring", "resistances"):
+        if key not in data:
+            raise ValueError(f"the budget file lacks '{key}'")
+    names = [name for name in MODELS if name in data]
+    if not names:
+        raise ValueError(f"the budget file holds none of the models {', '.join(MODELS)}")
+    return [(name, load, resistance, dict(data[name], COUT=load + data["wiring"], Rc=resistance))
+            for name in names for load in data["loads"] for resistance in data["resistances"]]

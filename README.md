@@ -62,7 +62,7 @@ Every MOS cell has a dummy gate at each end and a body tap row below the devices
 | `make signoff` | Builds and runs `signoff run signoff/holdamp_sky130.toml` |
 | `ensign-poles solve MODEL.toml` | Solves a small-signal model and prints G(s), the form, poles, zeros, GBW and every unity crossing with its phase margin (`builtin:two_stage`, `builtin:folded_cascode` and `builtin:rnmc` are built in, `--set NAME=VALUE` gives a value) |
 | `ensign-poles tables` | Derives the reference's two-stage and three-stage tables from the symbolic results and compares each entry with the reference's |
-| `ensign-poles proof` or `make proof` | Holds the engine's roots and G(jw) to ngspice .pz and .ac over fixed-seed draws of 100 parameter sets of each model |
+| `ensign-poles proof` or `make proof` | Holds the engine's roots and G(jw) to ngspice .pz and .ac over fixed-seed draws of 100 parameter sets of each model (`--scale-to W` scales the .pz netlists so that the poles sit near W rad/s, `--budget FILE` adds fixed cases) |
 | `ensign-poles study` | Compares Fig. 2 with the folded cascode as drawn and finds the gmB/gm1 ratio below which a second unity crossing appears |
 | `ensign-poles gmid --kit sky130 --out DIR [--jobs N]` | Builds the gm/ID tables, at most N ngspice sessions at once (default: the number of cores) |
 | `ensign-poles lookup --tables DIR KIND CORNER --l L --vds V --vsb V (--gm-id X \| --vgs X) QUANTITY...` | Looks up gm/ID table quantities (`gm_id`, `id_w`, `gm_gds`, `ft`, `cgg_w`, any stored one, or `a/b`) at one point |
