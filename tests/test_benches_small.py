@@ -1,7 +1,6 @@
 """Supply rejection, noise and offset benches against second simulations and an estimate"""
 
 import math
-import os
 import re
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +12,7 @@ import pytest
 
 from ensign_poles.spice.runner import SpiceError, run_deck
 
+import benchdecks
 from conftest import CASES
 
 ROOT = Path(__file__).parent.parent
@@ -254,14 +254,7 @@ def compose(deck: Path, header: list[str]) -> str:
 
 
 def kit_header() -> list[str]:
-    if not os.environ.get("PDK_ROOT"):
-        raise SpiceError("PDK_ROOT is not set, so the sky130 models cannot be loaded")
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    for path in (library, DESIGN / "bias.spice", DESIGN / "holdamp.spice"):
-        if not path.is_file():
-            raise SpiceError(f"{path} is missing")
-    return [f".lib {library} {CORNER}", f".temp {TEMP}", f".include {DESIGN / 'bias.spice'}",
-            f".include {DESIGN / 'holdamp.spice'}"]
+    return benchdecks.kit_header(CORNER, TEMP)
 
 
 # the parsers

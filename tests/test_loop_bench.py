@@ -1,7 +1,6 @@
 """Loop-gain bench against an open-loop run and linear stand-ins"""
 
 import math
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -12,6 +11,7 @@ import pytest
 
 from ensign_poles.spice.runner import SpiceError, run_deck
 
+import benchdecks
 from conftest import CASES
 
 ROOT = Path(__file__).parent.parent
@@ -104,14 +104,7 @@ def compose(deck: Path, cload: str, header: list[str]) -> str:
 
 
 def kit_header() -> list[str]:
-    if not os.environ.get("PDK_ROOT"):
-        raise SpiceError("PDK_ROOT is not set, so the sky130 models cannot be loaded")
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    for path in (library, DESIGN / "bias.spice", DESIGN / "holdamp.spice"):
-        if not path.is_file():
-            raise SpiceError(f"{path} is missing")
-    return [f".lib {library} {CORNER}", f".temp {TEMP}", f".include {DESIGN / 'bias.spice'}",
-            f".include {DESIGN / 'holdamp.spice'}"]
+    return benchdecks.kit_header(CORNER, TEMP)
 
 
 def read_open_loop(path: Path) -> tuple[np.ndarray, np.ndarray]:
