@@ -171,7 +171,7 @@ def test_gm_id_in_a_rise_takes_the_lowest_vgs(slices):
     wanted = (ratio[start] + bump) / 2
     print(f"rise from {ratio[start]:.4f} at Vgs {stored['vgs'][start]} to {bump:.4f}; asking for {wanted:.4f}")
 
-    # first crossing from the peak upward, by hand
+    # first crossing from the peak upward, found by a plain walk over the stored rows
     k = next(k for k in range(ratio.argmax(), ratio.size - 1) if ratio[k] >= wanted >= ratio[k + 1])
     t = (ratio[k] - wanted) / (ratio[k] - ratio[k + 1])
     expected = stored["vgs"][k] + t * (stored["vgs"][k + 1] - stored["vgs"][k])
