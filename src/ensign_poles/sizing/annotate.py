@@ -15,6 +15,7 @@ from .operating import Point
 from .topology import ROLES
 
 VALUE = re.compile(r"^@m\.xdut\.x(\w+?)_1\.m\S+\[(\w+)\]\s*=\s*(\S+)\s*$", re.I)
+FINISHED = "follower finished"
 
 
 def annotated_roles():
@@ -22,32 +23,55 @@ def annotated_roles():
     return [role for role in ROLES if not role.series]
 
 
-def op_deck(kit: Kit, corner: Corner, netlist: Path, vcm: float, ibias: float) -> str:
-    """The follower at vcm with the BSIM4 values of the first finger of every device printed."""
-    lines = [f"* follower operating point at {vcm} V, {corner.name}", f".lib {model_library(kit)} {corner.process}",
+def follower_deck(kit: Kit, corner: Corner, netlist: Path, vin: float, ibias: float, roles, parameters) -> str:
+    """An operating point of the follower that prints the given BSIM4 values of the first finger of each device."""
+    lines = [f"* follower operating point at {vin} V, {corner.name}", f".lib {model_library(kit)} {corner.process}",
              f".temp {corner.temp:g}", f".include {Path(netlist).resolve()}", f"vdd vdd 0 {corner.vdd:g}",
-             f"vin inp 0 {vcm:g}", f"ib vdd ibias {ibias:.6g}", "xdut vdd 0 inp out out ibias holdamp", ".control",
+             f"vin inp 0 {vin:g}", f"ib vdd ibias {ibias:.6g}", "xdut vdd 0 inp out out ibias holdamp", ".control",
              "set num_threads=1", "op"]
-    for role in annotated_roles():
+    for role in roles:
         device = f"@m.xdut.x{role.name.lower()}_1.m{kit.devices[role.kind]}"
-        lines += [f"print {device}[{name}]" for name in PARAMETERS]
-    lines += ["print v(out)", 'echo "operating point finished"', ".endc", ".end"]
+        lines += [f"print {device}[{name}]" for name in parameters]
+    lines += ["print v(out)", f'echo "{FINISHED}"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def parse_op(output: str, fingers: dict[str, int]) -> dict[str, Point]:
-    """Points of every annotated device from an operating-point run, the first finger's values times the fingers."""
+def op_deck(kit: Kit, corner: Corner, netlist: Path, vcm: float, ibias: float) -> str:
+    """The follower at vcm with every BSIM4 value that the model reads."""
+    return follower_deck(kit, corner, netlist, vcm, ibias, annotated_roles(), PARAMETERS)
+
+
+def read_values(output: str) -> tuple[dict[str, dict[str, float]], float | None]:
+    """The values a follower deck printed, by device and name, and v(out) where it was printed.
+
+    An unreadable or non-finite number raises SpiceError naming the device.
+    """
     found: dict[str, dict] = {}
+    out = None
     for line in output.splitlines():
-        if match := VALUE.match(line.strip()):
+        line = line.strip()
+        if match := VALUE.match(line):
             name, key, text = match.groups()
             try:
                 value = float(text)
             except ValueError:
                 value = math.nan
             if not math.isfinite(value):
-                raise SpiceError(f"unreadable operating point line '{line.strip()}' ({name.upper()})")
+                raise SpiceError(f"unreadable operating point line '{line}' ({name.upper()})")
             found.setdefault(name.upper(), {})[key.lower()] = value
+        elif line.startswith("v(out)"):
+            try:
+                out = float(line.split("=")[1])
+            except (IndexError, ValueError):
+                out = math.nan
+            if not math.isfinite(out):
+                raise SpiceError(f"unreadable output line '{line}'")
+    return found, out
+
+
+def parse_op(output: str, fingers: dict[str, int]) -> dict[str, Point]:
+    """Points of every annotated device from an operating-point run, the first finger's values times the fingers."""
+    found, _ = read_values(output)
     points = {}
     for role in annotated_roles():
         values = found.get(role.name, {})
@@ -67,7 +91,7 @@ def operating_points(kit: Kit, corners: list[Corner], netlist: Path, vcm: float,
     """Points of every annotated device at every corner, one ngspice session a corner, each in its own folder."""
     def work(corner: Corner):
         deck = op_deck(kit, corner, netlist, vcm, ibias)
-        output = run_ngspice(deck, Path(folder) / f"op_{corner.name}", "operating point finished", name="op.spice")
+        output = run_ngspice(deck, Path(folder) / f"op_{corner.name}", FINISHED, name="op.spice")
         return corner.name, parse_op(output, fingers)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:

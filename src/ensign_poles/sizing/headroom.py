@@ -2,15 +2,13 @@
 
 from __future__ import annotations
 
-import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..gmid.sweep import model_library
 from ..kit import Kit
 from ..spice.runner import SpiceError, run_ngspice
+from . import annotate
 from .design import Corner, Design, SizingError
 from .operating import point_at
 from .topology import ROLES
@@ -71,50 +69,21 @@ def table_margins(design: Design, devices: dict, tables: dict, corner: Corner, v
 
 def follower_deck(kit: Kit, corner: Corner, netlist: Path, vin: float, ibias: float) -> str:
     """An operating point of the follower that prints vds and vdsat of one finger of every device."""
-    lines = [f"* follower at {vin} V, {corner.name}", f".lib {model_library(kit)} {corner.process}", f".temp {corner.temp:g}",
-             f".include {netlist.resolve()}", f"vdd vdd 0 {corner.vdd:g}", f"vin inp 0 {vin:g}",
-             f"ib vdd ibias {ibias:.6g}", "xdut vdd 0 inp out out ibias holdamp", ".control", "set num_threads=1", "op"]
-    for role in ROLES:
-        device = f"@m.xdut.x{role.name.lower()}_1.m{kit.devices[role.kind]}"
-        lines.append(f"print {device}[vds] {device}[vdsat]")
-    lines += ["print v(out)", 'echo "follower finished"', ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-VALUE = re.compile(r"^@m\.xdut\.x(\w+?)_1\.m\S+\[(vds|vdsat)\]\s*=\s*(\S+)\s*$", re.I)
+    return annotate.follower_deck(kit, corner, netlist, vin, ibias, ROLES, ("vds", "vdsat"))
 
 
 def parse_follower(output: str) -> tuple[dict[str, float], float]:
     """vds - vdsat of every device (V, both as magnitudes) and the output level of one follower run."""
-    found: dict[str, dict] = {}
-    out = None
-    for line in output.splitlines():
-        line = line.strip()
-        if match := VALUE.match(line):
-            name, key, text = match.groups()
-            try:
-                value = abs(float(text))
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise SpiceError(f"unreadable operating point line '{line}' ({name.upper()})")
-            found.setdefault(name.upper(), {})[key.lower()] = value
-        elif line.startswith("v(out)"):
-            try:
-                out = float(line.split("=")[1])
-            except (IndexError, ValueError):
-                out = math.nan
-            if not math.isfinite(out):
-                raise SpiceError(f"unreadable output line '{line}'")
-    missing = [role.name for role in ROLES if set(found.get(role.name, {})) != {"vds", "vdsat"}]
+    found, out = annotate.read_values(output)
+    missing = [role.name for role in ROLES if not {"vds", "vdsat"} <= set(found.get(role.name, {}))]
     if missing or out is None:
         raise SpiceError(f"the follower's operating point lacks {', '.join(missing) or 'v(out)'}")
-    return {name: values["vds"] - values["vdsat"] for name, values in found.items()}, out
+    return {role.name: abs(found[role.name]["vds"]) - abs(found[role.name]["vdsat"]) for role in ROLES}, out
 
 
 def run_follower(kit: Kit, corner: Corner, netlist: Path, vin: float, ibias: float, folder: Path) -> tuple[dict, float]:
     deck = follower_deck(kit, corner, netlist, vin, ibias)
-    return parse_follower(run_ngspice(deck, folder, "follower finished", name="follower.spice"))
+    return parse_follower(run_ngspice(deck, folder, annotate.FINISHED, name="follower.spice"))
 
 
 def spice_margins(kit: Kit, corners: list[Corner], netlist: Path, inputs: list[float], ibias: float, folder: Path,

@@ -43,7 +43,6 @@ PZ_HANG_SECONDS = 900
 
 PZ_FINISHED = "pz finished"
 AC_FINISHED = "ac finished"
-OP_FINISHED = "operating point finished"
 
 
 class ReportError(ValueError):
@@ -477,7 +476,7 @@ def run_points(setup: Setup, points: list[tuple[Corner, float]], folder: Path, j
 
     def op_work(corner: Corner):
         deck = annotate.op_deck(setup.kit, corner, setup.netlist, setup.vcm, setup.ibias)
-        output = run_ngspice(deck, folder / "op" / corner.name, OP_FINISHED, name="op.spice")
+        output = run_ngspice(deck, folder / "op" / corner.name, annotate.FINISHED, name="op.spice")
         return annotate.parse_op(output, setup.fingers)
 
     def pz_work(corner: Corner, load: float):
