@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan found nine faults in the hold amplifier and its engine (DR-1 to DR-9). The table below gives the case that fails for each finding, its severity, the fix adopted in the plan and the test or run that covers it. No limit of the specification was eased by any fix.
+The design review of the plan found nine faults in the hold amplifier and its engine (DR-1 to DR-9), and a second reading found two more (DR-10 and DR-11). The table below gives the case that fails for each finding, its severity, the fix adopted in the plan and the test or run that covers it. No limit of the specification was eased by any fix.
 
 Every row has a key of the form ``review:DR-N`` (``review:DR-1`` and so on), which the ``review:*`` row of ``signoff/pending`` covers. A row stays open on ``signoff/pending`` until its test or run exists. CI prints ``signoff/pending`` last in every run, and you can read its ``review:*`` rows as the findings whose test or run is still missing.
 
@@ -102,31 +102,41 @@ Four findings are serious (DR-1 to DR-4). Each of them keeps its test or run in 
      - The time taken by ``make gmid`` and by the sizing loop, stated in the closing note and the user guide. On SKY130 one session for each kind and corner loads the models once, and ``doc/gmid.rst`` and ``doc/sizing.rst`` give the times.
      - Sizing
 
-Cases from a second review
---------------------------
+Later findings
+--------------
 
-Two more cases were found by reading the plan. Nothing was simulated for either of them. Each names the part it belongs to and the rule that part must follow. A third case was found by the engine's own tests.
+Two more findings came from a second reading of the plan after the engine was built (DR-10 and DR-11). Nothing was simulated for either of them when they were found. Each row names the part it belongs to, the fix and the test or run that covers it, and its key is ``review:DR-N`` as above.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 33 15
+   :widths: 9 30 7 28 20 10
 
-   * - Case
+   * - Finding and key
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Test or run
      - Part
-     - Rule
-     - Status
-   * - The Verilog-A view of G(s) would carry the load inside it. The plan takes COUT as Cgd9 + Cgd10 + CL, as Table I does, so G(s) holds for one CL only. A check at one point with 1 pF passes, yet a user who connects 5 pF gets the wrong phase margin and settling time. With an ideal voltage output the view ignores the load. With an output resistance it adds its built-in 1 pF to the real load. In the amplifier the complex pair moves roughly as sqrt(gm2 gmB/(C1 CL)) (equation (17)), and it falls about 2.2 times from 1 pF to 5 pF.
+   * - DR-10
+
+       ``review:verilog_a_load``
+     - The Verilog-A view of G(s) would carry the load inside it. The plan takes COUT as Cgd9 + Cgd10 + CL, as Table I does, so G(s) holds for one CL only. A check at one point with 1 pF passes, yet a user who connects 5 pF gets the wrong phase margin and settling time. With an ideal voltage output the view ignores the load. With an output resistance it adds its built-in 1 pF to the real load. In the amplifier the complex pair moves roughly as sqrt(gm2 gmB/(C1 CL)) (equation (17)), and it falls about 2.2 times from 1 pF to 5 pF.
+     - serious
+     - The view is written as the as-drawn node equations with a real output pin and CL left outside it.
+     - The view against the transistor netlist at CL of 1 pF and 5 pF. Not built yet, because the hand-over views come with the layout. The row stays on ``signoff/pending`` as ``review:verilog_a_load``.
      - The hand-over views, brought with layout
-     - Write the view as the as-drawn node equations with a real output pin and CL left outside it. Compare the view with the transistor netlist at both 1 pF and 5 pF.
-     - Not built yet. Listed on ``signoff/pending`` under ``review:verilog_a_load``.
-   * - The fixed form of the engine, ADC (1 + a1 s)/(1 + b1 s + b2 s^2 + b3 s^3), cannot hold the as-drawn model. That model has an LHP zero and an RHP zero, and it has a mirror pole besides the poles at V1, Vx and out, so it needs at least a2 and b4. Cutting it down to the cubic does harm. Take a well-separated dominant pole, a pair of Q = 1.5 at w0 and a mirror pole at w0. The terms of the mirror pole raise both b2 and b3, and sqrt(b1 b3)/b2 gives a Q of 0.77, which the 10 % check rejects. The plan allows exact roots alone only when the dominant pole is not separated, and here it is separated, which leaves the engine no form that it may report.
-     - The engine
+   * - DR-11
+
+       ``review:DR-11``
+     - The fixed form of the engine, ADC (1 + a1 s)/(1 + b1 s + b2 s^2 + b3 s^3), cannot hold the as-drawn model. That model has an LHP zero and an RHP zero, and it has a mirror pole besides the poles at V1, Vx and out, so it needs at least a2 and b4. Cutting it down to the cubic does harm. Take a well-separated dominant pole, a pair of Q = 1.5 at w0 and a mirror pole at w0. The terms of the mirror pole raise both b2 and b3, and sqrt(b1 b3)/b2 gives a Q of 0.77, which the 10 % check rejects. The plan allows exact roots alone only when the dominant pole is not separated, and here it is separated, which leaves the engine no form that it may report.
+     - serious
      - The transfer module returns a numerator and a denominator of any order. For the as-drawn model, the poles, Q, zeros and phase margin come from the exact roots and from G(jw). The closed forms stay for the models that fit them. Note that the reference's three-stage RNMC model (Section IV, Table III) has four poles and two zeros, so it needs the general order as well.
-     - Fixed. The engine returns numerator and denominator of any order, and the as-drawn model (six poles and four zeros, five and four with Rc = 0) takes the exact form, with the exact w0 and Q of its second and third poles. ``tests/test_network.py`` checks the orders.
+     - Fixed. The engine returns numerator and denominator of any order, and the as-drawn model (six poles and four zeros, five and four with Rc = 0) takes the exact form, with the exact w0 and Q of its second and third poles. ``test_model_orders`` in ``tests/test_network.py`` checks the orders, and the as-drawn proof cases hold the exact roots to ngspice .pz of the linear netlist (``test_as_drawn_zeros_against_pz`` and the as-drawn sets of ``tests/test_proof.py``). The sympy figures of the case are given below.
+     - The engine
 
-The third case is the bound of the complex-pair form. p1/(Q w0) at most 0.1 keeps wp1 and w0 within 10 %, but not Q when Q is high. With r = p1/w0 the approximation sqrt(b1 b3)/b2 is Q sqrt(1 + r/Q)/(1 + Q r), so a pair of Q 2 at p1/(Q w0) = 0.0995 gives 1.50, 25 % low. The engine checks every approximation against the exact roots before it reports it, so this case falls back to the exact roots with a statement of the miss (``test_high_q_pair_inside_the_bound_falls_back`` in ``tests/test_forms.py``). The rule is kept as the design review fixed it.
+A third case was found by the engine's own tests. It is the bound of the complex-pair form. p1/(Q w0) at most 0.1 keeps wp1 and w0 within 10 %, but not Q when Q is high. With r = p1/w0 the approximation sqrt(b1 b3)/b2 is Q sqrt(1 + r/Q)/(1 + Q r), so a pair of Q 2 at p1/(Q w0) = 0.0995 gives 1.50, 25 % low. The engine checks every approximation against the exact roots before it reports it, so this case falls back to the exact roots with a statement of the miss (``test_high_q_pair_inside_the_bound_falls_back`` in ``tests/test_forms.py``). The rule is kept as the design review fixed it.
 
-The numbers of the second case were computed with sympy. The denominator (1 + s/p1)(1 + s/(Q w0) + s^2/w0^2)(1 + s/w0) was expanded with p1 = 1e-3 w0, Q = 1.5 and w0 = 1. The column without the mirror pole drops the last factor.
+The numbers of DR-11 were computed with sympy. The denominator (1 + s/p1)(1 + s/(Q w0) + s^2/w0^2)(1 + s/w0) was expanded with p1 = 1e-3 w0, Q = 1.5 and w0 = 1. The column without the mirror pole drops the last factor.
 
 .. list-table::
    :header-rows: 1
@@ -154,4 +164,4 @@ The numbers of the second case were computed with sympy. The denominator (1 + s/
      - 0.775 w0
      - 1.0003 w0
 
-With the mirror pole, the cubic truncation reports a pair of Q 0.775 at 0.775 w0 where the exact roots hold a pair of Q 1.5 at w0 and a real pole at w0. The computed 0.775 matches the value of about 0.77 given in the case.
+With the mirror pole, the cubic truncation reports a pair of Q 0.775 at 0.775 w0 where the exact roots hold a pair of Q 1.5 at w0 and a real pole at w0. The computed 0.775 matches the value of about 0.77 given in DR-11.

@@ -151,11 +151,13 @@ The slices in ``tests/cases/gmid_slice`` hold L = 1 um, Vds = 0.4 V and Vsb = 0 
 Lookups
 -------
 
-A lookup first interpolates the whole Vgs curve of the quantity to the requested L, Vsb and Vds. The interpolation is multilinear in log(L), Vsb and Vds, because the lengths are spaced by ratios. Ratios such as gm/ID are formed at the grid points before this interpolation. The curve is then read at the requested Vgs, linearly between the two stored points around it.
+A lookup takes the Vgs curve of the quantity at the requested length, which must be one of the table's grid lengths, and interpolates it bilinearly to the requested Vsb and Vds. Ratios such as gm/ID are formed at the grid points before this interpolation. The curve is then read at the requested Vgs, linearly between the two stored points around it.
+
+A length that is not a grid length (by more than 1e-9 um) is refused, and the message lists the table's lengths. Lengths are not interpolated, because the SKY130 models are binned in L and a value between two grid lengths can lie far from the model at that length. For pfet_01v8_lvt at L = 0.7 um, tt, Vds = 0.6 V and Vsb = 0, id_w interpolated in log(L) between the rows of 0.5 um and 1 um lay 8 % (Vgs = 1.2 V) to 102 % (Vgs = 0.2 V) above a lone ``.op`` of one 2.5 um finger, and 61 % above it at Vgs = 0.4 V, while gm/ID lay 1.3 % to 2.9 % below. These figures were printed by ``.venv/bin/python -m pytest -q -s tests/test_gmid_lengths.py -k lone_op`` on 2026-12-25, and the same comparison against the tables of ``make gmid`` gave the same figures. To size a device at another length, add the length to the ``[gmid]`` lengths of the kit and rebuild the tables with ``make gmid``.
 
 Against gm/ID the lookup walks up in Vgs from the peak of the gm/ID curve and takes the first segment where gm/ID falls to the requested value, with linear interpolation inside that segment. The peak lies at Vgs = 0 on most curves and never above Vgs = 0.33 V. Values above the peak or below the lowest gm/ID past the peak are outside the table. pfet_01v8 rises again in gm/ID over part of moderate inversion (at L = 1 um and tt from 17.37 to 17.45 S/A between Vgs = 0.86 V and 0.92 V), so a gm/ID there is reached at more than one Vgs, and the lookup takes the lowest of them.
 
-The sizing works from currents instead. ``sizing.operating.point_at(table, fingers, current, l, vds, vsb)`` finds the Vgs where one finger carries current/fingers, by interpolation in log(id_w), and returns every stored value at that Vgs, times the number of fingers for the extensive ones. Since id_w rises with Vgs over the whole curve, this is not affected by the rise of pfet_01v8. ``Table.fingers_for`` rounds the width for a current and a gm/ID up to whole fingers and gives the gm/ID of the rounded device.
+The sizing works from currents instead. ``sizing.operating.point_at(table, fingers, current, l, vds, vsb)`` finds the Vgs where one finger carries current/fingers, by interpolation in log(id_w), and returns every stored value at that Vgs, times the number of fingers for the extensive ones. Since id_w rises with Vgs over the whole curve, this is not affected by the rise of pfet_01v8. ``Table.fingers_for`` rounds the width for a current and a gm/ID up to whole fingers and gives the gm/ID of the rounded device. ``ensign-poles size`` refuses a design file whose device length is not a grid length of the device's kind, and the message names the device.
 
 Every failure raises ``GmidError`` with the cause, and the command line prints it after ``ensign-poles:`` and exits with status 2.
 
@@ -164,8 +166,10 @@ Every failure raises ``GmidError`` with the cause, and the command line prints i
 
    * - Case
      - Message
-   * - L, Vds, Vsb or Vgs outside the grid (by more than 1e-9)
-     - ``L = 0.15 um is outside gm/ID table pfet_lvt tt (sky130), which holds 0.35 to 8 um``
+   * - L that is not a grid length (by more than 1e-9 um), between two of them or beyond the first or the last
+     - ``L = 0.7 um is not a length of gm/ID table pfet_lvt tt (sky130); its lengths are 0.35, 0.5, 1, 2, 4, 8 um; lengths are not interpolated, because ...``
+   * - Vds, Vsb or Vgs outside the grid (by more than 1e-9)
+     - ``Vds = 1.9 V is outside gm/ID table pfet_lvt tt (sky130), which holds 0.05 to 1.8 V``
    * - gm/ID above the peak or below the lowest value past it
      - ``gm/ID = 30 S/A is outside gm/ID table pfet_lvt tt (sky130) at L = 1 um, Vds = 0.6 V, Vsb = 0 V, which holds 0.8389963415 to 23.65875787 S/A from its peak upward in Vgs``
    * - unknown kind
@@ -473,4 +477,6 @@ Every largest value lies at Vgs = 0, the first point of the grid, except pfet_01
 
 The same file feeds the conversion raw files with a vector missing, a garbled header, data cut short and a grid that differs from the kit's, and runs a session without the model library or with a library that lacks the models. Each must fail with its cause.
 
-``tests/test_gmid_table.py`` runs on the committed slices (37 tests). It holds lookups at a stored row to the row, interpolation between two rows and across a cube of L, Vsb and Vds to values worked from the rows, the lowest-Vgs rule on the rise of pfet_01v8, the ends of every axis and of the gm/ID range and points 1e-6 beyond them, the worst corner in both orders, the rounding to whole fingers just past a step, and the failures of the table above.
+``tests/test_gmid_table.py`` runs on the committed slices (37 tests). It holds lookups at a stored row to the row, interpolation between two rows and across a square of Vsb and Vds at a grid length to values worked from the rows, the refusal of lengths between two grid lengths, the lowest-Vgs rule on the rise of pfet_01v8, the ends of every axis and of the gm/ID range and points 1e-6 beyond them, the worst corner in both orders, the rounding to whole fingers just past a step, and the failures of the table above.
+
+``tests/test_gmid_lengths.py`` (28 tests) runs mostly on the committed slices, repeated at the kit's lengths. It takes every grid length and points within 1e-9 um of it, and refuses points 2e-9 um on either side, lengths below the first and above the last, and L = 0.7 um on every path that takes a length and on the command line. ``write_slices`` must write no slice when one kind lacks the length. The file also holds the lengths of the design file to the kit's grid and runs the lone ``.op`` comparison of the section on lookups.

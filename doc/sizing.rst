@@ -96,7 +96,7 @@ Every device is drawn as whole fingers at the kit's finger width (1 um for nfet_
      - 0.25 each
      - 15.2 to 18.9
    * - MB5, MB6
-     - cascode bias: MB5 is a diode at the finger current of M6, and MB6 (five fingers in series) works in triode and sets the replica of vx
+     - cascode bias: MB5 is a diode of one finger of M6's size at the reference current, and MB6 (five fingers in series) works in triode and sets the replica of vx
      - nfet_01v8
      - 1 and 5
      - 1 and 8
@@ -106,6 +106,8 @@ Every device is drawn as whole fingers at the kit's finger width (1 um for nfet_
 Cc is two cap_mim_m3_1 units of 11.575 by 11.575 um, 0.55 pF at the typical corner, 0.62 pF at cap high and 0.48 pF at cap low. Rc is left out. The reference current is 0.25 uA, and the whole block draws 7.76 uA to 8.10 uA from vdd with it (``supply_current/schematic`` of the sign-off run of 2026-12-25).
 
 The bias network is drawn from kit devices only. The reference current enters MB1, whose gate voltage sets M7, M8, M10 and MB2 by whole-finger ratios. MB2 pulls the reference current out of the PMOS diode MB3, which sets M11 and MB4. MB4 feeds MB5 and MB6, whose gates are tied together. MB6 is in triode, so the cascode gate vcn sits one Vgs of M6 above the drain voltage of MB6, and vx follows that voltage over the corners. In follower operating points at vcm = 0.4 V on 2026-12-25, vx sat at 0.225 V at tt, 0.29 V at ss_hot, 0.18 V at ss_cold, 0.28 V at ff_hot and 0.18 V at ff_cold.
+
+Note that MB5 is not at M6's finger current. The replica rule gives MB5 the whole fingers of M6's size nearest to the ratio of its current to M6's, which is one finger at 0.25 uA, while each of M6's four fingers carries 0.375 uA by the budget. In follower operating points at vcm = 0.4 V (the sized netlist of this guide, one ngspice .op a corner), each M6 finger carried 0.33 to 0.35 uA and MB5 0.25 to 0.26 uA, so MB5's Vgs was 12 to 14 mV below M6's and vcr sat 12 to 15 mV above vx at every corner. The cascode gate therefore sets vx slightly below the drain voltage of MB6, which the headroom check sees, because it reads vx from the same operating points.
 
 How the loop sizes
 ------------------

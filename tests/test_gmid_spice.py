@@ -1,7 +1,6 @@
 """gm/ID sweep against ngspice and hand figures"""
 
 import dataclasses
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,11 +12,12 @@ from ensign_poles.gmid import sweep
 from ensign_poles.gmid.sweep import GmidError, Session, build_tables, convert, read_corners, read_raw, run_session
 from ensign_poles.kit import KitError
 from ensign_poles.spice.runner import SpiceError, run_deck
+from ensign_poles.cores import core_count
 
 LIMITS = Path(__file__).parent.parent / "signoff" / "holdamp_sky130.limits.toml"
 CORNERS = read_corners(LIMITS)
 KINDS = ("nfet", "pfet", "pfet_lvt")
-JOBS = os.cpu_count() or 1
+JOBS = core_count()
 
 # the point of the second simulation, in um and V, and its gm/ID window in 1/V
 LENGTH, VDS, VSB = 1.0, 0.4, 0.3

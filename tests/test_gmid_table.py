@@ -101,7 +101,7 @@ def test_an_array_of_points(slices):
     assert found[1] == pytest.approx(table.lookup("gm_id", L, VDS, VSB, vgs=0.6))
 
 
-def test_multilinear_in_log_length(slices):
+def test_bilinear_in_vsb_and_vds_and_no_length_between(slices):
     # a grid of two points in L, Vsb and Vds whose gm grows by a known factor at each corner of the cube
     base = slices["nfet"]
     i, j, k = np.meshgrid([0, 1], [0, 1], [0, 1], indexing="ij")
@@ -112,13 +112,17 @@ def test_multilinear_in_log_length(slices):
     table = dataclasses.replace(base, l=np.array([0.5, 2.0]), vsb=np.array([0.0, 0.6]), vds=np.array([0.2, 0.6]),
                                 arrays=arrays)
     gm = base.lookup("gm", L, VDS, VSB, vgs=0.6)
-    print("cube of gm factors 1 to 8 around L = 1 um, Vsb = 0.3 V, Vds = 0.4 V")
+    print("cube of gm factors 1 to 8 at L = 0.5 and 2 um, Vsb = 0 and 0.6 V, Vds = 0.2 and 0.6 V")
 
-    # 1 um is halfway from 0.5 um to 2 um in log(L), so the mean of the eight corners
-    assert table.lookup("gm", 1.0, 0.4, 0.3, vgs=0.6) == pytest.approx(4.5 * gm, rel=1e-12)
+    # the mean of the four corners of the square at L = 2 um, and a quarter of the way along Vds at 0.5 um
+    assert table.lookup("gm", 2.0, 0.4, 0.3, vgs=0.6) == pytest.approx(5 * gm, rel=1e-12)
     assert table.lookup("gm", 2.0, 0.6, 0.6, vgs=0.6) == pytest.approx(8 * gm, rel=1e-12)
-    fraction = math.log(1.25 / 0.5) / math.log(4)
-    assert table.lookup("gm", 1.25, 0.2, 0.0, vgs=0.6) == pytest.approx((1 + fraction) * gm, rel=1e-12)
+    assert table.lookup("gm", 0.5, 0.3, 0.0, vgs=0.6) == pytest.approx(2 * gm, rel=1e-12)
+
+    # lengths between the two are refused, not interpolated in log(L)
+    for length in (1.0, 1.25):
+        with pytest.raises(GmidError, match=rf"L = {length:g} um is not a length of .*; its lengths are 0\.5, 2 um"):
+            table.lookup("gm", length, 0.4, 0.3, vgs=0.6)
 
 
 # the ends of each axis
@@ -133,15 +137,18 @@ def test_vgs_ends(slices):
         table.lookup("gm_id", L, VDS, VSB, vgs=1.8 + PAST)
 
 
-@pytest.mark.parametrize("axis, symbol, unit, point", [("l", "L", "um", L), ("vds", "Vds", "V", VDS),
-                                                       ("vsb", "Vsb", "V", VSB)])
-def test_one_point_axes_take_only_their_point(slices, axis, symbol, unit, point):
+@pytest.mark.parametrize("axis, symbol, unit, point, refusal", [
+    ("l", "L", "um", L, "is not a length of .*; its lengths are 1 um"),
+    ("vds", "Vds", "V", VDS, "is outside .* only 0.4 V"),
+    ("vsb", "Vsb", "V", VSB, "is outside .* only 0 V"),
+], ids=["l", "vds", "vsb"])
+def test_one_point_axes_take_only_their_point(slices, axis, symbol, unit, point, refusal):
     table = slices["nfet"]
     where = {"l": L, "vds": VDS, "vsb": VSB}
     print(symbol, "at", point, "and either side")
     assert table.lookup("gm_id", vgs=0.6, **where) > 0
     for value in (point - PAST, point + PAST):
-        with pytest.raises(GmidError, match=rf"{symbol} = {value:.10g} {unit} is outside .* only {point:g} {unit}"):
+        with pytest.raises(GmidError, match=rf"{symbol} = {value:.10g} {unit} {refusal}"):
             table.lookup("gm_id", vgs=0.6, **dict(where, **{axis: value}))
 
 
@@ -400,7 +407,7 @@ def test_lookup_command(capsys, slices):
                                                          rel=1e-5)
     argv[argv.index("--l") + 1] = "2"
     assert main(argv) == 2
-    assert "L = 2 um is outside" in capsys.readouterr().err
+    assert "L = 2 um is not a length of gm/ID table nfet tt (sky130); its lengths are 1 um" in capsys.readouterr().err
 
 
 def test_plot_of_a_slice(tmp_path, slices):

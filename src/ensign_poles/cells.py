@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,43 +31,95 @@ GENERATORS = {
               ("w", "l")),
 }
 
+# sizes of the generators: lengths in um on the kit's grid, and counts of whole units
+LENGTHS = ("w", "l")
+COUNTS = ("fingers", "units")
+
+# a cell name is a GDS cell, a subcircuit and a file name at once
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
 
 @dataclass
 class CellEntry:
     name: str
     generator: str
     params: dict
+    source: str = ""       # the cell list it came from, for messages
 
 
-def read_cells(path: Path | str) -> list[CellEntry]:
-    """The [[cell]] entries of a cell list, each checked against its generator."""
+def read_cells(path: Path | str, kit: Kit | None = None) -> list[CellEntry]:
+    """The [[cell]] entries of a cell list, each checked against its generator, and with a kit against its grid."""
     path = Path(path)
     data = read_toml(path, "cell list", KitError)
+    cells = data.get("cell", [])
+    if not isinstance(cells, list) or not all(isinstance(raw, dict) for raw in cells):
+        raise KitError(f"{path}: the cells must be [[cell]] tables")
     entries, seen = [], set()
-    for raw in data.get("cell", []):
+    for raw in cells:
         raw = dict(raw)
         name, generator = raw.pop("name", None), raw.pop("generator", None)
-        if not name or generator not in GENERATORS:
+        if not name or not isinstance(generator, str) or generator not in GENERATORS:
             raise KitError(f"{path}: every cell needs a name and one of the generators {', '.join(GENERATORS)}")
+        if not isinstance(name, str) or not NAME.fullmatch(name):
+            raise KitError(f"{path}: the cell name {name!r} must be a letter followed by letters, digits and "
+                           f"underscores")
         if name in seen:
             raise KitError(f"{path}: cell {name} is listed twice")
         seen.add(name)
         wanted = set(GENERATORS[generator][2])
         if set(raw) != wanted:
             raise KitError(f"{path}: cell {name} needs exactly {', '.join(sorted(wanted))} for {generator}")
-        entries.append(CellEntry(name, generator, raw))
+        entries.append(CellEntry(name, generator, raw, str(path)))
     if not entries:
         raise KitError(f"{path} lists no cell")
+    if kit is not None:
+        for entry in entries:
+            check_sizes(kit, entry)
     return entries
 
 
+def where(entry: CellEntry) -> str:
+    return f"{entry.source}: cell {entry.name}" if entry.source else f"cell {entry.name}"
+
+
+def check_sizes(kit: Kit, entry: CellEntry) -> None:
+    """Refuse a length that is not positive, finite and on the kit's grid, a count that is not a whole number of at
+    least 1, or an arrangement that is not a list of rows, naming the cell and the size."""
+    for key, value in entry.params.items():
+        if key in LENGTHS:
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise LayoutError(f"{where(entry)}: {key} = {value!r} is not a size in um")
+            if not (math.isfinite(value) and value > 0):
+                raise LayoutError(f"{where(entry)}: {key} = {value} um is not a positive, finite size")
+            if not kit.on_grid(value):
+                raise LayoutError(f"{where(entry)}: {key} = {value} um is off the kit's {kit.grid:g} um grid")
+        elif key in COUNTS:
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise LayoutError(f"{where(entry)}: {key} = {value!r} is not a whole number of at least 1")
+        elif key == "rows":
+            if not isinstance(value, list) or not all(isinstance(row, str) for row in value):
+                raise LayoutError(f"{where(entry)}: rows = {value!r} is not a list of rows such as ['ABBA', 'BAAB']")
+        elif key == "kind" and not isinstance(value, str):
+            raise LayoutError(f"{where(entry)}: kind = {value!r} is not the name of a device kind")
+
+
 def draw_cell(kit: Kit, entry: CellEntry) -> Drawing:
-    return GENERATORS[entry.generator][0](kit, entry.name, entry.params)
+    """The drawing of one cell; a size its generator cannot draw is refused naming the cell."""
+    check_sizes(kit, entry)
+    try:
+        return GENERATORS[entry.generator][0](kit, entry.name, entry.params)
+    except LayoutError as problem:
+        raise LayoutError(f"{where(entry)}: {problem}") from None
 
 
 def cell_netlist(kit: Kit, entry: CellEntry, source: str) -> str:
-    ports, devices = GENERATORS[entry.generator][1](kit, entry.params)
+    """The schematic netlist of one cell; a size its generator cannot draw is refused naming the cell."""
+    check_sizes(kit, entry)
+    try:
+        ports, devices = GENERATORS[entry.generator][1](kit, entry.params)
+    except LayoutError as problem:
+        raise LayoutError(f"{where(entry)}: {problem}") from None
     return render_cell(entry.name, ports, devices, source)
 
 
-__all__ = ["CellEntry", "read_cells", "draw_cell", "cell_netlist", "LayoutError"]
+__all__ = ["CellEntry", "read_cells", "check_sizes", "draw_cell", "cell_netlist", "LayoutError"]

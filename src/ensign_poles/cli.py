@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -13,35 +14,99 @@ from .gmid.sweep import GmidError
 from .sizing.design import SizingError
 from .smallsignal.network import ModelError
 from .spice.runner import SpiceError
+from .cores import CoresError, core_count
+
+
+class OutputError(ValueError):
+    """An output folder that cannot be made or written."""
+
+
+def check_output(path: Path | str, what: str = "output folder") -> Path:
+    """Refuse an output folder that cannot be made or written, before any work; nothing is made."""
+    path = Path(path)
+    try:
+        if path.exists():
+            if not path.is_dir():
+                raise OutputError(f"{what} {path} is a file, not a folder")
+            nearest = path
+        else:
+            # the nearest folder that exists is where the output folder would be made
+            nearest = next((parent for parent in path.parents if parent.exists()), Path("."))
+            if not nearest.is_dir():
+                raise OutputError(f"{what} {path} cannot be made: {nearest} is a file, not a folder")
+    except OSError as problem:
+        raise OutputError(f"{what} {path} cannot be made: {problem.strerror or problem}") from None
+    if not os.access(nearest, os.W_OK | os.X_OK):
+        raise OutputError(f"{what} {path} cannot be written: {nearest} is not writable")
+    return path
+
+
+def make_output(path: Path | str, what: str = "output folder") -> Path:
+    """Make an output folder once every input is checked, or refuse it naming the path."""
+    path = check_output(path, what)
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+    except OSError as problem:
+        raise OutputError(f"{what} {path} cannot be made: {problem.strerror or problem}") from None
+    return path
+
+
+def chosen_cells(args, kit) -> list:
+    """The cells of --cells, every one checked against the kit, then those of --only."""
+    from .cells import read_cells
+
+    entries = read_cells(args.cells, kit)
+    if args.only:
+        unknown = [name for name in args.only if name not in {entry.name for entry in entries}]
+        if unknown:
+            raise KitError(f"{args.cells} lists no cell {', '.join(unknown)}")
+        entries = [entry for entry in entries if entry.name in args.only]
+    return entries
 
 
 def build_layouts(args) -> int:
-    from .cells import draw_cell, read_cells
+    from .cells import draw_cell
 
     kit = load_kit(args.kit)
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for entry in read_cells(args.cells):
-        if args.only and entry.name not in args.only:
-            continue
+    check_output(args.out)
+
+    # draw every cell before writing any
+    drawings = []
+    for entry in chosen_cells(args, kit):
         print(f"drawing {entry.name} ({entry.generator})", flush=True)
-        draw_cell(kit, entry).write(out / f"{entry.name}.gds")
+        drawings.append((entry, draw_cell(kit, entry)))
+    out = make_output(args.out)
+    for entry, drawing in drawings:
+        drawing.write(out / f"{entry.name}.gds")
+    print(f"wrote {len(drawings)} GDS files to {out.as_posix()}")
     return 0
 
 
 def build_netlists(args) -> int:
-    from .cells import cell_netlist, read_cells
+    from .cells import cell_netlist
 
     kit = load_kit(args.kit)
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
+    check_output(args.out)
+
+    # render every netlist before writing any
     source = Path(args.cells).as_posix()
-    for entry in read_cells(args.cells):
-        if args.only and entry.name not in args.only:
-            continue
+    netlists = [(entry, cell_netlist(kit, entry, source)) for entry in chosen_cells(args, kit)]
+    out = make_output(args.out)
+    for entry, text in netlists:
         print(f"writing {entry.name}.spice", flush=True)
-        (out / f"{entry.name}.spice").write_text(cell_netlist(kit, entry, source))
+        (out / f"{entry.name}.spice").write_text(text)
     return 0
+
+
+def positive_count(text: str) -> int:
+    """A --jobs value: a whole number of at least 1."""
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} must be at least 1")
+    return count
 
 
 def progress(text: str) -> None:
@@ -139,25 +204,60 @@ def run_study(args) -> int:
     return 0
 
 
-def run_proof(args) -> int:
-    import tomllib
+def finite(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
-    from .proof import budget_points, prove, prove_set, scaled_note, summary
+
+def read_budget(path: str) -> list:
+    """The fixed cases of a budget file, every value checked before any run."""
+    from .proof import MODELS, RANGES, budget_points
+    from .tomlfile import read_toml
+
+    data = read_toml(path, "budget file", ValueError)
+    for key in ("loads", "resistances"):
+        values = data.get(key, [])
+        if not (isinstance(values, list) and all(finite(value) and value >= 0 for value in values)):
+            raise ValueError(f"budget file {path}: {key} = {values!r} is not a list of numbers of at least 0")
+    if not (finite(data.get("wiring", 0.0)) and data.get("wiring", 0.0) >= 0):
+        raise ValueError(f"budget file {path}: wiring = {data['wiring']!r} is not a number of at least 0")
+    for name in (name for name in MODELS if name in data):
+        values = data[name]
+        if not isinstance(values, dict):
+            raise ValueError(f"budget file {path}: [{name}] is not a table of values")
+        missing = sorted(set(RANGES[name]) - {"COUT", "Rc"} - set(values))
+        garbled = [key for key, value in values.items() if not finite(value)]
+        if missing or garbled:
+            raise ValueError(f"budget file {path}: [{name}] " + (f"lacks {', '.join(missing)}" if missing else
+                                                                  f"gives {', '.join(garbled)} as no finite number"))
+    try:
+        return budget_points(data)
+    except ValueError as problem:
+        raise ValueError(f"budget file {path}: {problem}") from None
+
+
+def run_proof(args) -> int:
+    from .proof import prove, prove_set, scaled_note, summary
+
+    # every input and the run folder before the first run
+    if args.count < 0:
+        raise ValueError(f"--count {args.count}: the number of sets must be at least 0")
+    if args.scale_to is not None and not (math.isfinite(args.scale_to) and args.scale_to > 0):
+        raise ValueError(f"--scale-to {args.scale_to:g}: the scale must be a positive, finite rad/s")
+    points = read_budget(args.budget) if args.budget else []
+    check_output(args.out, "run folder")
 
     failed = 0
     scaled = "unscaled" if args.scale_to is None else f"scaled to {args.scale_to:g} rad/s"
+    jobs = args.jobs or core_count()
     for name in args.model or ["two_stage", "folded_cascode", "rnmc"]:
-        progress(f"proving {name}: {args.count} sets, seed {args.seed}, {scaled}")
-        results = prove(name, args.count, args.seed, Path(args.out), progress=progress, scale_to=args.scale_to)
+        progress(f"proving {name}: {args.count} sets, seed {args.seed}, {scaled}, {jobs} ngspice runs at once")
+        results = prove(name, args.count, args.seed, Path(args.out), progress=progress, scale_to=args.scale_to,
+                        jobs=jobs)
         print(summary(results))
         failed += sum(not result.passed for result in results)
 
     # the fixed cases
-    if args.budget:
-        try:
-            points = budget_points(tomllib.loads(Path(args.budget).read_text()))
-        except (OSError, tomllib.TOMLDecodeError) as problem:
-            raise ValueError(f"budget file {args.budget}: {problem}") from None
+    if points:
         progress(f"{len(points)} budget cases of {args.budget}, {scaled}")
         for name, load, resistance, values in points:
             label = f"{name}-{load * 1e12:g}p-rc{resistance:g}"
@@ -168,14 +268,13 @@ def run_proof(args) -> int:
 
 
 def build_gmid(args) -> int:
-    import os
-
     from .gmid.plots import write_plots
     from .gmid.sweep import build_tables, read_corners
 
     kit = load_kit(args.kit)
     corners = read_corners(args.limits or f"signoff/holdamp_{kit.name}.limits.toml")
-    jobs = args.jobs or os.cpu_count() or 1
+    check_output(args.out, "table folder")
+    jobs = args.jobs or core_count()
     command = f"ensign-poles gmid --kit {kit.name} --out {args.out}"
     progress(f"sweeping {', '.join(kit.gmid['kinds'])} at {', '.join(c.name for c in corners)}, {jobs} sessions at once")
     build_tables(kit, corners, Path(args.out), jobs, command, progress=progress)
@@ -187,6 +286,7 @@ def write_gmid_slices(args) -> int:
     from .gmid.table import write_slices
 
     kit = load_kit(args.kit)
+    check_output(args.out, "slice folder")
     command = (f"ensign-poles gmid-slice --kit {kit.name} --tables {args.tables} --corner {args.corner} "
                f"--l {args.l:g} --vds {args.vds:g} --vsb {args.vsb:g} --out {args.out}")
     write_slices(kit, args.tables, args.corner, args.l, args.vds, args.vsb, Path(args.out), command, progress=progress)
@@ -208,6 +308,8 @@ def run_size(args) -> int:
 
     design = args.design or f"designs/holdamp/{args.kit}/design.toml"
     out = args.out or f"designs/holdamp/{args.kit}"
+    check_output(out)
+    check_output(args.work, "work folder")
     result = size(args.kit, design, out, args.work, progress=progress, jobs=args.jobs)
     for line in report_lines(result):
         print(line)
@@ -220,13 +322,12 @@ def run_size(args) -> int:
 
 
 def run_report(args) -> int:
-    import os
     import time
 
     from .sizing.report import exit_code, point_lines, report, rst_tables, summary_lines, worst_lines
 
-    out = Path(args.out or f"build/report/{args.kit}")
-    jobs = args.jobs or os.cpu_count() or 1
+    out = check_output(args.out or f"build/report/{args.kit}")
+    jobs = args.jobs or core_count()
     command = f"ensign-poles report --kit {args.kit} --out {out.as_posix()} --jobs {jobs}"
     started = time.monotonic()
     results = report(args.kit, out, jobs, progress=progress)
@@ -248,7 +349,6 @@ def run_report(args) -> int:
 
 
 def run_sweep(args) -> int:
-    import os
     import time
 
     from .sweep import BENCHES, LOADS, read_loads, read_setup, sweep, text_tables, write_csv, write_plot
@@ -258,8 +358,8 @@ def run_sweep(args) -> int:
     loads = read_loads(args.loads or ",".join(LOADS))
     corners = args.corners.split(",") if args.corners else setup.corners
     benches = list(dict.fromkeys(args.bench or BENCHES))
-    out = Path(args.out or f"build/sweep/{kit.name}")
-    jobs = args.jobs or os.cpu_count() or 1
+    out = check_output(args.out or f"build/sweep/{kit.name}")
+    jobs = args.jobs or core_count()
     given = [("--config", args.config), ("--loads", args.loads), ("--corners", args.corners)]
     command = (f"ensign-poles sweep --kit {kit.name}" + "".join(f" {option} {value}" for option, value in given if value)
                + "".join(f" --bench {bench}" for bench in args.bench or []) + f" --out {out.as_posix()} --jobs {jobs}")
@@ -304,6 +404,7 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--out", default="build/proof", help="run folders")
     command.add_argument("--scale-to", type=float, help="scale the .pz netlists so that the poles sit near this (rad/s)")
     command.add_argument("--budget", help="a budget file of fixed cases to run as well")
+    command.add_argument("--jobs", type=positive_count, help="ngspice runs at once (default: JOBS, else the cores of the affinity)")
     command.set_defaults(action=run_proof)
     command = commands.add_parser("study", help="zeros, margins and second-crossing ratio of both two-stage models")
     command.set_defaults(action=run_study)
@@ -311,7 +412,7 @@ def main(argv: list[str] | None = None) -> int:
     command = commands.add_parser("gmid", help="sweep the kit's MOS devices at every corner into gm/ID tables")
     command.add_argument("--kit", default="sky130")
     command.add_argument("--out", required=True, help="table folder, such as build/gmid/sky130")
-    command.add_argument("--jobs", type=int, help="ngspice sessions at once (default: the number of cores)")
+    command.add_argument("--jobs", type=positive_count, help="ngspice sessions at once (default: JOBS, else the cores of the affinity)")
     command.add_argument("--limits", help="limits file whose corners are swept (default: signoff/holdamp_KIT.limits.toml)")
     command.set_defaults(action=build_gmid)
     def table_point(command, tables: str) -> None:
@@ -341,13 +442,13 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--design", help="design choices (default: designs/holdamp/KIT/design.toml)")
     command.add_argument("--out", help="folder of sizes.toml, holdamp.spice and bias.spice (default: designs/holdamp/KIT)")
     command.add_argument("--work", default="build/size", help="run folders of the ngspice checks")
-    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: the number of cores)")
+    command.add_argument("--jobs", type=positive_count, help="ngspice runs at once (default: JOBS, else the cores of the affinity)")
     command.set_defaults(action=run_size)
 
     command = commands.add_parser("report", help="the engine's prediction against ngspice .pz and .ac of the netlist")
     command.add_argument("--kit", default="sky130")
     command.add_argument("--out", help="report and run folders (default: build/report/KIT)")
-    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: the number of cores)")
+    command.add_argument("--jobs", type=positive_count, help="ngspice runs at once (default: JOBS, else the cores of the affinity)")
     command.set_defaults(action=run_report)
     command = commands.add_parser("sweep", help="the loop and step benches over the load range at every corner")
     command.add_argument("--kit", default="sky130")
@@ -356,14 +457,20 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--corners", help="corners with commas between them (default: every corner of the limits file)")
     command.add_argument("--bench", action="append", help="a bench to run (default: loop and step)")
     command.add_argument("--out", help="output folder (default: build/sweep/KIT)")
-    command.add_argument("--jobs", type=int, help="cores for each signoff sim call (default: the number of cores)")
+    command.add_argument("--jobs", type=positive_count, help="cores for each signoff sim call (default: JOBS, else the cores of the affinity)")
     command.set_defaults(action=run_sweep)
 
     args = parser.parse_args(argv)
     try:
         return args.action(args)
-    except (KitError, LayoutError, ModelError, GmidError, SizingError, SpiceError, ValueError) as error:
+    except (KitError, LayoutError, ModelError, GmidError, SizingError, SpiceError, CoresError, OutputError,
+            ValueError) as error:
         print(f"ensign-poles: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        # a file or folder that could not be read or written after the checks, such as a full disk
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"ensign-poles: {where}{error.strerror or error}", file=sys.stderr)
         return 2
 
 

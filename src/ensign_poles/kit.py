@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
@@ -86,6 +87,11 @@ class Kit:
     def snap(self, value: float) -> float:
         """Round a coordinate to the kit's grid."""
         return round(round(value / self.grid) * self.grid, 6)
+
+    def on_grid(self, value: float) -> bool:
+        """Whether a finite size lies on the kit's grid, to a millionth of a grid step."""
+        steps = value / self.grid
+        return math.isfinite(steps) and abs(steps - round(steps)) < 1e-6
 
     def snap_up(self, value: float) -> float:
         """Round a size up to the kit's grid."""

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -257,15 +258,19 @@ def prove_set(name: str, values: dict, folder: Path, index: int = 0, transfer=No
     return result
 
 
-def prove(name: str, count: int, seed: int, folder: Path, progress=None, scale_to: float | None = None) -> list[SetResult]:
-    """The proof of one model: a fixed-seed draw of `count` sets, each run in its own folder."""
+def prove(name: str, count: int, seed: int, folder: Path, progress=None, scale_to: float | None = None,
+          jobs: int = 1) -> list[SetResult]:
+    """The proof of one model: a fixed-seed draw of `count` sets, each run in its own folder, `jobs` at once."""
     transfer = solve(MODELS[name]()).compiled()
+    sets = list(enumerate(draw(name, count, seed)))
     results = []
-    for index, values in enumerate(draw(name, count, seed)):
-        results.append(prove_set(name, values, Path(folder) / f"{name}_{index:04d}", index, transfer,
-                                 scale_to=scale_to))
-        if progress and (index + 1) % 25 == 0:
-            progress(f"{name}: {index + 1} of {count} sets, {sum(not r.passed for r in results)} failed")
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = pool.map(lambda item: prove_set(name, item[1], Path(folder) / f"{name}_{item[0]:04d}", item[0],
+                                               transfer, scale_to=scale_to), sets)
+        for index, result in enumerate(runs):
+            results.append(result)
+            if progress and (index + 1) % 25 == 0:
+                progress(f"{name}: {index + 1} of {count} sets, {sum(not r.passed for r in results)} failed")
     return results
 
 

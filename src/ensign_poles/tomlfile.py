@@ -13,5 +13,9 @@ def read_toml(path: Path | str, what: str, error: type[Exception]) -> dict:
         return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise error(f"{what} {path} does not exist") from None
+    except UnicodeDecodeError:
+        raise error(f"{what} {path} is not UTF-8 text") from None
+    except OSError as problem:
+        raise error(f"{what} {path} cannot be read: {problem.strerror or problem}") from None
     except tomllib.TOMLDecodeError as problem:
         raise error(f"{what} {path} is not valid TOML: {problem}") from None

@@ -85,7 +85,7 @@ XMB2_1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.155 as=0.155 pd=
 XMB3_1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.31 as=0.31 pd=2.31 ps=2.31
 * MB4: source of the cascode bias
 XMB4_1 vcn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.31 as=0.31 pd=2.31 ps=2.31
-* MB5: cascode bias diode, a replica of M6
+* MB5: cascode bias diode, one finger of M6's size at the reference current
 XMB5_1 vcn vcn vcr vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.155 as=0.155 pd=1.31 ps=1.31
 * MB6: triode device that sets the replica of vx, fingers in series
 XMB6_1 vcr vcn mb6_1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.155 as=0.155 pd=1.31 ps=1.31

@@ -216,10 +216,12 @@ def build_tables(kit: Kit, corners: list[Corner], out: Path, jobs: int, command:
                  kinds: list[str] | None = None) -> list[Path]:
     """Every kind at every corner, at most `jobs` ngspice sessions at once, each in its own folder."""
     out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
     sessions = [Session(kind, corner) for kind in (kinds or kit.gmid["kinds"]) for corner in corners]
     for session in sessions:
         grid(kit, session.kind)
+    # the grids and the model library before the folder is made
+    model_library(kit)
+    out.mkdir(parents=True, exist_ok=True)
 
     def work(session: Session) -> Path:
         start = time.monotonic()

@@ -59,9 +59,10 @@ class Table:
 
     Arrays are shaped (L, Vsb, Vds, Vgs) and hold magnitudes in A, S, V and F, for PMOS too. id, gds and cgg are
     positive everywhere; cgd and csb are the model's own and go slightly negative at some points.
-    Lookups interpolate multilinearly in log(L), Vsb and Vds, because the lengths are spaced by ratios
-    (0.15 um to 8 um), then linearly along Vgs. Ratios are formed at the grid points before interpolation,
-    in the manner of the gm/ID starter kits.
+    Lookups take a length of the grid only, because the models are binned in L and a value interpolated between
+    two grid lengths can lie tens of percent from a simulation at that length. They interpolate
+    bilinearly in Vsb and Vds, then linearly along Vgs. Ratios are formed at the grid points before
+    interpolation, in the manner of the gm/ID starter kits.
     """
 
     kit: str
@@ -96,8 +97,20 @@ class Table:
             raise GmidError(f"unknown quantity '{quantity}' of gm/ID table {self.name}; the known ones are "
                             f"{', '.join(self.quantities())}, and a/b of any two")
 
+    def length_index(self, l: float) -> int:
+        """Index of a length on the grid; a length between, below or above the grid lengths is refused."""
+        l = float(l)
+        found = np.flatnonzero(np.abs(self.l - l) <= SNAP) if math.isfinite(l) else []
+        if len(found) != 1:
+            lengths = ", ".join(f"{value:.10g}" for value in self.l)
+            raise GmidError(f"L = {l:.10g} um is not a length of gm/ID table {self.name}; its lengths are {lengths} "
+                            f"um; lengths are not interpolated, because the models are binned in L and a value "
+                            f"between two lengths can lie far from a simulation at that length (add the length to "
+                            f"the kit's [gmid] lengths and rebuild the tables)")
+        return int(found[0])
+
     def bracket(self, axis: str, value: float) -> list[tuple[int, float]]:
-        """Grid indices and weights of one axis around a value; log(L) for the lengths."""
+        """Grid indices and weights of one axis around a value."""
         points = getattr(self, axis)
         symbol, unit = SYMBOLS[axis]
         value = float(value)
@@ -109,10 +122,7 @@ class Table:
         value = min(max(value, points[0]), points[-1])
         k = min(int(np.searchsorted(points, value, side="right")) - 1, points.size - 2)
         lower, upper = points[k], points[k + 1]
-        if axis == "l":
-            t = math.log(value / lower) / math.log(upper / lower)
-        else:
-            t = (value - lower) / (upper - lower)
+        t = (value - lower) / (upper - lower)
         return [(k, 1.0 - t), (k + 1, t)]
 
     def row(self, quantity: str, index: tuple[int, int, int]) -> np.ndarray:
@@ -127,14 +137,14 @@ class Table:
         return self.row(top, index) / self.row(bottom, index)
 
     def curve(self, quantity: str, l: float, vds: float, vsb: float) -> np.ndarray:
-        """A quantity at every stored Vgs, interpolated to one L, Vds and Vsb."""
+        """A quantity at every stored Vgs, at one grid length and interpolated to one Vds and Vsb."""
         self.check_quantity(quantity)
+        i = self.length_index(l)
         total = np.zeros(self.vgs.size)
-        for i, a in self.bracket("l", l):
-            for j, b in self.bracket("vsb", vsb):
-                for k, c in self.bracket("vds", vds):
-                    if a * b * c:
-                        total = total + a * b * c * self.row(quantity, (i, j, k))
+        for j, b in self.bracket("vsb", vsb):
+            for k, c in self.bracket("vds", vds):
+                if b * c:
+                    total = total + b * c * self.row(quantity, (i, j, k))
         if not np.all(np.isfinite(total)):
             raise GmidError(f"{quantity} of gm/ID table {self.name} is not finite at {self.point(l, vds, vsb)}")
         return total
@@ -360,8 +370,14 @@ def read_npz(path: Path | str) -> Table:
             fields = {name: data[name][()] for name in (*TEXT_FIELDS, *NUMBER_FIELDS)}
             axes = {name: data[name] for name in AXES}
             arrays = {name: data[name] for name in QUANTITIES}
+    except GmidError:
+        raise
     except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as problem:
         raise GmidError(f"gm/ID table {path} is not a readable npz file: {problem}") from None
+    except Exception as problem:
+        # a damaged archive or array header raises many more: NotImplementedError for an unknown compression,
+        # RuntimeError for an encrypted member, LZMAError, tokenize.TokenError, SyntaxError, MemoryError, ...
+        raise GmidError(f"gm/ID table {path} is not a readable npz file: {type(problem).__name__}: {problem}") from None
     return build(str(path), fields, axes, arrays)
 
 
@@ -464,11 +480,16 @@ def write_slices(kit: Kit | str, tables: Path | str, corner: str, l: float, vds:
                  out: Path | str, command: str, progress=print) -> list[Path]:
     """A slice of every MOS kind of a kit at one corner, from the full tables."""
     kit = resolve_kit(kit)
+    loaded = [load_table(kit, kind, corner, tables) for kind in kit.gmid["kinds"]]
+
+    # check the point in every table before writing any slice, since the kinds have lengths of their own
+    for table in loaded:
+        table.curve("id", l, vds, vsb)
+
     written = []
-    for kind in kit.gmid["kinds"]:
-        table = load_table(kit, kind, corner, tables)
-        path = write_slice(table, l, vds, vsb, Path(out) / slice_name(kit.name, kind, corner), command)
-        progress(f"{kind} at {corner}: {path}")
+    for table in loaded:
+        path = write_slice(table, l, vds, vsb, Path(out) / slice_name(kit.name, table.kind, corner), command)
+        progress(f"{table.kind} at {corner}: {path}")
         written.append(path)
     return written
 

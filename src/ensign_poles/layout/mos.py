@@ -259,14 +259,23 @@ def well(d: Drawing, kind: str, box: tuple[float, float, float, float], lvt_box=
         d.rect("lvtn", *lvt_box)
 
 
+def check_size(kit: Kit, kind: str, w: float, l: float, fingers: int) -> None:
+    """Refuse a kind, finger count or size that draw_mos cannot draw, so that its schematic refuses it too."""
+    if kind not in KINDS:
+        raise LayoutError(f"unknown device kind '{kind}'; the kinds are {', '.join(KINDS)}")
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 2 or fingers % 2:
+        raise LayoutError(f"fingers must be even and at least 2, not {fingers!r}")
+    if w < kit.rule("diff", "width") or l < kit.rule("poly", "width"):
+        raise LayoutError(f"W = {w} um and L = {l} um are below the kit's minimum")
+
+
 def draw_mos(kit: Kit, kind: str, w: float, l: float, fingers: int, name: str | None = None,
              nets: dict | None = None) -> Drawing:
     """A transistor of `fingers` gates of width w and length l, a dummy gate at each end and a body tap row below.
 
     The dummies and the diffusion beyond them are tied to the source. Ports: d and s on met2, g and b on met1.
     """
-    if fingers < 2 or fingers % 2:
-        raise LayoutError(f"fingers must be even and at least 2, not {fingers}")
+    check_size(kit, kind, w, l, fingers)
     nets = {"d": "d", "g": "g", "s": "s", "b": "b"} | (nets or {})
     d = Drawing.new(kit, name or f"{kind}_w{w:g}_l{l:g}_nf{fingers}".replace(".", "p"))
     row = draw_row(d, kind, w, l, fingers + 2, 0.0, 0.0)
@@ -307,8 +316,7 @@ def mos_schematic(kit: Kit, kind: str, w: float, l: float, fingers: int) -> tupl
     """Ports and devices of draw_mos: one device a finger, the shorted dummies left out."""
     from ..netlist import Device, number
 
-    if kind not in KINDS:
-        raise LayoutError(f"unknown device kind '{kind}'; the kinds are {', '.join(KINDS)}")
+    check_size(kit, kind, w, l, fingers)
     model = kit.devices[kind]
     devices = [Device(f"XM{index + 1}", model, ["d", "g", "s", "b"], {"W": number(w), "L": number(l)})
                for index in range(fingers)]

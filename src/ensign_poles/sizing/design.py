@@ -157,6 +157,19 @@ def mirror_fingers(current: float, reference_current: float, reference_fingers: 
     return whole
 
 
+def check_lengths(kit: Kit, design: Design) -> None:
+    """Every device length must be a length of its kind's gm/ID tables, which are not interpolated in L."""
+    from ..gmid.table import SNAP
+
+    for name, entry in design.devices.items():
+        kind = ROLE[name].kind
+        lengths = kit.gmid["lengths"][kind]
+        if not any(abs(float(entry["l"]) - length) <= SNAP for length in lengths):
+            raise SizingError(f"{design.source} [device.{name}]: L = {float(entry['l']):.10g} um of {name} ({kind}) is not "
+                              f"a length of the gm/ID tables, which hold {', '.join(f'{v:g}' for v in lengths)} um "
+                              f"of {kind} (kit {kit.name} [gmid] lengths) and are not interpolated between them")
+
+
 def size_devices(kit: Kit, design: Design, tables: dict) -> dict[str, Device]:
     """Fingers of every device from its rule: a gm/ID at tt, a mirror, a replica or a series chain.
 
@@ -164,6 +177,7 @@ def size_devices(kit: Kit, design: Design, tables: dict) -> dict[str, Device]:
     """
     from .operating import fingers_at
 
+    check_lengths(kit, design)
     currents = device_currents(design)
     sized: dict[str, Device] = {}
 
@@ -195,7 +209,8 @@ def size_devices(kit: Kit, design: Design, tables: dict) -> dict[str, Device]:
                 make(name, fingers, f"mirror of {other}")
             else:
                 fingers = max(1, round(currents[name] / currents[other] * sized[other].fingers))
-                make(name, fingers, f"finger current of {other}")
+                make(name, fingers, f"fingers of {other}'s size, {currents[name] / fingers * 1e6:.3g} uA a finger against "
+                                    f"{currents[other] / sized[other].fingers * 1e6:.3g} uA in {other}")
         elif "series" in entry:
             count = entry["series"]
             if not isinstance(count, int) or count < 1:

@@ -3,12 +3,12 @@
 from __future__ import annotations
 
 import math
-import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from ..cores import core_count
 from ..gmid.table import load_table
 from ..kit import Kit, load_kit
 from .design import Design, Device, Limits, SizingError, mim_capacitance, mim_side, read_design, read_limits, size_devices
@@ -229,7 +229,7 @@ def size(kit_name: str, design_path: Path | str, out: Path | str, work: Path | s
         write_views(Result(kit, design, limits, devices, points, candidate, {}, tie, margins), staged)
         progress(f"pass {passes}: operating points of the netlist at every corner")
         points = annotate.operating_points(kit, limits.corners, staged / "holdamp.spice", design.vcm,
-                                           design.currents["reference"], fingers, Path(work), jobs or os.cpu_count() or 1)
+                                           design.currents["reference"], fingers, Path(work), jobs or core_count())
         previous, candidate = candidate, place_compensation(kit, design, limits, points, progress)
         movement = settling(previous.predictions, candidate.predictions)
         progress(f"pass {passes}: Cc {candidate.cc * 1e12:g} pF, the prediction moved by {movement}")
@@ -252,7 +252,7 @@ def size(kit_name: str, design_path: Path | str, out: Path | str, work: Path | s
     corners = [c for c in limits.corners if c.name in design.headroom_corners]
     progress(f"checking the input range by ngspice at {', '.join(c.name for c in corners)}")
     result.spice_margins = spice_margins(kit, corners, staged / "holdamp.spice", design.inputs,
-                                         design.currents["reference"], Path(work), tie, jobs or os.cpu_count() or 1)
+                                         design.currents["reference"], Path(work), tie, jobs or core_count())
     check_headroom(result.spice_margins, design.margins["saturation_mv"])
     write_views(result, Path(out))
     return result

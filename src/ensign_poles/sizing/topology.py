@@ -41,7 +41,7 @@ ROLES = (
     Role("MB2", "nfet", "pbias", "ibias", "vss", "vss", "sink of the PMOS bias diode"),
     Role("MB3", "pfet", "pbias", "pbias", "vdd", "vdd", "PMOS bias diode of the tail"),
     Role("MB4", "pfet", "vcn", "pbias", "vdd", "vdd", "source of the cascode bias"),
-    Role("MB5", "nfet", "vcn", "vcn", "vcr", "vss", "cascode bias diode, a replica of M6"),
+    Role("MB5", "nfet", "vcn", "vcn", "vcr", "vss", "cascode bias diode, one finger of M6's size at the reference current"),
     Role("MB6", "nfet", "vcr", "vcn", "vss", "vss", "triode device that sets the replica of vx, fingers in series",
          series=True),
 )

@@ -25,13 +25,15 @@ You need a machine of the project's kind (Debian with the open PDKs under `$PDK_
 
 The generators draw every cell from the kit data in `src/ensign_poles/kits/sky130.toml`, which holds the layer numbers, device names and design rules. The sizes are in `designs/cells/sky130/cells.toml`.
 
+Note that these cells are drawn at the budget sizes of the plan, not at the sizes of the sized amplifier. They prove the generators in sign-off. The sized amplifier in `designs/holdamp/sky130/sizes.toml` uses other values (for example M1 and M2 of 10/1 in four fingers and a smaller Cc), and its own cells are not drawn yet.
+
 | Cell | Device | Ports |
 |---|---|---|
 | `mos_nfet` | nfet_01v8, the folding sink (M7, M8) | `d`, `s` on met2, `g`, `b` on met1 |
 | `mos_pfet` | pfet_01v8, the mirror load (M3, M4) | `d`, `s` on met2, `g`, `b` on met1 |
-| `input_pair` | M1 and M2 in pfet_01v8_lvt, 20/1 each in eight fingers, rows ABBA and BAAB with dummies on every side | `s`, `d1`, `d2`, `g1`, `g2` on met3, `w` (the n-well tap) on met1 |
-| `mim` | cap_mim_m3_1, Cc of 2.0 pF in two units of 22.2 by 22.2 um | `top` on met4, `bot` on met3 |
-| `rpoly` | res_xhigh_po_0p35, Rc of 29 kOhm in one body of 0.35 by 5 um | `a`, `b` on met1 |
+| `input_pair` | M1 and M2 in pfet_01v8_lvt, 20/1 each in eight fingers (budget size), rows ABBA and BAAB with dummies on every side | `s`, `d1`, `d2`, `g1`, `g2` on met3, `w` (the n-well tap) on met1 |
+| `mim` | cap_mim_m3_1, Cc of 2.0 pF (budget size) in two units of 22.2 by 22.2 um | `top` on met4, `bot` on met3 |
+| `rpoly` | res_xhigh_po_0p35, 29 kOhm (budget size) in one body of 0.35 by 5 um | `a`, `b` on met1 |
 
 Every MOS cell has a dummy gate at each end and a body tap row below the devices. The dummy gates and the diffusion beyond them are tied to the source, so LVS drops them. The input pair's n-well tap is a port of its own, so that the amplifier can tie it to vdd or to the common source. The schematic netlist of each cell is written from a Jinja2 template with the same sizes and committed in `designs/cells/sky130/`. `signoff`'s rebuilt check holds the committed netlists to the ones just written.
 
@@ -51,6 +53,8 @@ Every MOS cell has a dummy gate at each end and a body tap row below the devices
 `doc/benches.rst` gives every bench's figures at every corner, the load sweep and the runs at the crossings of the specification's ranges.
 
 ## Commands
+
+The commands that start ngspice runs side by side (`gmid`, `size`, `report`, `sweep` and `proof`) start as many at once as the cores that the process's CPU affinity allows, so `taskset -c 0,1 make holdamp` uses two. Set `JOBS` in the environment to give the count for `make` and for the tool (`JOBS=2 make holdamp`), and `--jobs N` to give it for one command. A `JOBS` that is not a whole number of at least 1 is refused.
 
 | Command | What it does |
 |---|---|
@@ -73,7 +77,7 @@ Every MOS cell has a dummy gate at each end and a body tap row below the devices
 | `ensign-poles layout --cells LIST --out DIR` | Draws the cells of a cell list |
 | `ensign-poles netlist --cells LIST --out DIR` | Writes their schematic netlists |
 
-A wrong kit name, a garbled kit file, cell list, design file, limits file or gm/ID table, a lookup outside a table's grid, a missing rule or a size the generator cannot draw stops the command with a message that names the cause, and nothing is written.
+A wrong kit name, a garbled kit file, cell list, design file, limits file or gm/ID table, a lookup outside a table's grid or at a length that is not a grid length, a missing rule, a size that is not positive, finite and on the kit's grid, a size the generator cannot draw, or an output folder that cannot be written stops the command with one line that names the cause and exit status 2. Every input is checked before the first file is written, so a refused command leaves its output folder as it was.
 
 ## The engine
 
