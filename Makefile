@@ -28,7 +28,7 @@ holdamp: gmid
 # refresh the committed schematics from the generators
 schematics: netlist holdamp
 	cp build/cells/sky130/*.spice designs/cells/sky130/
-	cp build/holdamp/sky130/sizes.toml build/holdamp/sky130/holdamp.spice build/holdamp/sky130/bias.spice designs/holdamp/sky130/
+	cp build/holdamp/sky130/sizes.toml build/holdamp/sky130/holdamp.spice build/holdamp/sky130/bias.spice build/holdamp/sky130/budget.rst build/holdamp/sky130/rc.rst designs/holdamp/sky130/
 
 test:
 	$(PYTHON) -m pytest -q

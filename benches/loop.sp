@@ -81,6 +81,47 @@ if crossings = 0
   print gbw_mhz
   print pm_deg
 end
+
+* The loop is at a phase crossover wherever T is real and negative, that is wherever the phase passes
+* an odd multiple of 180 degrees in either direction. The continuous phase can fall past -540 degrees,
+* so count the whole turns of phase + 180 degrees and take each change of count as a crossover.
+let turns = floor((phase + pi)/(2*pi))
+
+* A first point nearer -180 than 0 degrees is taken as positive feedback at DC, a crossover below the
+* sweep whose margin is the loss at 1 Hz. A loop with two poles below 1 Hz is read this way too and
+* fails, which errs on the safe side.
+let crossovers = 0
+let gm_db = 0
+if phase[0] < -pi/2
+  let gm_db = -tdb[0]
+  let crossovers = 1
+end
+
+* keep the least margin of every crossover
+let k = 1
+while k < points
+  if turns[k] <> turns[k-1]
+    let level = 2*pi*turns[k] - pi
+    if turns[k-1] > turns[k]
+      let level = 2*pi*turns[k-1] - pi
+    end
+    let share = (phase[k-1] - level)/(phase[k-1] - phase[k])
+    let margin = -(tdb[k-1] + share*(tdb[k] - tdb[k-1]))
+    if crossovers = 0 or margin < gm_db
+      let gm_db = margin
+    end
+    let crossovers = crossovers + 1
+  end
+  let k = k + 1
+end
+
+* Without a crossover up to 1 GHz, the loss at the top point is printed. It is a lower bound of the
+* gain margin, because a crossover can still lie above the sweep.
+if crossovers = 0
+  echo "loop: the phase does not reach -180 degrees up to 1 GHz, so gm_db is a lower bound"
+  let gm_db = -tdb[points-1]
+end
+print gm_db
 .endc
 
 .end

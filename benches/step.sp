@@ -18,9 +18,11 @@ vfollow out inn 0
 set num_threads=1
 
 * one step up at 1 us and one down 12 us later
-tran 1n 25.01u 0 2n
+* Keep the maximum step at 0.5 ns or below. The output rings at about 25 MHz after the fall, a peak of
+* that ring can decide the last exit from the band, and a 2 ns step overstates those peaks by about 3 %.
+tran 0.5n 25.01u 0 0.5n
 
-* resample on a grid of 1 ns
+* resample on the grid of the time step
 linearize v(out) v(inp)
 let vout = v(out)
 let vin = v(inp)
@@ -50,7 +52,7 @@ if step < 1e-3
   let slew = slew + time[points - 1]*1e6
 else
   * Each half ends 20 ns before the next edge, before the input starts to move.
-  let guard = 20
+  let guard = floor(20e-9/dt + 0.5)
   let starts = vector(2)
   let ends = vector(2)
   let directions = vector(2)
@@ -64,7 +66,7 @@ else
   let before = vout[rise_edge - guard]
 
   * The rate is taken over 5 ns so that a single short time step cannot make its peak.
-  let width = 5
+  let width = floor(5e-9/dt + 0.5)
   let rate = (vout[width, points - 1] - vout[0, points - 1 - width])/(width*dt)
   let rate_index = index[0, points - 1 - width]
 

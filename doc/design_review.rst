@@ -165,3 +165,43 @@ The numbers of DR-11 were computed with sympy. The denominator (1 + s/p1)(1 + s/
      - 1.0003 w0
 
 With the mirror pole, the cubic truncation reports a pair of Q 0.775 at 0.775 w0 where the exact roots hold a pair of Q 1.5 at w0 and a real pole at w0. The computed 0.775 matches the value of about 0.77 given in DR-11.
+
+Findings after the schematic met its binding rows
+-------------------------------------------------
+
+A third reading of the plan, with the sized SKY130 netlist and its benches beside it, found the cases below. Each row names its key on ``signoff/pending``, which ``review:*`` covers until the row's test or run exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 30 7 28 20 10
+
+   * - Finding and key
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Test or run
+     - Part
+   * - DR-12
+
+       ``review:DR-12``
+     - Rc was meant to buy gain margin, but with Cc and Rc into vx the impedance into vx becomes Rc + 1/gmB, so Rc raises Q of the pair instead of damping it. The sized netlist of the first sizing had a gain margin of only 4.5 dB to 5.2 dB at CL of 1 pF (about 9 dB at 5 pF), set by the pair near 25 MHz with Q near 2, and no row looked at it.
+     - serious
+     - The loop bench prints the least gain margin (``gm_db``), and the project's own row ``gain_margin`` (at least 10 dB at every corner and load) is in the sign-off configuration. Rc is drawn as res_xhigh_po bodies, and the sizing loop runs the loop bench at every corner with CL of 1 pF and 5 pF for every drawable Rc and keeps the one with the largest least gain margin. The gain margin is designed with gm1/gmB instead: the tail was cut from 1.5 uA to 0.75 uA with the folding sinks unchanged, so gm1 halves and gmB rises by a quarter.
+     - The Rc table of the user guide's sizing chapter, made by ``ensign-poles size``. The least gain margin falls from 12.96 dB at 209 Ohm to 6.06 dB at 20.9 kOhm with one unity crossing at every value, so the smallest drawable Rc is kept. ``gain_margin/schematic`` in the sign-off run. The row stays open on ``signoff/pending`` until it is met after extraction.
+     - Sizing
+   * - DR-13
+
+       ``review:DR-13``
+     - A redesign that raises vx, or drops voltage across degenerated sinks, pushes M1 and M2 out of saturation at ff_hot with 0.2 V at the input, where the source of the lvt pair sits near 0.3 V and vx must stay at or below about 0.18 V. No row saw it, because the small-signal benches run at 0.4 V and the step bench judges settling against its own final value.
+     - serious
+     - The project's own row ``input_range`` holds the loop gain at 1 Hz to at least 60 dB at vcm of 0.2 V and 0.6 V at every corner with CL of 1 pF and 5 pF. The sizing loop's ngspice headroom check runs the follower at both ends at all five corners and refuses a design that leaves any saturated device with less than 50 mV of vds - vdsat, naming the worst device, corner and input.
+     - ``input_range/schematic`` in the sign-off run, and the headroom check of ``ensign-poles size`` with its tests (``tests/test_headroom.py``). The row stays open on ``signoff/pending`` until it is met after extraction.
+     - Sizing
+   * - DR-17
+
+       ``review:DR-17``
+     - ngspice gives no noise for the body of res_xhigh_po, because the kit writes its value as an expression of its own voltage, which ngspice turns into a noiseless behavioural element. Only the two heads make noise. A body of 0.35 by 10 um (73.5 kOhm) gave 0.18 uVrms from 1 kHz to 10 kHz in .noise, where 4kTR gives 3.3 uVrms.
+     - serious
+     - The noise budget counts 4kTR of every resistor body by hand, Rc included, and prints the total with the bodies beside the .noise figure at every corner. ``ensign-poles bodies`` prints the same beside the sign-off run's noise figures.
+     - The one-resistor .noise test and the hand count of one body in ``tests/test_bodies.py``, and the budget tables of the sizing guide. The Rc of the sized design adds well under 1 uV, so the verdict of the noise row does not change.
+     - Sizing

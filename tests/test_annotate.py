@@ -1,6 +1,7 @@
 """Back-annotation of the sizing loop"""
 
 import copy
+import dataclasses
 import math
 import re
 import tomllib
@@ -16,6 +17,8 @@ from ensign_poles.sizing.headroom import Margin
 from ensign_poles.sizing.loop import MAX_PASSES, Candidate, settling
 from ensign_poles.sizing.operating import Point
 from ensign_poles.sizing.predict import Prediction, model_values
+from ensign_poles.sizing.rc import LOADS as RC_LOADS, RcRow, rc_choices
+from ensign_poles.sizing.rc import judge as judge_rc
 from ensign_poles.spice.runner import SpiceError
 
 from conftest import CASES
@@ -215,20 +218,38 @@ def test_settling_different_corners():
 # the loop over passes, with the tables, the netlist's operating points and the placement of Cc replaced
 @pytest.fixture
 def passes_run(monkeypatch, tmp_path, devices, design):
-    """size() with place_compensation giving candidates of the given tt crossings, one a pass; the views are written."""
+    """size() with place_compensation giving candidates of the given tt crossings, one a pass; the views are written.
+
+    Each pass places its own Cc, so that the model at the chosen Rc shows which pass it was taken from. The Rc
+    sweep gives one row at the smallest drawable Rc that holds every binding row.
+    """
     monkeypatch.chdir(ROOT)
-    annotated, placed = [], []
+    annotated, placed, swept, evaluated = [], [], [], []
 
     def run(crossings: list[float]):
-        corners = [corner.name for corner in read_limits(LIMITS).corners]
+        limits = read_limits(LIMITS)
+        corners = [corner.name for corner in limits.corners]
+        by_cc = {}
 
         def place_compensation(kit, design, limits, points, progress):
             frequency = crossings[len(placed)]
+            cc = round(0.5 + 0.05 * len(placed), 6) * 1e-12
             placed.append(frequency)
             predictions = [one([(frequency if corner == "tt" else 3e6, 70.0)], corner, load)
                            for corner in corners for load in design.loads]
             progress(f"placed Cc with tt crossing {frequency / 1e6:.4f} MHz")
-            return Candidate(0.55e-12, 0.0, 11.575, predictions, True, "meets every row with margin")
+            by_cc[cc] = Candidate(cc, rc_choices(kit)[0].ohm, 11.575, predictions, True, "meets every row with margin")
+            return by_cc[cc]
+
+        def sweep_rc(result, work, jobs, progress):
+            swept.append(result.passes)
+            figures = {(corner, load): {"idd_ua": [8.0], "gain_db": [85.0], "gbw_mhz": [2.0], "pm_deg": [75.0],
+                                        "gm_db": [13.0]} for corner in corners for load in RC_LOADS}
+            return [judge_rc(RcRow(rc_choices(result.kit)[0], figures), limits, corners)]
+
+        def evaluate(kit, design, limits, points, cc, rc):
+            evaluated.append((cc, rc))
+            return dataclasses.replace(by_cc[cc], rc=rc)
 
         def netlist_points(kit, corners, netlist, vcm, ibias, fingers, folder, jobs):
             netlist = Path(netlist)
@@ -252,9 +273,11 @@ def passes_run(monkeypatch, tmp_path, devices, design):
         monkeypatch.setattr(loop, "second_crossing_ratio", lambda values, loads: 1.4)
         monkeypatch.setattr(loop, "spice_margins", lambda *args, **kwargs: [
             (Margin("vdd", "ff_hot", 0.2, "M10", 0.105, "ngspice"), 0.2002)])
+        monkeypatch.setattr(loop, "sweep_rc", sweep_rc)
+        monkeypatch.setattr(loop, "evaluate", evaluate)
         return loop.size("sky130", DESIGN / "design.toml", tmp_path / "out", tmp_path / "work", progress=print, jobs=1)
 
-    run.annotated, run.placed = annotated, placed
+    run.annotated, run.placed, run.swept, run.evaluated = annotated, placed, swept, evaluated
     run.out, run.netlist = tmp_path / "out", tmp_path / "work" / "views" / "holdamp.spice"
     return run
 
@@ -270,7 +293,7 @@ def test_size_does_not_settle(passes_run):
     print(f"{len(passes_run.placed)} placements, {len(passes_run.annotated)} annotation passes")
     assert len(passes_run.placed) == MAX_PASSES and len(passes_run.annotated) == MAX_PASSES - 1
     assert all(path == passes_run.netlist and existed for path, existed in passes_run.annotated)
-    assert not passes_run.out.exists()
+    assert not passes_run.out.exists() and passes_run.swept == []
 
 
 def test_size_settles_in_the_last_pass(passes_run):
@@ -285,6 +308,13 @@ def test_size_settles_in_the_last_pass(passes_run):
     assert result.candidate.predictions[0].gbw_hz == crossings[-1]
     assert all(points["source"] == "netlist" for points in result.points.values())
     assert (passes_run.out / "holdamp.spice").is_file()
+
+    # Rc is swept once, after the last pass, and the model is taken at the last pass's Cc and the chosen Rc
+    smallest = rc_choices(result.kit)[0]
+    last_cc = round(0.5 + 0.05 * (MAX_PASSES - 1), 6) * 1e-12
+    assert passes_run.swept == [MAX_PASSES] and passes_run.evaluated == [(last_cc, smallest.ohm)]
+    assert result.candidate.cc == last_cc and result.candidate.rc == smallest.ohm
+    assert (sizes["rc"]["w"], sizes["rc"]["units"], len(sizes["rc_sweep"])) == (smallest.w, 1, 1)
 
 
 # the loop with M6 at a fifth of its width

@@ -39,6 +39,9 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 OPERATING = re.compile(r"^@m\.xdut\.x(m\w+?)_(\d+)\.\S+\[(gm|id)\]\s*=\s*(.*?)\s*$")
 NOISE_TOTAL = re.compile(r"^onoise_total(\.\S+)?\s*=\s*(.*?)\s*$")
 
+# ngspice joins a resistor's name and its sources with underscores (onoise_total_r.NAME_thermal)
+RESISTOR_NOISE = re.compile(r"^onoise_total_(r\.\S+?)(?:_(1overf|thermal))?(?=\s*=)")
+
 # the devices of the estimate, by their names in the netlist
 PAIR = ("m1", "m2")
 LOADS = ("m3", "m4", "m7", "m8")
@@ -118,13 +121,19 @@ def group(name: str) -> str:
     return match.group(1) if match else name
 
 
+def dotted(line: str) -> str:
+    """A resistor's noise line in the dotted form of the MOS lines (onoise_total.r.NAME.thermal)."""
+    return RESISTOR_NOISE.sub(lambda match: f"onoise_total.{match.group(1)}" + (f".{match.group(2)}" if match.group(2)
+                                                                                  else ""), line)
+
+
 def parse_noise_parts(output: str) -> NoiseParts:
     """onoise_total and its per-generator summary, which must add up to it in power."""
     total, entries = [], {}
     for number, line in enumerate(output.splitlines(), 1):
         if not line.startswith("onoise_total"):
             continue
-        match = NOISE_TOTAL.match(line.strip())
+        match = NOISE_TOTAL.match(dotted(line.strip()))
         if not match or not NUMBER.fullmatch(match.group(2)):
             raise FigureError(f"line {number} of the output is an unreadable noise total: '{line.strip()}'")
         name, value = match.group(1), float(match.group(2))
@@ -312,6 +321,23 @@ def test_noise_parts_split_by_device_and_source():
     assert math.sqrt(parts.power(source="1overf")) == pytest.approx(math.hypot(7.069388e-06, 2.953421e-05))
     assert math.sqrt(parts.power("m7", "id")) == pytest.approx(2.784017e-05)
     assert parts.power() == pytest.approx(parts.total**2, rel=1e-4)
+
+
+def test_noise_parts_read_the_resistor_lines():
+    text = (CASES / "noise_parts_resistor.out").read_text()
+    parts = parse_noise_parts(text)
+    resistor = sorted(name for name in parts.generators if name.startswith("r."))
+    print(f"total {parts.total:.6g} V, resistor generators {resistor}")
+    assert resistor == [f"r.xdut.xrc_1.x0.rend{k}.{source}" for k in (1, 2) for source in ("1overf", "thermal")]
+    assert math.sqrt(parts.power(source="thermal")) == pytest.approx(math.sqrt(2) * 1.768990e-07, rel=1e-9)
+    assert parts.power("r.xdut.xrc_1.x0.rend1.1overf") == 0.0 and len(parts.generators) == 30
+    assert parts.power() == pytest.approx(parts.total**2, rel=1e-4)
+
+    # a garbled value and a resistor line twice fail
+    with pytest.raises(FigureError, match="unreadable noise total: 'onoise_total_r.xdut.xrc_1.x0.rend1_thermal = 1.7x"):
+        parse_noise_parts(text.replace("rend1_thermal = 1.768990e-07", "rend1_thermal = 1.7x8990e-07"))
+    with pytest.raises(FigureError, match="noise of r.xdut.xrc_1.x0.rend2.thermal twice"):
+        parse_noise_parts(text + "onoise_total_r.xdut.xrc_1.x0.rend2_thermal = 1.768990e-07\n")
 
 
 @pytest.mark.parametrize("case, message", [

@@ -26,11 +26,11 @@ def test_narrow_long_body(tmp_path):
     print("drawing a 0.35 by 5 um body")
     path = written(tmp_path, w=0.35, l=5.0)
 
-    # 2000 Ohm x 5 / 0.35 squares = 28571.43 Ohm, and one end of
-    # -46.62 / 0.35^2 + 331.73 / 0.35 + 20.576 = 587.80 Ohm
+    # w' = 0.35 - 0.056 - 0.0672 (0.69 - 0.35) = 0.271152 um, body 2000 (5 - 0.0592) / 0.271152 = 36443.03 Ohm,
+    # two heads of 188.2 / (0.271152 + 1.41) = 111.947 Ohm each, 36666.92 Ohm in all
     value = resistance_ohm(KIT, path)
-    print(f"resistance = {value:.2f} Ohm, hand 29159.23 Ohm")
-    assert value == pytest.approx(29159.23, rel=1e-4)
+    print(f"resistance = {value:.2f} Ohm, hand 36666.92 Ohm")
+    assert value == pytest.approx(36666.92, rel=1e-4)
     assert readback.resistor_bodies(KIT, path) == [pytest.approx((5.0, 0.35), abs=1e-6)]
 
 
@@ -38,11 +38,11 @@ def test_wide_short_body(tmp_path):
     print("drawing a 5.73 by 2 um body, shorter than it is wide")
     path = written(tmp_path, w=5.73, l=2.0)
 
-    # 2000 Ohm x 2 / 5.73 squares = 698.08 Ohm, and one end of
-    # -46.62 / 5.73^2 + 331.73 / 5.73 + 20.576 = 77.05 Ohm
+    # w' = 5.73 - 0.056 = 5.674 um (no narrow-width term), body 2000 (2 - 0.0592) / 5.674 = 684.10 Ohm,
+    # two heads of 188.2 / (5.674 + 1.41) = 26.567 Ohm each, 737.24 Ohm in all
     value = resistance_ohm(KIT, path)
-    print(f"resistance = {value:.2f} Ohm, hand 775.13 Ohm")
-    assert value == pytest.approx(775.13, rel=1e-4)
+    print(f"resistance = {value:.2f} Ohm, hand 737.24 Ohm")
+    assert value == pytest.approx(737.24, rel=1e-4)
     assert readback.resistor_bodies(KIT, path) == [pytest.approx((2.0, 5.73), abs=1e-6)]
 
 
@@ -153,3 +153,20 @@ def test_kit_without_urpm_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(KitError, match="layers.urpm"):
         read_kit(path)
+
+
+@pytest.mark.parametrize("w, l", [(0.35, 5.0), (5.73, 0.5), (1.41, 3.0)])
+def test_value_against_an_ngspice_operating_point(tmp_path, w, l):
+    from benchdecks import kit_header
+    from ensign_poles.layout.rpoly import body_ohm
+    from ensign_poles.spice.runner import run_ngspice
+
+    print(f"1 uA through a {w} by {l} um res_xhigh_po at tt, 27 C")
+    model = f"sky130_fd_pr__res_xhigh_po_{w:.2f}".replace(".", "p")
+    deck = "\n".join(["* one poly resistor", kit_header()[0], ".temp 27", "iin 0 a 1u", "vb b 0 0",
+                      f"xr a b 0 {model} l={l:g}", ".control", "set num_threads=1", "op",
+                      "print v(a)", 'echo "resistor finished"', ".endc", ".end"]) + "\n"
+    output = run_ngspice(deck, tmp_path / "run", "resistor finished")
+    volts = float(next(line for line in output.splitlines() if line.startswith("v(a)")).split("=")[1])
+    print(f"ngspice {volts / 1e-6:.2f} Ohm, kit equations {body_ohm(KIT, w, l):.2f} Ohm")
+    assert volts / 1e-6 == pytest.approx(body_ohm(KIT, w, l), rel=0.005)

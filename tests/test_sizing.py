@@ -6,6 +6,7 @@ import math
 import re
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -15,9 +16,11 @@ from ensign_poles.sizing import loop
 from ensign_poles.sizing.design import (Device, Limits, SizingError, mim_capacitance, mim_side, mirror_fingers,
                                         read_design, read_limits)
 from ensign_poles.sizing.headroom import Margin, least, parse_follower, run_follower, table_margins
-from ensign_poles.sizing.loop import Candidate, Result, choose_tie, judge, place_compensation, smallest_rc, write_views
+from ensign_poles.sizing.loop import Candidate, Result, choose_tie, judge, place_compensation, write_views
 from ensign_poles.sizing.operating import Point, point_at
 from ensign_poles.sizing.predict import Prediction, gmb_ratio, model_values, predict, second_crossing_ratio, worst
+from ensign_poles.sizing.rc import LOADS as RC_LOADS, RcRow, rc_choices
+from ensign_poles.sizing.rc import judge as judge_rc
 from ensign_poles.sizing.topology import ROLES, render
 from ensign_poles.smallsignal.study import AS_DRAWN, LOADS, WIRING, with_ratio
 from ensign_poles.spice.runner import SpiceError
@@ -36,7 +39,7 @@ NUDGE = 1e-3
 
 # the rows and margins of the judge cases
 ROWS = Limits(corners=[], supply_ua=10.0, gain_db=60.0, gbw_mhz=1.0, pm_deg=55.0, source="judge cases")
-MARGINS = {"gbw": 1.2, "pm_deg": 10.0, "ratio": 1.3, "saturation_mv": 50.0}
+MARGINS = {"gbw": 1.2, "pm_deg": 15.0, "ratio": 1.3, "saturation_mv": 50.0}
 
 # the point of the second simulation and its agreement
 HEADROOM_CORNER, HEADROOM_VIN, HEADROOM_DEVICE = "ff_hot", 0.2, "M10"
@@ -93,8 +96,8 @@ def full_tables(kinds, corner: str) -> dict:
     (prediction(crossings=[(2e6, 80.0), (9e6, 70.0)]), r"2 unity crossings at tt at CL 1 pF"),
     (prediction(crossings=[(1.2e6 * (1 - NUDGE), 80.0)]), r"crossing 1\.199 MHz under 1\.2 x 1 MHz at tt"),
     (prediction(crossings=[(1.2e6 * (1 + NUDGE), 80.0)]), None),
-    (prediction(crossings=[(2e6, 65.0 * (1 - NUDGE))]), r"phase margin 64\.9 deg under 65 deg at tt"),
-    (prediction(crossings=[(2e6, 65.0 * (1 + NUDGE))]), None),
+    (prediction(crossings=[(2e6, 70.0 * (1 - NUDGE))]), r"phase margin 69\.9 deg under 70 deg at tt"),
+    (prediction(crossings=[(2e6, 70.0 * (1 + NUDGE))]), None),
 ], ids=["gain_past", "gain_inside", "no_crossing", "two_crossings", "crossing_past", "crossing_inside", "pm_past",
         "pm_inside"])
 def test_judge_at_each_limit(case, reason):
@@ -111,25 +114,37 @@ def test_judge_names_the_failing_corner_and_load():
     cases = [prediction(), prediction(corner="ss_hot", load=5e-12, crossings=[(2e6, 60.0)])]
     ok, text = judge(cases, ROWS, MARGINS)
     print(text)
-    assert not ok and text == "phase margin 60.0 deg under 65 deg at ss_hot at CL 5 pF"
+    assert not ok and text == "phase margin 60.0 deg under 70 deg at ss_hot at CL 5 pF"
 
 
 # checks inside size(), with the tables, the model, the netlist's operating points and ngspice replaced
 CANDIDATE = Candidate(0.55e-12, 0.0, 11.575, [], True, "meets every row with margin")
 
 
+def sweep_row(choice, least_gm: float, limits: Limits, **change) -> RcRow:
+    """A judged row of the Rc sweep with its least gain margin at the last corner and CL 5 pF, where its figures
+    are changed as given; unchanged, it holds every binding row."""
+    corners = [corner.name for corner in limits.corners]
+    figures = {(corner, load): {"idd_ua": [8.0], "gain_db": [85.0], "gbw_mhz": [2.0], "pm_deg": [75.0],
+                                "gm_db": [least_gm + 3.0]} for corner in corners for load in RC_LOADS}
+    figures[(corners[-1], RC_LOADS[-1])] |= {"gm_db": [least_gm]} | change
+    return judge_rc(RcRow(choice, figures), limits, corners)
+
+
 @pytest.fixture
-def sizing_run(monkeypatch, tmp_path, devices):
+def sizing_run(monkeypatch, tmp_path, devices, sky130):
     """size() on the committed design file with its steps replaced, so that only its own checks run on the figures.
 
     The netlist's operating points come back at the first annotation pass with the predictions unmoved, so the
-    loop settles in two passes; write_views is recorded and writes nothing.
+    loop settles in two passes; write_views is recorded and writes nothing. The Rc sweep gives one row for each
+    least gain margin of `gain_margins`, in the order of rc_choices, and the model at the chosen Rc is recorded.
     """
     monkeypatch.chdir(ROOT)
-    written, annotated = [], []
+    written, annotated, swept, evaluated = [], [], [], []
 
-    def run(ratios=None, margins=None, spice=None):
-        corners = [corner.name for corner in read_limits(LIMITS).corners]
+    def run(ratios=None, margins=None, spice=None, gain_margins=(13.0,)):
+        limits = read_limits(LIMITS)
+        corners = [corner.name for corner in limits.corners]
         ratios = ratios or {}
         ratios = {name: ratios.get(name, (2.6, 1.4)) for name in corners}
         if margins is None:
@@ -137,6 +152,16 @@ def sizing_run(monkeypatch, tmp_path, devices):
         if spice is None:
             spice = [(Margin("vdd", "ff_hot", 0.2, "M10", 0.105, "ngspice"), 0.2002)]
         candidate = dataclasses.replace(CANDIDATE, predictions=[prediction(corner=name) for name in corners])
+        rows = [sweep_row(choice, gm, limits) for choice, gm in zip(rc_choices(sky130), gain_margins)]
+        run.rows = rows
+
+        def sweep_rc(result, work, jobs, progress):
+            swept.append((Path(work), jobs, result.candidate.cc))
+            return rows
+
+        def evaluate(kit, design, limits, points, cc, rc):
+            evaluated.append((cc, rc, {name: found["source"] for name, found in points.items()}))
+            return dataclasses.replace(candidate, rc=rc)
 
         def netlist_points(kit, corners, netlist, vcm, ibias, fingers, folder, jobs):
             annotated.append((Path(netlist), vcm, ibias, dict(fingers), Path(folder), jobs))
@@ -156,11 +181,18 @@ def sizing_run(monkeypatch, tmp_path, devices):
         monkeypatch.setattr(loop, "gmb_ratio", lambda values: ratios[values["corner"]][0])
         monkeypatch.setattr(loop, "second_crossing_ratio", lambda values, loads: ratios[values["corner"]][1])
         monkeypatch.setattr(loop, "choose_tie", lambda design, devices, tables, limits: ("vdd", margins))
-        monkeypatch.setattr(loop, "write_views", lambda result, out: written.append(out))
+        monkeypatch.setattr(loop, "write_views", lambda result, out: (written.append(out),
+                                                                      Path(out).mkdir(parents=True, exist_ok=True)))
+        monkeypatch.setattr(loop, "run_budget", lambda *args, **kwargs: SimpleNamespace(setup=SimpleNamespace(cload=5e-12)))
+        monkeypatch.setattr(loop, "read_bodies", lambda kit, netlist: [])
+        monkeypatch.setattr(loop, "budget_rst", lambda budget, command, bodies: "budget\n")
         monkeypatch.setattr(loop, "spice_margins", lambda *args, **kwargs: spice)
+        monkeypatch.setattr(loop, "sweep_rc", sweep_rc)
+        monkeypatch.setattr(loop, "evaluate", evaluate)
         return loop.size("sky130", DESIGN / "design.toml", tmp_path / "out", tmp_path / "work", progress=print, jobs=1)
 
-    run.written, run.annotated = written, annotated
+    run.written, run.annotated, run.swept, run.evaluated = written, annotated, swept, evaluated
+    run.work = tmp_path / "work"
     run.out, run.staged = tmp_path / "out", tmp_path / "work" / "views"
     return run
 
@@ -188,6 +220,31 @@ def test_size_ratio_margin_inside(sizing_run, devices):
     assert len(sizing_run.annotated) == 1 and netlist == sizing_run.staged / "holdamp.spice"
     assert (vcm, ibias, jobs) == (0.4, pytest.approx(0.25e-6), 1)
     assert fingers == {name: device.fingers for name, device in devices.items()}
+
+    # Rc is swept once after the passes, and the model is taken again at the chosen Rc
+    assert sizing_run.swept == [(sizing_run.work, 1, CANDIDATE.cc)]
+    assert result.rc_rows == sizing_run.rows and result.rc_chosen is sizing_run.rows[0]
+    cc, rc, sources = sizing_run.evaluated[0]
+    assert len(sizing_run.evaluated) == 1 and (cc, rc) == (CANDIDATE.cc, result.rc.ohm) and result.candidate.rc == rc
+    assert set(sources.values()) == {"netlist"}
+
+
+# the least gain margin of the chosen Rc against the design's, 12 dB
+def test_size_gain_margin_past(sizing_run, sky130):
+    reason = (rf"the largest least gain margin of the loop bench, 11\.99 dB at Rc {re.escape(str(rc_choices(sky130)[0]))}, "
+              rf"is under the design's 12 dB")
+    with pytest.raises(SizingError, match=reason) as caught:
+        sizing_run(gain_margins=(12.0 * (1 - NUDGE), 11.0, 10.0))
+    print(caught.value)
+    assert sizing_run.written == [sizing_run.staged] and sizing_run.evaluated == []
+
+
+def test_size_gain_margin_inside(sizing_run, sky130):
+    result = sizing_run(gain_margins=(11.0, 12.0 * (1 + NUDGE), 10.0))
+    print(f"Rc {result.rc}, least gain margin {result.rc_chosen.least_gm:.3f} dB")
+    assert result.rc == rc_choices(sky130)[1] and result.rc_chosen is sizing_run.rows[1]
+    assert [(cc, rc) for cc, rc, _ in sizing_run.evaluated] == [(CANDIDATE.cc, rc_choices(sky130)[1].ohm)]
+    assert sizing_run.written == [sizing_run.staged, sizing_run.staged, sizing_run.out]
 
 
 @pytest.mark.parametrize("order", ["low_first", "low_last"])
@@ -321,37 +378,49 @@ def test_choose_tie_needs_the_headroom_corners(design, limits):
         choose_tie(strange, {}, {}, limits)
 
 
-def fake_evaluate(passing: set, calls: list):
-    """evaluate that meets the rows only at the given (Cc in pF, 'none' or 'small' Rc)."""
+def fake_evaluate(passing: tuple, calls: list):
+    """evaluate that meets the rows only at the given Cc values in pF, whatever the Rc; every call is recorded."""
     def evaluate(kit, design, limits, points, cc, rc):
-        key = (round(cc * 1e12, 6), "small" if rc else "none")
-        calls.append(key)
-        ok = key in passing
-        reason = "meets every row with margin" if ok else f"fails at {key[0]:g} pF {key[1]}"
+        cc_pf = round(cc * 1e12, 6)
+        calls.append((cc_pf, rc))
+        ok = cc_pf in passing
+        reason = "meets every row with margin" if ok else f"fails at {cc_pf:g} pF with {rc:.1f} Ohm"
         return Candidate(cc, rc, 1.0, [], ok, reason)
     return evaluate
 
 
-@pytest.mark.parametrize("passing, cc_pf, rc", [({(0.9, "none"), (0.7, "none")}, 0.7, "none"),
-                                               ({(0.7, "none"), (0.6, "small")}, 0.6, "small"),
-                                               ({(0.6, "small"), (0.7, "none")}, 0.6, "small"),
-                                               ({(0.65, "small"), (0.65, "none")}, 0.65, "none")],
-                         ids=["two_without_rc", "rc_first", "rc_first_other_order", "both_at_one_cc"])
-def test_place_compensation_takes_the_smallest_cc(monkeypatch, sky130, design, limits, passing, cc_pf, rc):
+def tried_cc(last_pf: float) -> list[float]:
+    """Every Cc of the committed design's range, 0.5 pF in steps of 0.05 pF, up to last_pf."""
+    return [round(0.5 + 0.05 * k, 6) for k in range(round((last_pf - 0.5) / 0.05) + 1)]
+
+
+@pytest.mark.parametrize("passing, cc_pf", [((0.9, 0.7), 0.7), ((0.7, 0.9), 0.7), ((0.6, 0.65), 0.6),
+                                            ((0.65, 0.6), 0.6), ((0.5,), 0.5), ((3.0,), 3.0)],
+                         ids=["larger_first", "smaller_first", "neighbours_smaller_first", "neighbours_larger_first",
+                              "range_start", "range_end"])
+def test_place_compensation_takes_the_smallest_cc(monkeypatch, sky130, design, limits, passing, cc_pf):
+    assert design.cc_range == (0.5, 3.0, 0.05)
+    smallest = rc_choices(sky130)[0].ohm
     calls = []
     monkeypatch.setattr(loop, "evaluate", fake_evaluate(passing, calls))
     chosen = place_compensation(sky130, design, limits, {}, print)
     print("tried", calls[:3], "...", calls[-2:])
-    assert chosen.cc == pytest.approx(cc_pf * 1e-12, rel=1e-9)
-    assert chosen.rc == (smallest_rc(sky130)[2] if rc == "small" else 0.0)
-    assert calls[-1] == (cc_pf, rc) and calls[0] == (0.5, "none")
+    assert chosen.cc == pytest.approx(cc_pf * 1e-12, rel=1e-9) and chosen.ok
+
+    # Rc at its smallest drawable value at every Cc, and each Cc tried once up to the first that passes
+    assert chosen.rc == smallest and all(rc == smallest for _, rc in calls)
+    assert [cc for cc, _ in calls] == tried_cc(cc_pf)
 
 
 def test_place_compensation_none_passes(monkeypatch, sky130, design, limits):
-    monkeypatch.setattr(loop, "evaluate", fake_evaluate(set(), []))
-    reason = "no Cc from 0.5 to 3 pF meets the rows with margin; at 3 pF: fails at 3 pF small"
-    with pytest.raises(SizingError, match=reason):
+    calls = []
+    monkeypatch.setattr(loop, "evaluate", fake_evaluate((), calls))
+    smallest = rc_choices(sky130)[0].ohm
+    reason = rf"no Cc from 0\.5 to 3 pF meets the rows with margin; at 3 pF: fails at 3 pF with {smallest:.1f} Ohm"
+    with pytest.raises(SizingError, match=reason) as caught:
         place_compensation(sky130, design, limits, {}, lambda text: None)
+    print(caught.value)
+    assert calls == [(cc, smallest) for cc in tried_cc(3.0)]
 
 
 # design and limits files
@@ -360,6 +429,8 @@ def test_read_design_of_the_test_case():
     print(design.currents, design.cc_range)
     assert design.currents == pytest.approx({"reference": 0.25e-6, "tail": 1.5e-6, "branch": 1.5e-6, "second": 3e-6})
     assert design.loads == pytest.approx([1e-12, 5e-12]) and design.cc_range == (0.5, 3.0, 0.05) and design.units == 2
+    assert design.margins == {"gbw": 1.2, "pm_spread_deg": 10.0, "pm_extraction_deg": 5.0, "pm_deg": 15.0, "ratio": 1.3,
+                              "saturation_mv": 50.0, "gain_margin_db": 12.0}
     assert set(design.devices) == {role.name for role in ROLES}
 
 
@@ -367,10 +438,14 @@ def test_read_design_of_the_test_case():
     ("sizing_design_absent.toml", r"design file \S+sizing_design_absent.toml does not exist"),
     ("sizing_design_garbled.toml", r"design file \S+sizing_design_garbled.toml is not valid TOML"),
     ("sizing_design_no_margins.toml", r"design file \S+sizing_design_no_margins.toml lacks margins"),
+    ("sizing_design_no_gain_margin.toml", r"sizing_design_no_gain_margin.toml \[margins\]: gain_margin_db must be a "
+                                          r"number, not None"),
+    ("sizing_design_negative_allowance.toml", r"sizing_design_negative_allowance.toml: the phase-margin allowances must "
+                                              r"not be negative"),
     ("sizing_design_no_m10.toml", r"devices missing M10, unknown none"),
     ("sizing_design_m12.toml", r"devices missing none, unknown M12"),
     ("sizing_design_two_rules.toml", r"\[device.M7\]: give exactly one of gm_id, mirror, replica, series"),
-], ids=["missing", "garbled", "no_margins", "device_missing", "device_unknown", "two_rules"])
+], ids=["missing", "garbled", "no_margins", "no_gain_margin", "negative_allowance", "device_missing", "device_unknown", "two_rules"])
 def test_read_design_faults(name, reason):
     with pytest.raises(SizingError, match=reason) as caught:
         read_design(CASES / name)
@@ -452,13 +527,76 @@ def test_sizes_round_trip_keeps_the_devices(sky130, design, limits, devices, tmp
 
 
 def test_sizes_round_trip_keeps_the_cc_side(sky130, design, limits, devices, tmp_path):
-    # 11.575 um is on the kit's grid and is the side that the committed sizes.toml was priced at
-    write_views(made_result(sky130, design, limits, devices, 11.575), tmp_path)
+    # 11.03 um is on the kit's grid and is the side that the committed sizes.toml was priced at
+    write_views(made_result(sky130, design, limits, devices, 11.03), tmp_path)
     sizes = tomllib.loads((tmp_path / "sizes.toml").read_text())
     drawn = [line for line in (tmp_path / "holdamp.spice").read_text().splitlines() if line.startswith("XCC_")]
     print("sizes.toml cc:", sizes["cc"], "netlist:", drawn)
-    assert sizes["cc"]["w"] == 11.575 and sizes["cc"]["l"] == 11.575
-    assert all(line.endswith("W=11.575 L=11.575") for line in drawn)
+    assert sizes["cc"]["w"] == 11.03 and sizes["cc"]["l"] == 11.03
+    assert all(line.endswith("W=11.03 L=11.03") for line in drawn) and len(drawn) == 2
+
+
+@pytest.mark.parametrize("index, drawn", [
+    (0, ["XRC_1 out vr vss sky130_fd_pr__res_xhigh_po_5p73 W=5.73 L=0.5"]),
+    (6, ["XRC_1 out vr_1 vss sky130_fd_pr__res_xhigh_po_0p35 W=0.35 L=0.5",
+         "XRC_2 vr_1 vr_2 vss sky130_fd_pr__res_xhigh_po_0p35 W=0.35 L=0.5",
+         "XRC_3 vr_2 vr vss sky130_fd_pr__res_xhigh_po_0p35 W=0.35 L=0.5"]),
+], ids=["one_body", "three_in_series"])
+def test_sizes_and_netlist_draw_the_chosen_rc(sky130, design, limits, devices, tmp_path, index, drawn):
+    choices = rc_choices(sky130)
+    result = made_result(sky130, design, limits, devices, 11.03)
+    result.rc_rows = [sweep_row(choice, 13.0 - k * 0.5, limits) for k, choice in enumerate(choices[:-1])]
+    result.rc_rows.append(sweep_row(choices[-1], 6.0, limits, pm_deg=[50.0]))
+    result.rc_chosen, result.rc = result.rc_rows[index], choices[index]
+    write_views(result, tmp_path)
+    sizes = tomllib.loads((tmp_path / "sizes.toml").read_text())
+    netlist = (tmp_path / "holdamp.spice").read_text().splitlines()
+    print("sizes.toml rc:", sizes["rc"])
+    print("\n".join(line for line in netlist if line.startswith(("XRC_", "XCC_"))))
+
+    # the chosen Rc and the rule that chose it
+    chosen = choices[index]
+    assert (sizes["rc"]["w"], sizes["rc"]["l"], sizes["rc"]["units"]) == (chosen.w, chosen.l, chosen.units)
+    assert sizes["rc"]["ohm"] == pytest.approx(chosen.ohm, rel=5e-4)
+    assert f"{13.0 - index * 0.5:.2f} dB, among 8 drawable values" in sizes["rc"]["rule"]
+
+    # Rc as its units in series from out to vr, Cc from vr to vx
+    assert [line for line in netlist if line.startswith("XRC_")] == drawn
+    assert [line for line in netlist if line.startswith("XCC_")] == [
+        f"XCC_{k} vx vr sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03" for k in (1, 2)]
+
+    # one sweep row for each drawable value, the last one missing the phase margin row
+    rows = [(r["w"], r["l"], r["units"], r["least_gm_db"], r["holds"]) for r in sizes["rc_sweep"]]
+    assert rows == [(c.w, c.l, c.units, 13.0 - k * 0.5, True) for k, c in enumerate(choices[:-1])] + [
+        (0.35, 0.5, 6, 6.0, False)]
+    assert sizes["rc_sweep"][-1]["problem"] == "phase margin under 55 deg at ff_cold at CL 5pF"
+    assert [r["problem"] for r in sizes["rc_sweep"][:-1]] == [""] * 7
+
+
+def test_sizes_before_the_sweep_draw_the_smallest_rc(sky130, design, limits, devices, tmp_path):
+    write_views(made_result(sky130, design, limits, devices, 11.03), tmp_path)
+    sizes = tomllib.loads((tmp_path / "sizes.toml").read_text())
+    drawn = [line for line in (tmp_path / "holdamp.spice").read_text().splitlines() if line.startswith("XRC_")]
+    print(sizes["rc"], drawn)
+    smallest = rc_choices(sky130)[0]
+    assert sizes["rc"] == {"w": 5.73, "l": 0.5, "units": 1, "ohm": pytest.approx(smallest.ohm, rel=5e-4),
+                           "rule": "smallest drawable value, not yet swept"}
+    assert drawn == ["XRC_1 out vr vss sky130_fd_pr__res_xhigh_po_5p73 W=5.73 L=0.5"] and "rc_sweep" not in sizes
+
+
+@pytest.mark.parametrize("rc", [None, {"used": False}, {"l": 0.5, "units": 1, "ohm": 208.5},
+                                {"w": 5.73, "units": 1, "ohm": 208.5}, {"w": 5.73, "l": 0.5, "ohm": 208.5},
+                                {"w": 5.73, "l": 0.5, "units": 0, "ohm": 208.5}],
+                         ids=["no_table", "used_only", "no_w", "no_l", "no_units", "no_body"])
+def test_render_refuses_rc_without_its_body(sky130, committed_sizes, rc):
+    sizes = copy.deepcopy(committed_sizes)
+    if rc is None:
+        del sizes["rc"]
+    else:
+        sizes["rc"] = rc
+    with pytest.raises(ValueError, match="the sizes table lacks Rc's w, l and units") as caught:
+        render(sky130, sizes, "test")
+    print(rc, "->", caught.value)
 
 
 def test_committed_cc_prices_the_drawn_side(sky130, committed_sizes):

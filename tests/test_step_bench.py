@@ -1,5 +1,6 @@
 """Step bench against the slewing currents and linear stand-ins"""
 
+import importlib.util
 import math
 import re
 import tomllib
@@ -126,13 +127,81 @@ def test_bench_settings():
     print(timing)
     assert timing["rise"] <= 10e-9 and timing["fall"] <= 10e-9
     assert timing["half"] >= 10e-6 and timing["last_half"] >= 10e-6
-    assert timing["max_step"] <= 2e-9 and timing["step"] <= 1e-9
+    assert timing["max_step"] <= 0.5e-9 and timing["step"] <= timing["max_step"]
     assert timing["reltol"] <= 1e-5
 
 
 def test_bench_timing_refuses_a_garbled_number():
     with pytest.raises(ValueError, match="unreadable number"):
         spice_number("5 ns")
+
+
+# the script that halves the step
+SCRIPT = importlib.util.spec_from_file_location("step_convergence", ROOT / "doc" / "step_convergence.py")
+convergence = importlib.util.module_from_spec(SCRIPT)
+SCRIPT.loader.exec_module(convergence)
+
+
+def test_convergence_halves_the_step():
+    deck, most = convergence.halved("* title\ntran 0.5n 25.01u 0 0.5n\n.end\n")
+    print(deck)
+    assert most == pytest.approx(0.5e-9) and "\ntran 2.5e-10 25.01u 0 2.5e-10\n" in deck
+    assert convergence.halved(BENCH.read_text())[1] == pytest.approx(bench_timing()["max_step"])
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("* no tran\n.end\n", "0 tran lines"),
+    ("tran 1n 2u 0 1n\ntran 1n 2u 0 1n\n", "2 tran lines"),
+    ("tran 2n 2u 0 1n\n", "coarser than its maximum step"),
+    ("tran 1 ns 2u 0 1n\n", "0 tran lines"),
+    ("tran 1n 2u 0 1x\n", "unreadable time"),
+])
+def test_convergence_refuses_a_deck(deck, message):
+    with pytest.raises(convergence.ConvergenceError, match=message):
+        convergence.halved(deck)
+
+
+def test_convergence_config_names_the_bench_once():
+    config = (ROOT / "signoff" / "holdamp_sky130.toml").read_text()
+    text = convergence.scratch_config(config, Path("/tmp/scratch/step_h.sp"))
+    assert 'deck = "/tmp/scratch/step_h.sp"' in text and 'deck = "benches/step.sp"' not in text
+    with pytest.raises(convergence.ConvergenceError, match="0 times"):
+        convergence.scratch_config(config.replace("benches/step.sp", "benches/other.sp"), Path("/tmp/step.sp"))
+
+
+def test_convergence_reads_the_run_line():
+    figures = convergence.read_run_line((CASES / "step_convergence_sim.out").read_text(), "ss_cold", "1p")
+    print(figures)
+    assert figures["settle_rise_us"] == 0.4317 and figures["settle_fall_us"] == 0.59627
+
+
+@pytest.mark.parametrize("case, corner, load, message", [
+    ("step_convergence_missing.out", "ss_cold", "1p", "no settle_fall_us"),
+    ("step_convergence_garbled.out", "ss_cold", "1p", "settle_fall_us=0.5..0.6"),
+    ("step_convergence_failed.out", "ss_cold", "1p", "ngspice: Error"),
+    ("step_convergence_sim.out", "ss_cold", "5p", "0 run lines"),
+    ("step_convergence_sim.out", "ss_hot", "1p", "0 run lines"),
+    ("step_convergence_twice.out", "ss_cold", "1p", "2 run lines"),
+])
+def test_convergence_refuses_a_run(case, corner, load, message):
+    print(f"reading {case} for {corner} with {load}F")
+    with pytest.raises(convergence.ConvergenceError, match=re.escape(message)):
+        convergence.read_run_line((CASES / case).read_text(), corner, load)
+
+
+@pytest.mark.parametrize("coarse, fine, passes", [
+    (1.0, 1.0099, True), (1.0, 1.0101, False), (1.0, 0.9901, True), (1.0, 0.9899, False),
+    (1.0099, 1.0, True), (1.0102, 1.0, False),
+])
+def test_convergence_limit_just_inside_and_past(coarse, fine, passes):
+    failures = convergence.judge([("ss_cold", "1p", "settle_fall_us", coarse, fine)])
+    print(f"{coarse} to {fine}: {failures}")
+    assert (not failures) == passes
+
+
+def test_convergence_refuses_a_settling_time_of_zero():
+    with pytest.raises(convergence.ConvergenceError, match="not positive"):
+        convergence.judge([("ss_hot", "5p", "settle_rise_us", 0.0, 0.5)])
 
 
 # linear and slewing stand-ins of the amplifier, each with a known answer
@@ -366,20 +435,20 @@ def printed(output: str, name: str) -> float:
 
 
 def waves(folder: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    """Output and vx on a grid of 1 ns, the grid that the bench resamples on."""
+    """Output and vx on the grid that the bench resamples on, its time step."""
     path = folder / "step_wave.txt"
     if not path.is_file():
         raise SpiceError(f"the step run wrote no {path.name}")
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != 3 or data.shape[0] < 1000:
         raise SpiceError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, not time, out, vx")
-    grid = np.arange(0, data[-1, 0], 1e-9)
+    grid = np.arange(0, data[-1, 0], bench_timing()["step"])
     return grid, np.interp(grid, data[:, 0], data[:, 1]), np.interp(grid, data[:, 0], data[:, 2])
 
 
 def peak_rates(grid: np.ndarray, trace: np.ndarray, split: float) -> tuple[float, float]:
     """Peak rate up before split and down after it in V/us, over 5 ns as the bench takes it."""
-    width = 5
+    width = round(5e-9 / (grid[1] - grid[0]))
     rate = (trace[width:] - trace[:-width]) / (grid[width] - grid[0]) / 1e6
     start = grid[:-width]
     return float(np.max(rate[start < split])), float(np.max(-rate[start >= split]))

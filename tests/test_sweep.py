@@ -5,13 +5,14 @@ import math
 import os
 import re
 import stat
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from ensign_poles.cli import main
-from ensign_poles.sweep import (LOADS, Limit, OutputError, Point, SweepError, judge, read_loads, read_output, read_setup,
-                                run_bench, value_of, worst)
+from ensign_poles.sweep import (LOADS, Limit, OutputError, Point, SweepError, judge, least, read_loads, read_output,
+                                read_setup, run_bench, sim_command, text_tables, value_of, worst)
 
 from conftest import CASES
 
@@ -46,11 +47,15 @@ def fake_signoff(folder: Path, script: str) -> Path:
 def test_setup_reads_the_rows(setup):
     print("reading", CONFIG.name)
     assert setup.corners == ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
-    assert setup.required["loop"] == ["idd_ua", "gain_db", "gbw_mhz", "pm_deg"]
+    assert setup.required["loop"] == ["idd_ua", "gain_db", "gbw_mhz", "pm_deg", "gm_db"]
     assert setup.required["step"] == ["settle_rise_us", "settle_fall_us"]
     assert setup.limits["loop.pm_deg"].least == 55 and setup.limits["loop.pm_deg"].most is None
     assert setup.limits["step.settle_rise_us"].most == 3
     assert "noise.noise_uvrms" not in setup.limits      # a stretch row gates nothing
+    # the input-range row's vcm of 0.2 and 0.6 V adds no runs: the loop's vcm stays at dc_gain's 0.4 V
+    assert setup.pinned["loop"] == {"vcm": "0.4"} and setup.pinned["step"] == {"vlow": "0.2", "vhigh": "0.6"}
+    command = sim_command(setup.config, "loop", "tt", ["1p"], Path("runs"), 1, setup.pinned["loop"])
+    assert command[command.index("--at") + 3] == "vcm=0.4" and command.count("--at") == 2
 
 
 def test_missing_config_fails(tmp_path):
@@ -83,8 +88,9 @@ def test_normal_output(setup):
     points = read_output(recorded("sweep_loop_normal.out"), "loop", "tt", list(LOADS))
     assert list(points) == list(LOADS)
     first, last = points["1p"], points["5p"]
-    assert first.figures == {"idd_ua": [7.9318], "gain_db": [94.991], "gbw_mhz": [3.9777], "pm_deg": [92.396]}
-    assert last.figures["pm_deg"] == [73.767] and last.cload_pf == 5
+    assert first.figures == {"idd_ua": [7.931], "gain_db": [87.604], "gbw_mhz": [2.092], "pm_deg": [89.169],
+                             "gm_db": [13.338]}
+    assert last.figures["pm_deg"] == [79.864] and last.cload_pf == 5
     assert not any(judge(point, setup).failed for point in points.values())
 
 
@@ -101,10 +107,10 @@ def test_several_crossings(setup):
     print("two crossings printed as least..greatest")
     points = read_output(recorded("sweep_loop_crossings.out"), "loop", "ss_hot", ["1p", "3p"])
     point = points["1p"]
-    assert point.figures["gbw_mhz"] == [3.1379, 41.5]
-    assert point.figures["pm_deg"] == [-12.25, 94.006]
+    assert point.figures["gbw_mhz"] == [1.6548, 41.5]
+    assert point.figures["pm_deg"] == [-12.25, 90.014]
     assert value_of(point.figures["pm_deg"], setup.limits["loop.pm_deg"]) == -12.25
-    assert value_of(point.figures["gbw_mhz"], setup.limits["loop.gbw_mhz"]) == 3.1379
+    assert value_of(point.figures["gbw_mhz"], setup.limits["loop.gbw_mhz"]) == 1.6548
     judge(point, setup)
     assert point.failed and any("pm_deg -12.25 is below 55" in problem for problem in point.problems)
 
@@ -117,9 +123,16 @@ def test_missing_figure_fails(setup):
         assert point.problems == ["pm_deg was not printed"]
 
 
+def test_missing_gain_margin_fails(setup):
+    print("a loop bench that printed no gm_db, which the sweep needs whether or not a row names it")
+    points = read_output(recorded("sweep_loop_no_gm.out"), "loop", "tt", list(LOADS))
+    for point in points.values():
+        assert judge(point, setup).problems == ["gm_db was not printed"]
+
+
 def test_garbled_output_fails():
     print("a garbled phase margin")
-    with pytest.raises(OutputError, match=r"line 4 .* the figure 'pm_deg=8S.132' cannot be read"):
+    with pytest.raises(OutputError, match=r"line 4 .* the figure 'pm_deg=8S.849' cannot be read"):
         read_output(recorded("sweep_loop_garbled.out"), "loop", "tt", list(LOADS))
 
 
@@ -131,10 +144,12 @@ def test_failed_run_fails(setup):
 
 
 def test_missed_rows_fail(setup):
-    print("the vx_short_pm fault: phase margin below its row")
+    print("the vx_short_pm fault: phase margin below its row at 3 and 5 pF, above it at 1 pF")
     points = read_output(recorded("sweep_loop_missed.out"), "loop", "tt", ["1p", "3p", "5p"])
-    assert all(judge(point, setup).problems == [f"pm_deg {point.figures['pm_deg'][0]:.5g} is below 55 (phase_margin, "
-                                                 "phase_margin_mismatch)"] for point in points.values())
+    assert not judge(points["1p"], setup).failed
+    for load in ("3p", "5p"):
+        point = judge(points[load], setup)
+        assert point.problems == [f"pm_deg {point.figures['pm_deg'][0]:.5g} is below 55 (phase_margin, phase_margin_mismatch)"]
 
 
 def test_absent_load_fails():
@@ -210,6 +225,30 @@ def test_worst_of_several_values(setup, order):
     assert (value, point.corner) == (60.0, "tt")
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_gain_margin(order):
+    print("the least gain margin, in either order, past a failed point")
+    points = sweep_points([("tt", "1p", 4.9295), ("ss_hot", "1p", 4.5093), ("ff_cold", "5p", 8.8423)][::order], "gm_db")
+    points.insert(1, Point("loop", "ff_hot", "1p", fault="ngspice: Error"))
+    value, point = least(points, "loop.gm_db")
+    assert (value, point.corner) == (4.5093, "ss_hot")
+
+
+def test_gain_margin_tables(setup):
+    print("the tables give the least gain margin while no row bounds it, and the worst once a row of 10 dB does")
+    points = [judge(point, setup) for point in read_output(recorded("sweep_loop_normal.out"), "loop", "tt", list(LOADS)).values()]
+    unbounded = {name: limit for name, limit in setup.limits.items() if name != "loop.gm_db"}
+    text = "\n".join(text_tables(points, replace(setup, limits=unbounded), ["loop"], ["tt"], list(LOADS)))
+    assert re.search(r"^loop\.gm_db +13\.34 +tt +1$", text, re.M)
+    assert re.search(r"^5 +16\.45$", text, re.M)
+
+    for least, status in ((10.0, "met"), (13.3, "met"), (13.4, "missed")):
+        limits = setup.limits | {"loop.gm_db": Limit("gm_db", ["gain_margin"], "dB", least=least)}
+        text = "\n".join(text_tables(points, replace(setup, limits=limits), ["loop"], ["tt"], list(LOADS)))
+        assert re.search(rf"^loop\.gm_db +at least {least:g} +13\.34 +tt +1 +{status}$", text, re.M), (least, text)
+        assert "Least value" not in text
+
+
 def test_worst_skips_failed_points(setup):
     print("a failed point has no value to be worst")
     points = [Point("loop", "tt", "1p", fault="ngspice: Error"), *sweep_points([("ss_hot", "1p", 70.0)])]
@@ -260,12 +299,14 @@ def test_command_writes_its_files(tmp_path, monkeypatch):
         assert stream.readline().startswith("# Generated by `ensign-poles sweep --kit sky130 --corners tt")
         rows = list(csv.DictReader(stream))
     assert len(rows) == len(LOADS) and all(row["status"] == "fail" for row in rows)
-    assert rows[0]["loop.pm_deg"] == "92.396" and rows[0]["step.settle_rise_us"] == ""
+    assert rows[0]["loop.pm_deg"] == "89.169" and rows[0]["step.settle_rise_us"] == ""
+    assert rows[0]["loop.gm_db"] == "13.338" and rows[-1]["loop.gm_db"] == "16.449"
     assert "step: signoff sim exited with 2" in rows[0]["problems"]
     text = (out / "sweep.txt").read_text()
     assert "9 of 18 runs pass" in text
-    assert re.search(r"^loop\.pm_deg +at least 55 +73\.77 +tt +5 +met$", text, re.M)
+    assert re.search(r"^loop\.pm_deg +at least 55 +79\.86 +tt +5 +met$", text, re.M)
     assert re.search(r"^step\.settle_rise_us +at most 3 +none +no point printed it$", text, re.M)
+    assert re.search(r"^loop\.gm_db +at least 10 +13\.34 +tt +1 +met$", text, re.M)
     assert (out / "sweep.png").stat().st_size > 10_000
 
 

@@ -317,7 +317,7 @@ def run_size(args) -> int:
     for margin, level in result.spice_margins:
         print(f"input {margin.vin:g} V at {margin.corner}: out {level:.4f} V, least saturation margin "
               f"{margin.margin * 1e3:.0f} mV ({margin.device}, ngspice)")
-    print(f"wrote {out}/sizes.toml, holdamp.spice and bias.spice")
+    print(f"wrote {out}/sizes.toml, holdamp.spice, bias.spice, rc.rst and budget.rst")
     return 0
 
 
@@ -376,6 +376,36 @@ def run_sweep(args) -> int:
     write_plot(points, setup, corners, out / "sweep.png", f"Load sweep of the hold amplifier on {kit.name}, schematic")
     print(f"wrote {out.as_posix()}/sweep.csv, sweep.txt and sweep.png")
     return 1 if any(point.failed for point in points) else 0
+
+
+def run_bodies(args) -> int:
+    from .sizing.bodies import budget, budget_lines
+
+    kit = load_kit(args.kit)
+    netlist = args.netlist or f"designs/holdamp/{kit.name}/holdamp.spice"
+    values = args.values or f"build/signoff/holdamp_{kit.name}/spec/values.csv"
+    points = budget(kit, netlist, values, f"signoff/holdamp_{kit.name}.limits.toml", progress=progress)
+    print("\n".join(budget_lines(points)))
+    hidden = [point for point in points if point.hidden_miss]
+    if hidden:
+        print(f"{len(hidden)} of {len(points)} points meet the noise row in signoff and miss it with the bodies")
+    return 1 if hidden else 0
+
+
+def write_budget(args) -> int:
+    from .sizing.budget import budget_rst, run_budget
+
+    out = check_output(args.out or f"build/budget/{args.kit}")
+    jobs = args.jobs or min(2, core_count())
+    given = [("--netlist", args.netlist), ("--signoff-values", args.signoff_values)]
+    command = (f"ensign-poles budget --kit {args.kit}" + "".join(f" {option} {value}" for option, value in given if value)
+               + f" --out {out.as_posix()}")
+    budget = run_budget(args.kit, args.netlist, out / "runs", jobs, args.signoff_values, progress=progress)
+    text = budget_rst(budget, command)
+    print(text)
+    (out / "budget.rst").write_text(text + "\n")
+    print(f"wrote {out.as_posix()}/budget.rst")
+    return 0
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -440,7 +470,7 @@ def main(argv: list[str] | None = None) -> int:
     command = commands.add_parser("size", help="size the hold amplifier from the gm/ID tables and the as-drawn model")
     command.add_argument("--kit", default="sky130")
     command.add_argument("--design", help="design choices (default: designs/holdamp/KIT/design.toml)")
-    command.add_argument("--out", help="folder of sizes.toml, holdamp.spice and bias.spice (default: designs/holdamp/KIT)")
+    command.add_argument("--out", help="folder of sizes.toml, holdamp.spice, bias.spice, rc.rst and budget.rst (default: designs/holdamp/KIT)")
     command.add_argument("--work", default="build/size", help="run folders of the ngspice checks")
     command.add_argument("--jobs", type=positive_count, help="ngspice runs at once (default: JOBS, else the cores of the affinity)")
     command.set_defaults(action=run_size)
@@ -459,6 +489,18 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--out", help="output folder (default: build/sweep/KIT)")
     command.add_argument("--jobs", type=positive_count, help="cores for each signoff sim call (default: JOBS, else the cores of the affinity)")
     command.set_defaults(action=run_sweep)
+    command = commands.add_parser("bodies", help="signoff's noise beside the total with the res_xhigh_po bodies by hand")
+    command.add_argument("--kit", default="sky130")
+    command.add_argument("--values", help="sign-off report (default: build/signoff/holdamp_KIT/spec/values.csv)")
+    command.add_argument("--netlist", help="netlist of the amplifier (default: designs/holdamp/KIT/holdamp.spice)")
+    command.set_defaults(action=run_bodies)
+    command = commands.add_parser("budget", help="noise and offset budgets of the sized amplifier by device group")
+    command.add_argument("--kit", default="sky130")
+    command.add_argument("--netlist", help="sized netlist with bias.spice beside it (default: designs/holdamp/KIT/holdamp.spice)")
+    command.add_argument("--signoff-values", help="spec/values.csv of a sign-off run, whose offset_sigma is shown beside")
+    command.add_argument("--out", help="folder of budget.rst and the run folders (default: build/budget/KIT)")
+    command.add_argument("--jobs", type=positive_count, help="ngspice runs at once (default: 2, or JOBS if fewer)")
+    command.set_defaults(action=write_budget)
 
     args = parser.parse_args(argv)
     try:

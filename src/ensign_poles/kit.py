@@ -42,7 +42,8 @@ REQUIRED = {
     "rules.capm": ("width", "space", "met3_enclosure", "via3_enclosure", "met3_space", "max_size", "area_cap",
                    "perimeter_cap"),
     "rules.rpoly": ("widths", "min_length", "contact_width", "contact_length", "contact_enclosure", "contact_space",
-                    "urpm_enclosure", "urpm_width", "psdm_enclosure", "npc_enclosure", "sheet_ohm", "end_ohm"),
+                    "urpm_enclosure", "urpm_width", "psdm_enclosure", "npc_enclosure", "sheet_ohm", "length_offset",
+                    "width_offset", "narrow_width", "narrow_slope", "head_ohm_um", "head_width"),
 }
 
 

@@ -16,6 +16,10 @@ from .tomlfile import read_toml
 LOADS = ("1p", "1.5p", "2p", "2.5p", "3p", "3.5p", "4p", "4.5p", "5p")
 BENCHES = ("loop", "step")
 
+# A bench prints these on every run, so the sweep needs them even where no row names them. Where no row
+# bounds one, the tables give its least value.
+ALWAYS = {"loop": ("gm_db",)}
+
 # a hung signoff sim fails its points; signoff itself gives each ngspice run 30 minutes
 HANG_SECONDS = 4 * 3600
 
@@ -82,6 +86,7 @@ class Setup:
     limits: dict[str, Limit]            # BENCH.FIGURE -> bounds
     required: dict[str, list[str]]      # bench -> figures that its rows name
     units: dict[str, str]               # BENCH.FIGURE -> unit
+    pinned: dict[str, dict[str, str]] = field(default_factory=dict)   # bench -> parameter -> value
 
 
 @dataclass
@@ -135,12 +140,22 @@ def read_setup(config: Path | str) -> Setup:
     if not corners or not all(isinstance(name, str) and name for name in corners):
         raise SweepError(f"limits file {include}: every [[corner]] needs a name, and there must be one")
 
-    limits, required, units = {}, {}, {}
-    for row in data.get("spec", []):
+    # the specification's rows, then the project's own rows of the configuration
+    limits, required, units, pinned = {}, {}, {}, {}
+    rows = [(row, f"limits file {include}") for row in data.get("spec", [])]
+    rows += [(row, f"sign-off configuration {config}") for row in settings.get("spec", [])]
+    for row, source in rows:
         figure, name = row.get("figure"), row.get("name", "?")
         if not isinstance(figure, str) or "." not in figure:
-            raise SweepError(f"limits file {include}: row {name} has no figure of the form BENCH.NAME")
+            raise SweepError(f"{source}: row {name} has no figure of the form BENCH.NAME")
         bench, quantity = figure.split(".", 1)
+
+        # Every parameter but the load is pinned to the first value that a row of the bench gives, so that a
+        # row over another vcm (such as the input range) adds no runs to the load sweep.
+        for parameter, given in (row.get("at") or {}).items():
+            first = given[0] if isinstance(given, list) and given else given
+            if parameter != "cload" and not isinstance(first, list):
+                pinned.setdefault(bench, {}).setdefault(parameter, f"{first:g}" if isinstance(first, float) else str(first))
         required.setdefault(bench, [])
         if quantity not in required[bench]:
             required[bench].append(quantity)
@@ -149,14 +164,14 @@ def read_setup(config: Path | str) -> Setup:
             continue
         least, most = row.get("min"), row.get("max")
         if least is None and most is None:
-            raise SweepError(f"limits file {include}: row {name} has neither min nor max")
+            raise SweepError(f"{source}: row {name} has neither min nor max")
         limit = limits.setdefault(figure, Limit(quantity, [], str(row.get("unit", ""))))
         limit.rows.append(name)
         if least is not None:
             limit.least = float(least) if limit.least is None else max(limit.least, float(least))
         if most is not None:
             limit.most = float(most) if limit.most is None else min(limit.most, float(most))
-    return Setup(config, corners, limits, required, units)
+    return Setup(config, corners, limits, required, units, pinned)
 
 
 # read what signoff sim printed
@@ -232,7 +247,7 @@ def judge(point: Point, setup: Setup) -> Point:
     """Fill in the problems of a point: missing or unnumbered figures, and figures outside their rows."""
     if point.fault:
         return point
-    for name in setup.required.get(point.bench, []):
+    for name in dict.fromkeys([*setup.required.get(point.bench, []), *ALWAYS.get(point.bench, ())]):
         if name not in point.figures:
             point.problems.append(f"{name} was not printed")
     for name, values in point.figures.items():
@@ -260,17 +275,30 @@ def worst(points: list[Point], figure: str, limit: Limit) -> tuple[float, Point]
     return found
 
 
+def least(points: list[Point], figure: str) -> tuple[float, Point] | None:
+    """The least value among the points that printed a figure, the first of equal ones."""
+    found = None
+    bench, name = figure.split(".", 1)
+    for point in points:
+        values = point.figures.get(name) if point.bench == bench else None
+        if values and all(map(math.isfinite, values)) and (found is None or min(values) < found[0]):
+            found = (min(values), point)
+    return found
+
+
 # run signoff sim
-def sim_command(config: Path, bench: str, corner: str, loads: list[str], folder: Path, jobs: int) -> list[str]:
+def sim_command(config: Path, bench: str, corner: str, loads: list[str], folder: Path, jobs: int,
+                pinned: dict[str, str] | None = None) -> list[str]:
+    fixed = [word for name, value in (pinned or {}).items() for word in ("--at", f"{name}={value}")]
     return ["signoff", "sim", config.as_posix(), bench, "--schematic", "--corner", corner, "--at", "cload=" + ",".join(loads),
-            "--samples", "0", "--out", folder.as_posix(), "-j", str(jobs)]
+            *fixed, "--samples", "0", "--out", folder.as_posix(), "-j", str(jobs)]
 
 
 def run_bench(setup: Setup, bench: str, corner: str, loads: list[str], out: Path, jobs: int) -> tuple[list[Point], str]:
     """The points of one bench at one corner from one call with all loads and its own output folder; also the output."""
     folder = out / "runs" / f"{bench}_{corner}"
     folder.parent.mkdir(parents=True, exist_ok=True)
-    command = sim_command(setup.config, bench, corner, loads, folder, jobs)
+    command = sim_command(setup.config, bench, corner, loads, folder, jobs, setup.pinned.get(bench))
 
     def failed(reason: str) -> list[Point]:
         return [Point(bench, corner, load, fault=reason) for load in loads]
@@ -320,8 +348,8 @@ def sweep(setup: Setup, benches: list[str], corners: list[str], loads: list[str]
 
 # tables
 def figure_names(points: list[Point], setup: Setup, benches: list[str]) -> list[str]:
-    """BENCH.FIGURE in the order of the rows, then any other printed figure in the order it came."""
-    names = [f"{bench}.{name}" for bench in benches for name in setup.required.get(bench, [])]
+    """BENCH.FIGURE in the order of the rows and of ALWAYS, then any other printed figure in the order it came."""
+    names = [f"{bench}.{name}" for bench in benches for name in [*setup.required.get(bench, []), *ALWAYS.get(bench, ())]]
     for point in points:
         names += [f"{point.bench}.{name}" for name in point.figures if f"{point.bench}.{name}" not in names]
     return list(dict.fromkeys(names))
@@ -374,6 +402,16 @@ def text_tables(points: list[Point], setup: Setup, benches: list[str], corners: 
         rows.append([name, limit.words, f"{value:.4g}", point.corner, f"{point.cload_pf:g}",
                      "missed" if limit.problem(value) else "met"])
     lines += rst_table("Worst point of each gated figure", ["Figure", "Row", "Worst", "Corner", "CL (pF)", "Status"], rows)
+
+    rows = []
+    for name in [f"{bench}.{name}" for bench in benches for name in ALWAYS.get(bench, ())]:
+        if name in setup.limits:
+            continue
+        found = least(points, name)
+        rows.append([name, "none (no point printed it)", "", ""] if found is None else
+                    [name, f"{found[0]:.4g}", found[1].corner, f"{found[1].cload_pf:g}"])
+    if rows:
+        lines += rst_table("Least value of each figure that no row bounds", ["Figure", "Least", "Corner", "CL (pF)"], rows)
 
     failed = [point for point in points if point.failed]
     lines += [f"{len(points) - len(failed)} of {len(points)} runs pass (a run is one bench at one corner and load)"]

@@ -17,16 +17,14 @@ unset sqrnoise
 op
 print @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8_lvt[id]
 print @m.xdut.xm1_2.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xm1_2.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xdut.xm1_3.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xm1_3.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xdut.xm1_4.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xm1_4.msky130_fd_pr__pfet_01v8_lvt[id]
 print @m.xdut.xm2_1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xm2_1.msky130_fd_pr__pfet_01v8_lvt[id]
 print @m.xdut.xm2_2.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xm2_2.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xdut.xm2_3.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xm2_3.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xdut.xm2_4.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xm2_4.msky130_fd_pr__pfet_01v8_lvt[id]
 print @m.xdut.xm3_1.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xm3_1.msky130_fd_pr__pfet_01v8[id]
 print @m.xdut.xm3_2.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xm3_2.msky130_fd_pr__pfet_01v8[id]
+print @m.xdut.xm3_3.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xm3_3.msky130_fd_pr__pfet_01v8[id]
 print @m.xdut.xm4_1.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xm4_1.msky130_fd_pr__pfet_01v8[id]
 print @m.xdut.xm4_2.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xm4_2.msky130_fd_pr__pfet_01v8[id]
+print @m.xdut.xm4_3.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xm4_3.msky130_fd_pr__pfet_01v8[id]
 print @m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[id]
 print @m.xdut.xm7_2.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xm7_2.msky130_fd_pr__nfet_01v8[id]
 print @m.xdut.xm7_3.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xm7_3.msky130_fd_pr__nfet_01v8[id]

@@ -9,7 +9,7 @@ inputs = [0.2, 0.6]
 headroom_corners = ["tt"]
 loads_pf = [1.0, 5.0]
 currents = { reference = 0.25, tail = 1.5, branch = 1.5, second = 3.0 }
-margins = { gbw = 1.2, pm_deg = 10.0, ratio = 1.3, saturation_mv = 50.0 }
+margins = { gbw = 1.2, pm_spread_deg = 10.0, pm_extraction_deg = 5.0, ratio = 1.3, saturation_mv = 50.0, gain_margin_db = 12.0 }
 compensation = { units = 2, cc_pf = { min = 0.5, max = 3.0, step = 0.05 } }
 
 [device]

@@ -89,17 +89,18 @@ def rpoly_schematic(kit: Kit, w: float, l: float) -> tuple[list[str], list]:
     return ["a", "b"], [device]
 
 
-def end_ohm(kit: Kit, w: float) -> float:
-    """The model's end resistance of one body of width w."""
-    c0, c1, c2 = kit.rule("rpoly", "end_ohm")
-    return c0 / (w * w) + c1 / w + c2
+def body_ohm(kit: Kit, w: float, l: float) -> float:
+    """Typical resistance of one res_xhigh_po body of w by l um with its two heads, by the kit model's equations."""
+    rule = lambda key: float(kit.rule("rpoly", key))
+    width = w - rule("width_offset") - rule("narrow_slope") * max(rule("narrow_width") - w, 0.0)
+    body = rule("sheet_ohm") * (l - rule("length_offset")) / width
+    return body + 2 * rule("head_ohm_um") / (width + rule("head_width"))
 
 
 def resistance_ohm(kit: Kit, path: Path | str, cell: str | None = None) -> float:
-    """Resistance in Ohm of the one resistor body of a drawn GDS: its squares times the sheet resistance, plus the
-    model's single end resistance for both contacts."""
+    """Typical resistance in Ohm of the one resistor body of a drawn GDS, from its drawn length and width."""
     bodies = readback.resistor_bodies(kit, path, cell)
     if len(bodies) != 1:
         raise ValueError(f"{path} has {len(bodies)} poly resistor bodies, not one")
     length, width = bodies[0]
-    return kit.rule("rpoly", "sheet_ohm") * length / width + end_ohm(kit, width)
+    return body_ohm(kit, width, length)

@@ -87,7 +87,11 @@ def read_design(path: Path | str) -> Design:
                 for key in ("reference", "tail", "branch", "second")}
     if any(value <= 0 for value in currents.values()):
         raise SizingError(f"{where}: every current must be positive")
-    margins = {key: _number(data["margins"], key, f"{where} [margins]") for key in ("gbw", "pm_deg", "ratio", "saturation_mv")}
+    margins = {key: _number(data["margins"], key, f"{where} [margins]")
+               for key in ("gbw", "pm_spread_deg", "pm_extraction_deg", "ratio", "saturation_mv", "gain_margin_db")}
+    if margins["pm_spread_deg"] < 0 or margins["pm_extraction_deg"] < 0:
+        raise SizingError(f"{where}: the phase-margin allowances must not be negative")
+    margins["pm_deg"] = margins["pm_spread_deg"] + margins["pm_extraction_deg"]
     compensation = data["compensation"]
     cc = compensation.get("cc_pf", {})
     cc_range = tuple(_number(cc, key, f"{where} [compensation] cc_pf") for key in ("min", "max", "step"))

@@ -90,6 +90,8 @@ def spice_margins(kit: Kit, corners: list[Corner], netlist: Path, inputs: list[f
                   tie: str, jobs: int) -> list[tuple[Margin, float]]:
     """The least margin and the output level of the follower at every corner and input, by ngspice .op."""
     cases = [(corner, vin) for corner in corners for vin in inputs]
+    if not cases:
+        raise SizingError("the follower's input range has no corner or no input to be checked at")
 
     def work(case):
         corner, vin = case

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import math
+import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,6 +16,9 @@ from .design import Design, Device, Limits, SizingError, mim_capacitance, mim_si
 from . import annotate
 from .headroom import Margin, least, spice_margins, table_margins
 from .operating import point_at
+from .bodies import body_noise, read_bodies
+from .budget import budget_rst, run_budget
+from .rc import RcChoice, RcRow, choose, rc_choices, rc_rst, run_loop
 from .predict import Prediction, gmb_ratio, model_values, predict, second_crossing_ratio, worst, zero_text
 from .topology import ROLE, ROLES, WELL_TIES, render
 
@@ -44,6 +48,9 @@ class Result:
     spice_margins: list = field(default_factory=list)
     passes: int = 1
     fifth_width: list = field(default_factory=list)      # predictions with M6 at a fifth of its width
+    rc: RcChoice | None = None
+    rc_rows: list = field(default_factory=list)           # the loop bench at every drawable Rc
+    rc_chosen: RcRow | None = None
 
 
 def load_all_tables(kit: Kit, design: Design, corners) -> dict:
@@ -55,13 +62,6 @@ def operating_points(devices: dict[str, Device], tables: dict, corner: str) -> d
     """Points of the devices whose fingers are in parallel; a series chain has no point in the tables."""
     return {name: point_at(tables[device.kind][corner], device.fingers, device.current, device.l, device.vds, device.vsb)
             for name, device in devices.items() if not ROLE[name].series}
-
-
-def smallest_rc(kit: Kit) -> tuple[float, float, float]:
-    """Width, length and resistance of the smallest drawable xhigh_po body."""
-    w, l = kit.rule("rpoly", "widths")[0], kit.rule("rpoly", "min_length")
-    c0, c1, c2 = kit.rule("rpoly", "end_ohm")
-    return w, l, kit.rule("rpoly", "sheet_ohm") * l / w + c0 / w**2 + c1 / w + c2
 
 
 def judge(predictions: list[Prediction], limits: Limits, margins: dict) -> tuple[bool, str]:
@@ -93,23 +93,38 @@ def evaluate(kit: Kit, design: Design, limits: Limits, points: dict, cc: float, 
 
 
 def place_compensation(kit: Kit, design: Design, limits: Limits, points: dict, progress) -> Candidate:
-    """The smallest Cc, with Rc left out or at its smallest drawable value, that meets every row with margin.
+    """The smallest Cc, with Rc at its smallest drawable value, that meets every row with margin.
 
-    The smallest Cc gives the highest crossing and so the fastest settling; Rc is left out unless only the
-    smallest drawable Rc meets the rows, because Rc lowers the first zero and raises Q of the pair.
+    The smallest Cc gives the highest crossing and so the fastest settling. Rc is chosen afterwards by the loop
+    bench, because with Cc into vx it raises Q of the pair instead of damping it.
     """
     low, high, step = design.cc_range
-    _, _, rc_small = smallest_rc(kit)
-    tried = []
+    rc = rc_choices(kit)[0].ohm
+    candidate = None
     for cc_pf in np.round(np.arange(low, high + step / 2, step), 6):
-        for rc in (0.0, rc_small):
-            candidate = evaluate(kit, design, limits, points, float(cc_pf) * 1e-12, rc)
-            tried.append(candidate)
-            if candidate.ok:
-                progress(f"Cc {cc_pf:g} pF with Rc {'left out' if rc == 0 else f'{rc:.0f} Ohm'}: {candidate.reason}")
-                return candidate
-        progress(f"Cc {cc_pf:g} pF: {tried[-2].reason}")
-    raise SizingError(f"no Cc from {low:g} to {high:g} pF meets the rows with margin; at {high:g} pF: {tried[-1].reason}")
+        candidate = evaluate(kit, design, limits, points, float(cc_pf) * 1e-12, rc)
+        if candidate.ok:
+            progress(f"Cc {cc_pf:g} pF with Rc of {rc:.0f} Ohm: {candidate.reason}")
+            return candidate
+        progress(f"Cc {cc_pf:g} pF: {candidate.reason}")
+    raise SizingError(f"no Cc from {low:g} to {high:g} pF meets the rows with margin; at {high:g} pF: {candidate.reason}")
+
+
+def sweep_rc(result: "Result", work: Path, jobs: int, progress) -> list[RcRow]:
+    """The loop bench at every corner with CL 1 and 5 pF for every drawable Rc, each netlist in its own folder."""
+    rows = []
+    root = Path.cwd()
+    for choice in rc_choices(result.kit):
+        folder = work / "rc" / choice.label
+        if folder.exists():
+            shutil.rmtree(folder)
+        result.rc = choice
+        write_views(result, folder)
+        row = run_loop(folder / "holdamp.spice", folder / "bias.spice", result.limits, folder, root, jobs, choice)
+        progress(f"Rc {choice}: {row.crossings} crossings at most, phase margin {row.least_pm:.1f} deg and gain "
+                 f"margin {row.least_gm:.2f} dB at least{'' if row.holds else '; ' + row.problems[0]}")
+        rows.append(row)
+    return rows
 
 
 def choose_tie(design: Design, devices: dict, tables: dict, limits: Limits) -> tuple[str, list[Margin]]:
@@ -184,18 +199,35 @@ def check_ratios(ratios: dict, margin: float) -> None:
 
 
 def check_headroom(margins: list, saturation_mv: float) -> None:
-    """Every (Margin, output level) at least `saturation_mv` in saturation, with the output on the input."""
+    """The least of every (Margin, output level) at least `saturation_mv` in saturation, with the output on the input.
+
+    The least margin over every corner and input is the one named, whatever the order of the list; a tie goes to
+    the first. The output level furthest from its input is named the same way.
+    """
+    if not margins:
+        raise SizingError("no saturation margins to check the input range with")
     for margin, level in margins:
-        if not margin.margin >= saturation_mv * 1e-3:
-            raise SizingError(f"{margin.device} has {margin.margin * 1e3:.1f} mV of saturation margin at {margin.corner}, "
-                              f"input {margin.vin} V, by {margin.source}, under {saturation_mv:g} mV")
-        if not abs(level - margin.vin) <= FOLLOWING:
-            raise SizingError(f"the follower gives {level:.4f} V for {margin.vin} V at {margin.corner}")
+        if not (math.isfinite(margin.margin) and math.isfinite(level)):
+            raise SizingError(f"{margin.device} at {margin.corner}, input {margin.vin:g} V, by {margin.source}, has a "
+                              f"margin of {margin.margin} V and an output of {level} V, which are not both numbers")
+
+    # find the least margin
+    worst, _ = min(margins, key=lambda entry: entry[0].margin)
+    if worst.margin < saturation_mv * 1e-3:
+        raise SizingError(f"{worst.device} has {worst.margin * 1e3:.1f} mV of saturation margin at {worst.corner}, "
+                          f"input {worst.vin:g} V, by {worst.source}, under {saturation_mv:g} mV (the least of "
+                          f"{len(margins)} points of corner and input)")
+
+    # find the output furthest from its input
+    margin, level = max(margins, key=lambda entry: abs(entry[1] - entry[0].vin))
+    if abs(level - margin.vin) > FOLLOWING:
+        raise SizingError(f"the follower gives {level:.4f} V for {margin.vin:g} V at {margin.corner}, "
+                          f"{abs(level - margin.vin) * 1e3:.1f} mV off, over {FOLLOWING * 1e3:g} mV")
 
 
 def size(kit_name: str, design_path: Path | str, out: Path | str, work: Path | str, progress=print,
          jobs: int | None = None) -> Result:
-    """Size the amplifier, write sizes.toml, holdamp.spice and bias.spice to `out`, and check the input range."""
+    """Size the amplifier, check it, and write sizes.toml, holdamp.spice, bias.spice, rc.rst and budget.rst to `out`."""
     kit = load_kit(kit_name)
     design = read_design(design_path)
     if design.kit != kit.name:
@@ -236,25 +268,54 @@ def size(kit_name: str, design_path: Path | str, out: Path | str, work: Path | s
         if movement.settled:
             break
 
+    result = Result(kit, design, limits, devices, points, candidate, {}, tie, margins, passes=passes)
+
+    # Rc by the loop bench, then the model at that Rc
+    progress("choosing Rc by the loop bench at every corner with CL 1 and 5 pF")
+    result.rc_rows = sweep_rc(result, Path(work), jobs or core_count(), progress)
+    result.rc_chosen = choose(result.rc_rows)
+    result.rc = result.rc_chosen.choice
+    wanted = design.margins["gain_margin_db"]
+    if result.rc_chosen.least_gm < wanted:
+        raise SizingError(f"the largest least gain margin of the loop bench, {result.rc_chosen.least_gm:.2f} dB at Rc "
+                          f"{result.rc}, is under the design's {wanted:g} dB")
+    progress(f"Rc {result.rc}: the largest least gain margin, {result.rc_chosen.least_gm:.2f} dB")
+    result.candidate = candidate = evaluate(kit, design, limits, points, candidate.cc, result.rc.ohm)
+    progress(f"the model at Cc {candidate.cc * 1e12:g} pF and Rc {result.rc}: {candidate.reason}")
+
     # gmB/gm1 against the second-crossing ratio
-    ratios = {}
     for corner in limits.corners:
         values = model_values(points[corner.name], mim_capacitance(kit, candidate.side, design.units,
                                                                    corner.cap), candidate.rc)
-        ratios[corner.name] = (gmb_ratio(values), second_crossing_ratio(values, design.loads))
-    check_ratios(ratios, design.margins["ratio"])
-
-    result = Result(kit, design, limits, devices, points, candidate, ratios, tie, margins, passes=passes)
+        result.ratios[corner.name] = (gmb_ratio(values), second_crossing_ratio(values, design.loads))
+    check_ratios(result.ratios, design.margins["ratio"])
     result.fifth_width = fifth_width(kit, design, limits, devices, tables, points, candidate)
 
-    # check the input range by ngspice on the final netlist in the work folder, then write the views
+    # check the input range by ngspice on the final netlist in the work folder
     write_views(result, staged)
-    corners = [c for c in limits.corners if c.name in design.headroom_corners]
-    progress(f"checking the input range by ngspice at {', '.join(c.name for c in corners)}")
-    result.spice_margins = spice_margins(kit, corners, staged / "holdamp.spice", design.inputs,
+    progress(f"checking the input range by ngspice at {', '.join(c.name for c in limits.corners)} with the input at "
+             f"{' and '.join(f'{vin:g}' for vin in design.inputs)} V")
+    result.spice_margins = spice_margins(kit, limits.corners, staged / "holdamp.spice", design.inputs,
                                          design.currents["reference"], Path(work), tie, jobs or core_count())
     check_headroom(result.spice_margins, design.margins["saturation_mv"])
+
+    # the noise and offset budgets of the staged netlist, with the resistor bodies counted by hand
+    progress("noise and offset budgets by device group")
+    budget = run_budget(kit.name, staged / "holdamp.spice", Path(work) / "budget", jobs or core_count(),
+                        progress=progress, design=design_path)
+    bodies = read_bodies(kit, staged / "holdamp.spice")
+    load = budget.setup.cload
+    crossings = {p.corner: min(f for f, _ in p.crossings) for p in candidate.predictions if abs(p.load - load) < 1e-15}
+    body_noise_by_corner = {corner.name: math.sqrt(sum(body_noise(body, corner.temp, crossings[corner.name]) ** 2
+                                                       for body in bodies)) for corner in limits.corners}
+    command = f"ensign-poles size --kit {kit.name}"
+    (staged / "budget.rst").write_text(budget_rst(budget, command, body_noise_by_corner))
+    (staged / "rc.rst").write_text(rc_rst(result.rc_rows, result.rc_chosen, command))
+
+    # every check has passed: write the views
     write_views(result, Path(out))
+    for name in ("budget.rst", "rc.rst"):
+        shutil.copyfile(staged / name, Path(out) / name)
     return result
 
 
@@ -280,11 +341,21 @@ def sizes_text(result: Result) -> str:
     lines += ["[cc]", f"units = {design.units}", f"w = {candidate.side:g}", f"l = {candidate.side:g}"]
     for cap in ("typ", "high", "low"):
         lines.append(f"pf_{cap} = {number(mim_capacitance(kit, candidate.side, design.units, cap) * 1e12)}")
-    lines += ["", "[rc]", f"used = {'true' if candidate.rc else 'false'}"]
-    if candidate.rc:
-        w, l, ohm = smallest_rc(kit)
-        lines += [f"w = {number(w)}", f"l = {number(l)}", f"ohm = {number(ohm)}"]
+    rc = result.rc or rc_choices(kit)[0]
+    lines += ["", "[rc]", f"w = {number(rc.w)}", f"l = {number(rc.l)}", f"units = {rc.units}", f"ohm = {number(rc.ohm)}"]
+    if result.rc_chosen:
+        lines.append(f'rule = "largest least gain margin of the loop bench at CL 1 and 5 pF over every corner, '
+                     f'{result.rc_chosen.least_gm:.2f} dB, among {len(result.rc_rows)} drawable values that hold every '
+                     f'binding row"')
+    else:
+        lines.append('rule = "smallest drawable value, not yet swept"')
     lines.append("")
+    for row in result.rc_rows:
+        lines += ["[[rc_sweep]]", f"ohm = {number(row.choice.ohm)}", f"w = {number(row.choice.w)}",
+                  f"l = {number(row.choice.l)}", f"units = {row.choice.units}", f"crossings = {row.crossings}",
+                  f"least_pm_deg = {number(row.least_pm, 3)}", f"least_gm_db = {number(row.least_gm, 3)}",
+                  f"least_gbw_mhz = {number(row.least_gbw, 3)}", f"holds = {'true' if row.holds else 'false'}",
+                  f'problem = "{row.problems[0] if row.problems else ""}"', ""]
     for name, (ratio, threshold) in result.ratios.items():
         lines += ["[[ratio]]", f'corner = "{name}"', f"gmb_gm1 = {number(ratio, 3)}",
                   f"second_crossing = {number(threshold, 3) if threshold is not None else 0}", ""]

@@ -77,7 +77,7 @@ def read_setup(kit_name: str, design_path: Path | str | None = None) -> Setup:
         fingers = {name: int(entry["fingers"]) for name, entry in sizes["device"].items()}
         side, units = float(sizes["cc"]["w"]), int(sizes["cc"]["units"])
         ibias = float(sizes["bias"]["ibias_ua"]) * 1e-6
-        rc = float(sizes["rc"]["ohm"]) if sizes["rc"]["used"] else 0.0
+        rc = float(sizes["rc"]["ohm"])
     except (KeyError, TypeError, ValueError) as problem:
         raise ReportError(f"sizes file {sizes_path} lacks or garbles {problem}") from None
     limits = read_limits(design.limits)

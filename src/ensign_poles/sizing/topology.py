@@ -75,10 +75,12 @@ def render(kit, sizes: dict, source: str) -> str:
                         "w": f"{kit.finger_width(role.kind):g}", "l": f"{float(size['l']):g}"})
     cc = sizes["cc"]
     rc = sizes.get("rc", {})
+    if not all(key in rc for key in ("w", "l", "units")) or int(rc["units"]) < 1:
+        raise ValueError("the sizes table lacks Rc's w, l and units")
     environment = jinja2.Environment(loader=jinja2.PackageLoader("ensign_poles", "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return environment.get_template("holdamp.spice.j2").render(
         kit=kit.name, source=source, devices=devices,
         cc={"units": int(cc["units"]), "model": kit.devices["mim"], "w": f"{float(cc['w']):g}", "l": f"{float(cc['l']):g}"},
         rc={"model": f"{kit.devices['rpoly']}_{float(rc['w']):.2f}".replace(".", "p"), "w": f"{float(rc['w']):g}",
-            "l": f"{float(rc['l']):g}"} if rc.get("used") else None)
+            "l": f"{float(rc['l']):g}", "units": int(rc["units"])})

@@ -33,17 +33,17 @@ Note that these cells are drawn at the budget sizes of the plan, not at the size
 | `mos_pfet` | pfet_01v8, the mirror load (M3, M4) | `d`, `s` on met2, `g`, `b` on met1 |
 | `input_pair` | M1 and M2 in pfet_01v8_lvt, 20/1 each in eight fingers (budget size), rows ABBA and BAAB with dummies on every side | `s`, `d1`, `d2`, `g1`, `g2` on met3, `w` (the n-well tap) on met1 |
 | `mim` | cap_mim_m3_1, Cc of 2.0 pF (budget size) in two units of 22.2 by 22.2 um | `top` on met4, `bot` on met3 |
-| `rpoly` | res_xhigh_po_0p35, 29 kOhm (budget size) in one body of 0.35 by 5 um | `a`, `b` on met1 |
+| `rpoly` | res_xhigh_po_0p35, 36.7 kOhm by the kit model's equations (budget size) in one body of 0.35 by 5 um | `a`, `b` on met1 |
 
 Every MOS cell has a dummy gate at each end and a body tap row below the devices. The dummy gates and the diffusion beyond them are tied to the source, so LVS drops them. The input pair's n-well tap is a port of its own, so that the amplifier can tie it to vdd or to the common source. The schematic netlist of each cell is written from a Jinja2 template with the same sizes and committed in `designs/cells/sky130/`. `signoff`'s rebuilt check holds the committed netlists to the ones just written.
 
 ## The hold amplifier
 
-`designs/holdamp/sky130/` holds the amplifier as sized: `design.toml` (your design choices, the one hand-written input), and the generated `sizes.toml`, `holdamp.spice` (`.subckt holdamp vdd vss inp inn out ibias`) and `bias.spice` (the reference current that the benches feed into ibias). `doc/sizing.rst` describes the circuit, the sizing loop and its results beside the loop bench, `doc/gmid.rst` the gm/ID tables, and `doc/prediction.rst` the prediction report. The layout of the amplifier is not drawn yet, so `signoff` holds its schematic to the loop rows (items such as `gbw/schematic`), and the rows themselves stay on `signoff/pending`.
+`designs/holdamp/sky130/` holds the amplifier as sized: `design.toml` (your design choices, the one hand-written input), and the generated `sizes.toml`, `holdamp.spice` (`.subckt holdamp vdd vss inp inn out ibias`) and `bias.spice` (the reference current that the benches feed into ibias). `doc/sizing.rst` describes the circuit, the sizing loop and its results beside the loop bench, `doc/gmid.rst` the gm/ID tables, and `doc/prediction.rst` the prediction report. The layout of the amplifier is not drawn yet, so `signoff` holds its schematic to the rows (items such as `gbw/schematic`), and the rows themselves stay on `signoff/pending`. Beside the specification's rows, `signoff/holdamp_sky130.toml` holds a row of the project's own, `gain_margin` (the loop bench's `gm_db`, at least 10 dB at every corner and load). Rc is chosen by the sizing loop, which runs the loop bench at every corner with CL of 1 pF and 5 pF for every drawable res_xhigh_po value and keeps the one with the largest least gain margin.
 
 | Bench | Prints |
 |---|---|
-| `benches/loop.sp` | `idd_ua`, `gain_db` at 1 Hz, and `gbw_mhz` and `pm_deg` at every unity crossing of the loop gain, measured by double injection in the follower's feedback wire |
+| `benches/loop.sp` | `idd_ua`, `gain_db` at 1 Hz, `gbw_mhz` and `pm_deg` at every unity crossing of the loop gain, and `gm_db`, the least gain margin over every phase crossing of -180 deg, measured by double injection in the follower's feedback wire |
 | `benches/step.sp` | `settle_rise_us` and `settle_fall_us` to 0.1 % of the 0.4 V step, and the slewing time and peak slew rate of each edge |
 | `benches/psrr.sp` | `psrr_db` at 10 kHz with ripple on vdd |
 | `benches/noise.sp` | `noise_uvrms` at the follower's output from 1 Hz to 1 MHz |
@@ -71,9 +71,11 @@ The commands that start ngspice runs side by side (`gmid`, `size`, `report`, `sw
 | `ensign-poles gmid --kit sky130 --out DIR [--jobs N]` | Builds the gm/ID tables, at most N ngspice sessions at once (default: the number of cores) |
 | `ensign-poles lookup --tables DIR KIND CORNER --l L --vds V --vsb V (--gm-id X \| --vgs X) QUANTITY...` | Looks up gm/ID table quantities (`gm_id`, `id_w`, `gm_gds`, `ft`, `cgg_w`, any stored one, or `a/b`) at one point |
 | `ensign-poles gmid-slice --tables DIR --corner C --l L --vds V --vsb V --out DIR` | Writes one length, Vds and Vsb of every kind's table as a small text slice, as the tests use |
-| `ensign-poles size --kit sky130 [--out DIR]` | Sizes the amplifier and prints the predicted gain, every crossing with its margin, w0 and Q of the pair and the zeros at every corner and load, and gmB/gm1 at every corner |
+| `ensign-poles size --kit sky130 [--design FILE] [--out DIR]` | Sizes the amplifier, chooses Rc by the loop bench, checks the input range and writes `sizes.toml`, `holdamp.spice`, `bias.spice`, `rc.rst` and `budget.rst`; it prints the predicted gain, every crossing with its margin, w0 and Q of the pair and the zeros at every corner and load, and gmB/gm1 at every corner |
+| `ensign-poles budget --kit sky130 [--netlist FILE] [--out DIR]` | Splits the follower's output noise and its offset sigma by device group, ngspice beside a hand estimate, into `budget.rst` (the sizing run writes the same file for the sized netlist) |
+| `ensign-poles bodies --kit sky130 [--values FILE]` | Adds the thermal noise of the res_xhigh_po bodies, which ngspice .noise leaves out, to the noise figures of a sign-off report, counted by hand as 4kTR |
 | `ensign-poles report --kit sky130 [--out DIR]` | Holds the engine's prediction to ngspice .pz and .ac of the transistor netlist at every corner and CL 1, 2.2 and 5 pF, beside the reference's Fig. 2 model (`doc/prediction.rst`) |
-| `ensign-poles sweep --kit sky130` | Runs the loop and step benches through `signoff sim` over CL from 1 pF to 5 pF in nine steps at every corner, and writes a table and a plot to `build/sweep/sky130/` (about 1 minute on 8 cores) |
+| `ensign-poles sweep --kit sky130` | Runs the loop and step benches through `signoff sim` over CL from 1 pF to 5 pF in nine steps at every corner, and writes a table and a plot to `build/sweep/sky130/` (about 5.5 minutes with 4 ngspice runs at once on 8 cores, this session's run with `--jobs 4`) |
 | `ensign-poles layout --cells LIST --out DIR` | Draws the cells of a cell list |
 | `ensign-poles netlist --cells LIST --out DIR` | Writes their schematic netlists |
 
