@@ -197,6 +197,14 @@ A third reading of the plan, with the sized SKY130 netlist and its benches besid
      - The project's own row ``input_range`` holds the loop gain at 1 Hz to at least 60 dB at vcm of 0.2 V and 0.6 V at every corner with CL of 1 pF and 5 pF. The sizing loop's ngspice headroom check runs the follower at both ends at all five corners and refuses a design that leaves any saturated device with less than 50 mV of vds - vdsat, naming the worst device, corner and input.
      - ``input_range/schematic`` in the sign-off run, and the headroom check of ``ensign-poles size`` with its tests (``tests/test_headroom.py``). The row stays open on ``signoff/pending`` until it is met after extraction.
      - Sizing
+   * - DR-14
+
+       ``review:DR-14``
+     - The sizing loop kept 10 degrees of predicted phase margin above the row, but mismatch alone can cost about that much at tt with 5 pF (an exploratory redesign gave 74.3 degrees nominal and 64.3 degrees in the worst of 30 samples), and extraction costs more. A design placed near 65 degrees would fail ``phase_margin_mismatch``.
+     - serious
+     - The loop's allowance is the sum of two entries of ``design.toml``: ``pm_spread_deg`` (10 degrees, the spread of the 30 samples at tt with 5 pF) and ``pm_extraction_deg`` (5 degrees until the drawn amplifier measures the change from schematic to extracted). A candidate whose predicted margin is under 55 + 15 = 70 degrees at any corner and load is refused.
+     - The judge cases just past and just inside 70 degrees in ``tests/test_sizing.py``, and ``phase_margin_mismatch/schematic`` in the sign-off run of 2026-12-25, where the committed design gave 79.86 degrees nominal at tt with 5 pF and 77.85 degrees to 81.89 degrees in its 30 samples. The extraction allowance is not measured until the layout exists, so the row stays open on ``signoff/pending``.
+     - Sizing
    * - DR-17
 
        ``review:DR-17``

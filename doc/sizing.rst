@@ -296,6 +296,8 @@ Note that ngspice gives no noise for the body of res_xhigh_po, because the kit w
 
 .. include:: ../designs/holdamp/sky130/budget.rst
 
+Both stretch rows are then judged on the budgets as objectives of the candidate, which has already passed the headroom check at both ends of the input range. The noise objective is the worst corner of the .noise total with the Rc bodies added in power, and the offset objective is the sum in power of the groups' simulated parts at tt. Each is printed by the run as ``stretch row ...`` with its largest group and that group's share, and written into ``sizes.toml`` as an ``[[objective]]`` entry with its limit and whether it is met. The loop reports the objectives but does not yet search currents or sizes for them. The design changes toward them are the attempts below.
+
 The loop bench
 --------------
 

@@ -10,9 +10,10 @@ import pytest
 from ensign_poles.cli import main
 from ensign_poles.sizing import budget, budget_spice
 from ensign_poles.sizing.budget import GROUPS, GROUP_OF, HAND_GROUPS, evaluate, group_powers, note, signoff_sigma
-from ensign_poles.sizing.budget_spice import (FINISHED, OP_VALUES, STEP, BudgetError, NoiseSummary, follower_lines,
-                                              parse_device_noise, parse_noise, parse_op, parse_sensitivities,
-                                              read_netlist, read_number, spice_number)
+from ensign_poles.sizing.budget_output import (NoiseSummary, parse_device_noise, parse_noise, parse_op, parse_sensitivities,
+                                               read_number)
+from ensign_poles.sizing.budget_spice import (FINISHED, OP_VALUES, STEP, BudgetError, follower_lines, read_netlist,
+                                              spice_number)
 from ensign_poles.sizing.topology import ROLES
 from ensign_poles.spice.runner import run_ngspice
 

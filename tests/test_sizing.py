@@ -183,7 +183,14 @@ def sizing_run(monkeypatch, tmp_path, devices, sky130):
         monkeypatch.setattr(loop, "choose_tie", lambda design, devices, tables, limits: ("vdd", margins))
         monkeypatch.setattr(loop, "write_views", lambda result, out: (written.append(out),
                                                                       Path(out).mkdir(parents=True, exist_ok=True)))
-        monkeypatch.setattr(loop, "run_budget", lambda *args, **kwargs: SimpleNamespace(setup=SimpleNamespace(cload=5e-12)))
+        # a budget of two corners: the sinks give most of the noise at ss_hot and the offset
+        fake_budget = SimpleNamespace(setup=SimpleNamespace(cload=5e-12),
+                                      noise={"tt": SimpleNamespace(total=300e-6), "ss_hot": SimpleNamespace(total=400e-6)},
+                                      offset=[SimpleNamespace(key="pair", simulated=6e-3),
+                                              SimpleNamespace(key="sinks", simulated=9e-3)])
+        monkeypatch.setattr(loop, "run_budget", lambda *args, **kwargs: fake_budget)
+        monkeypatch.setattr(loop, "group_powers", lambda summary: {"pair": 0.2 * summary.total**2,
+                                                                   "sinks": 0.8 * summary.total**2})
         monkeypatch.setattr(loop, "read_bodies", lambda kit, netlist: [])
         monkeypatch.setattr(loop, "budget_rst", lambda budget, command, bodies: "budget\n")
         monkeypatch.setattr(loop, "spice_margins", lambda *args, **kwargs: spice)
@@ -227,6 +234,20 @@ def test_size_ratio_margin_inside(sizing_run, devices):
     cc, rc, sources = sizing_run.evaluated[0]
     assert len(sizing_run.evaluated) == 1 and (cc, rc) == (CANDIDATE.cc, result.rc.ohm) and result.candidate.rc == rc
     assert set(sources.values()) == {"netlist"}
+
+
+# the stretch rows as the loop reports them: the worst corner of the noise and the offset summed in power
+def test_size_objectives(sizing_run):
+    result = sizing_run()
+    noise, offset = result.objectives
+    print(noise, offset, sep="\n")
+    assert (noise.row, noise.where, noise.largest) == ("noise", "ss_hot", "folding sinks")
+    assert noise.value == pytest.approx(400e-6) and noise.share == pytest.approx(0.8) and not noise.met
+    assert (offset.row, offset.where, offset.largest) == ("offset_sigma", "tt", "folding sinks")
+    assert offset.value == pytest.approx(math.hypot(6e-3, 9e-3)) and offset.share == pytest.approx(81 / 117)
+    text = loop.sizes_text(result)
+    assert 'row = "noise"' in text and "value = 400" in text and 'where = "ss_hot"' in text
+    assert text.count("[[objective]]") == 2 and "met = false" in text
 
 
 # the least gain margin of the chosen Rc against the design's, 12 dB

@@ -14,9 +14,9 @@ from pathlib import Path
 import numpy as np
 
 from ..spice.runner import run_ngspice
-from .budget_spice import (BAND, FINISHED, BudgetError, Finger, OwnNoise, Setup, device_deck, noise_deck,
-                           op_deck, parse_device_noise, parse_noise, parse_op, parse_sensitivities, read_setup,
-                           sensitivity_deck, spice_number, subcircuit_lines, expected_generators, printed_number, STEP)
+from .budget_output import OwnNoise, expected_generators, parse_device_noise, parse_noise, parse_op, parse_sensitivities
+from .budget_spice import (BAND, FINISHED, BudgetError, Finger, Setup, device_deck, noise_deck, op_deck, read_setup,
+                           sensitivity_deck, spice_number, subcircuit_lines, printed_number, STEP)
 from .report import ReportError, list_table, model_lines
 from .topology import ROLE, ROLES
 

@@ -17,7 +17,8 @@ from . import annotate
 from .headroom import Margin, least, spice_margins, table_margins
 from .operating import point_at
 from .bodies import body_noise, read_bodies
-from .budget import budget_rst, run_budget
+from .budget import GROUPS, budget_rst, group_powers, run_budget
+from .objectives import noise_objective, offset_objective, stretch_limits
 from .rc import RcChoice, RcRow, choose, rc_choices, rc_rst, run_loop
 from .predict import Prediction, gmb_ratio, model_values, predict, second_crossing_ratio, worst, zero_text
 from .topology import ROLE, ROLES, WELL_TIES, render
@@ -51,6 +52,7 @@ class Result:
     rc: RcChoice | None = None
     rc_rows: list = field(default_factory=list)           # the loop bench at every drawable Rc
     rc_chosen: RcRow | None = None
+    objectives: list = field(default_factory=list)        # noise and offset against the stretch rows
 
 
 def load_all_tables(kit: Kit, design: Design, corners) -> dict:
@@ -308,6 +310,16 @@ def size(kit_name: str, design_path: Path | str, out: Path | str, work: Path | s
     crossings = {p.corner: min(f for f, _ in p.crossings) for p in candidate.predictions if abs(p.load - load) < 1e-15}
     body_noise_by_corner = {corner.name: math.sqrt(sum(body_noise(body, corner.temp, crossings[corner.name]) ** 2
                                                        for body in bodies)) for corner in limits.corners}
+    titles = {group.key: group.title for group in GROUPS}
+    totals = {name: math.hypot(summary.total, body_noise_by_corner[name]) for name, summary in budget.noise.items()}
+    parts = {name: {titles[key]: power for key, power in group_powers(summary).items()}
+             for name, summary in budget.noise.items()}
+    stretch = stretch_limits(limits.source)
+    result.objectives = [noise_objective(totals, parts, stretch["noise"]),
+                         offset_objective({titles[row.key]: row.simulated for row in budget.offset}, "tt",
+                                          stretch["offset_sigma"])]
+    for objective in result.objectives:
+        progress(f"stretch row {objective}")
     command = f"ensign-poles size --kit {kit.name}"
     (staged / "budget.rst").write_text(budget_rst(budget, command, body_noise_by_corner))
     (staged / "rc.rst").write_text(rc_rst(result.rc_rows, result.rc_chosen, command))
@@ -356,6 +368,12 @@ def sizes_text(result: Result) -> str:
                   f"least_pm_deg = {number(row.least_pm, 3)}", f"least_gm_db = {number(row.least_gm, 3)}",
                   f"least_gbw_mhz = {number(row.least_gbw, 3)}", f"holds = {'true' if row.holds else 'false'}",
                   f'problem = "{row.problems[0] if row.problems else ""}"', ""]
+    for objective in result.objectives:
+        scale = 1e-6 if objective.unit == "uV" else 1e-3
+        lines += ["[[objective]]", f'row = "{objective.row}"', f"value = {number(objective.value / scale, 4)}",
+                  f'unit = "{objective.unit}"', f'where = "{objective.where}"', f"limit = {number(objective.limit / scale)}",
+                  f"met = {'true' if objective.met else 'false'}", f'largest = "{objective.largest}"',
+                  f"share = {number(objective.share, 3)}", ""]
     for name, (ratio, threshold) in result.ratios.items():
         lines += ["[[ratio]]", f'corner = "{name}"', f"gmb_gm1 = {number(ratio, 3)}",
                   f"second_crossing = {number(threshold, 3) if threshold is not None else 0}", ""]
