@@ -22,7 +22,7 @@ The circuit
 
 Every device is drawn as whole fingers at the kit's finger width (1 um for nfet_01v8, 2 um for pfet_01v8 and 2.5 um for pfet_01v8_lvt), each finger an instance of its own. The fingers of M1 and M2 carry the names of the ``input_pair`` cell's devices (``XM1_1`` and so on). MB6 is a chain of fingers in series, which acts as one long device.
 
-.. list-table:: Devices as sized by the sizing run of 2026-12-25 (``ensign-poles size --kit sky130 --out build/holdamp/sky130``)
+.. list-table:: Devices as sized by the sizing run of 2026-12-25 on the design file of Attempt 2 (``ensign-poles size --kit sky130 --out build/holdamp/sky130``)
    :header-rows: 1
 
    * - Device
@@ -35,66 +35,66 @@ Every device is drawn as whole fingers at the kit's finger width (1 um for nfet_
    * - M1, M2
      - input pair, n-well on vdd
      - pfet_01v8_lvt
-     - 2 each
-     - 1
-     - 0.375 each
-     - 17.1
+     - 45 each
+     - 2
+     - 0.625 each
+     - 20.1
    * - M11
      - tail source
      - pfet_01v8
-     - 3
-     - 2
-     - 0.75
-     - 15.2
+     - 5
+     - 8
+     - 1.25
+     - 10.2
    * - M3, M4
      - mirror load, M3 diode-connected
      - pfet_01v8
-     - 3 each
-     - 2
-     - 1.875 each
-     - 12.2
+     - 7 each
+     - 8
+     - 3.125 each
+     - 8.09
    * - M5, M6
      - common-gate devices, the source of M6 is vx
      - nfet_01v8
-     - 5 each
+     - 8 each
      - 1
-     - 1.875 each
-     - 18.5
+     - 3.125 each
+     - 18.4
    * - M7, M8
      - folding sinks
      - nfet_01v8
-     - 9 each
-     - 2
-     - 2.25 each
-     - 19.0
+     - 30 each
+     - 8
+     - 3.75 each
+     - 16.3
    * - M9
      - second stage
      - pfet_01v8
-     - 6
-     - 1
      - 3
+     - 1
+     - 1.5
      - 15.3
    * - M10
      - output sink
      - nfet_01v8
      - 12
-     - 2
-     - 3
-     - 19.0
+     - 8
+     - 1.5
+     - 16.4
    * - MB1
      - reference diode, fed from the port ibias
      - nfet_01v8
-     - 1
      - 2
+     - 8
      - 0.25
-     - 19.0
+     - 16.4
    * - MB2, MB3, MB4
      - NMOS sink of the PMOS diode MB3, which biases the tail, and MB4, which feeds the cascode bias
      - nfet_01v8, pfet_01v8
-     - 1 each
-     - 2
+     - 2, 1 and 1
+     - 8
      - 0.25 each
-     - 15.2 to 18.9
+     - 10.2 to 16.3
    * - MB5, MB6
      - cascode bias: MB5 is a diode of one finger of M6's size at the reference current, and MB6 (five fingers in series) works in triode and sets the replica of vx
      - nfet_01v8
@@ -103,19 +103,19 @@ Every device is drawn as whole fingers at the kit's finger width (1 um for nfet_
      - 0.25
      - 19.6 (MB5)
 
-Cc is two cap_mim_m3_1 units of 11.03 by 11.03 um, 0.50 pF at the typical corner, 0.567 pF at cap high and 0.437 pF at cap low. Rc is one res_xhigh_po body of 5.73 by 0.5 um, the kit's widest body at its shortest length, with a typical value of 209 Ohm by the kit model's equations (``layout/rpoly.py``). It lies between out and Cc, and Cc's top plate is on vx. The reference current is 0.25 uA, and the whole block draws 7.75 uA to 8.10 uA from vdd with it (``supply_current/schematic`` of the sign-off run of 2026-12-25, ``signoff run signoff/holdamp_sky130.toml``).
+Cc is two cap_mim_m3_1 units of 16.05 by 16.05 um, 1.05 pF at the typical corner, 1.184 pF at cap high and 0.923 pF at cap low. Rc is one res_xhigh_po body of 5.73 by 0.5 um, the kit's widest body at its shortest length, with a typical value of 209 Ohm by the kit model's equations (``layout/rpoly.py``). It lies between out and Cc, and Cc's top plate is on vx. The reference current is 0.25 uA, and the whole block draws 7.75 uA to 8.10 uA from vdd with it (``supply_current/schematic`` of the sign-off run of 2026-12-25, ``signoff run signoff/holdamp_sky130.toml``).
 
-The bias network is drawn from kit devices only. The reference current enters MB1, whose gate voltage sets M7, M8, M10 and MB2 by whole-finger ratios. MB2 pulls the reference current out of the PMOS diode MB3, which sets M11 and MB4. MB4 feeds MB5 and MB6, whose gates are tied together. MB6 is in triode, so the cascode gate vcn sits one Vgs of M6 above the drain voltage of MB6, and vx follows that voltage over the corners. In follower operating points at vcm = 0.4 V on the netlist of the sizing run of 2026-12-25, vx sat at 0.224 V at tt, 0.291 V at ss_hot, 0.180 V at ss_cold, 0.282 V at ff_hot and 0.176 V at ff_cold.
+The bias network is drawn from kit devices only. The reference current enters MB1, whose gate voltage sets M7, M8, M10 and MB2 by whole-finger ratios. MB2 pulls the reference current out of the PMOS diode MB3, which sets M11 and MB4. MB4 feeds MB5 and MB6, whose gates are tied together. MB6 is in triode, so the cascode gate vcn sits one Vgs of M6 above the drain voltage of MB6, and vx follows that voltage over the corners. In follower operating points at vcm = 0.4 V on the netlist of the sizing run of 2026-12-25 (one ngspice .op a corner), vx sat at 0.218 V at tt, 0.282 V at ss_hot, 0.176 V at ss_cold, 0.274 V at ff_hot and 0.172 V at ff_cold.
 
-Note that MB5 is not at M6's finger current. The replica rule gives MB5 the whole fingers of M6's size nearest to the ratio of its current to M6's, which is one finger at 0.25 uA, while each of M6's five fingers carries 1.875/5 = 0.375 uA by the budget. In the same operating points (one ngspice .op a corner), each M6 finger carried 0.34 to 0.36 uA and MB5 0.25 to 0.26 uA. With less current a finger, MB5's Vgs was 12.5 to 15.9 mV below M6's, and vcr sat 12.5 to 15.9 mV above vx at every corner. The cascode gate therefore sets vx slightly below the drain voltage of MB6, which the headroom check sees, because it reads vx from the same operating points.
+Note that MB5 is not at M6's finger current. The replica rule gives MB5 the whole fingers of M6's size nearest to the ratio of its current to M6's, which is one finger at 0.25 uA, while each of M6's eight fingers carries 3.125/8 = 0.391 uA by the budget. In the same operating points, each M6 finger carried 0.374 to 0.383 uA and MB5 0.248 to 0.252 uA. With less current a finger, MB5's Vgs was 16.4 to 20.8 mV below M6's, and vcr sat 16.4 to 20.8 mV above vx at every corner. The cascode gate therefore sets vx slightly below the drain voltage of MB6, which the headroom check sees, because it reads vx from the same operating points.
 
 How the loop sizes
 ------------------
 
-#. The currents come from the budget: a tail of 0.75 uA, 1.875 uA in each common-gate branch, 3 uA in the second stage and 0.25 uA in each of the three bias branches. The folding sinks M7 and M8 carry 2.25 uA each and the total is 8.25 uA, as in the first sizing, which had a tail of 1.5 uA and branches of 1.5 uA. The smaller tail raises gmB/gm1, which DR-3 asks for and the gain margin needs (see `Rc and the gain margin`_).
+#. The currents come from ``design.toml``: a tail of 1.25 uA, 3.125 uA in each common-gate branch, 1.5 uA in the second stage and 0.25 uA in each of the three bias branches. The folding sinks M7 and M8 carry 3.75 uA each and the total is 9.5 uA. The branch current is 2.5 times the tail, because the gain margin follows gmB/gm1 (see `Rc and the gain margin`_ and `The noise and offset redesign`_).
 #. Each device has a length, an estimate of its Vds and Vsb, and one rule: a gm/ID at tt, from which ``Table.fingers_for`` takes the whole fingers, a mirror of a reference, whose finger current it copies in a whole ratio, a replica, or a series chain.
 #. In the first pass, the operating point of every device at every corner comes from the tables at its finger current, Vds and Vsb (``sizing/operating.py``). Its values map onto the as-drawn model as the table below gives.
-#. Cc is stepped from 0.5 pF upward in 0.05 pF steps with Rc at its smallest drawable value (209 Ohm). The first Cc at which every corner and load shows a single unity crossing, a gain of 60 dB, a crossing of at least 1.2 times 1 MHz and a phase margin of at least 65 degrees is kept. Cc takes its cap-high value at ss and its cap-low value at ff.
+#. Cc is stepped from 0.5 pF upward in 0.05 pF steps with Rc at its smallest drawable value (209 Ohm). The first Cc at which every corner and load shows a single unity crossing, a gain of 60 dB, a crossing of at least 1.2 times 1 MHz and a phase margin of at least 70 degrees (55 degrees and the two allowances of ``design.toml``) is kept. Cc takes its cap-high value at ss and its cap-low value at ff.
 #. Every later pass writes the netlist, runs an ngspice operating point of the follower at vcm = 0.4 V at every corner (one session a corner, ``sizing/annotate.py``), reads gm, gmb, gds and the BSIM4 capacitances of the first finger of every device, converts them as the gm/ID tables do and multiplies them by the fingers. Cc is placed again on these points. The loop stops when no predicted crossing moves by 1 % or more and no phase margin by 0.5 degree or more from the pass before, and it gives up after six passes with a message and writes nothing. The operating point does not depend on Cc, so the loop settles in the pass after the first one that runs on the netlist.
 #. When the loop has settled, Rc is chosen by the loop bench at every corner with CL of 1 pF and 5 pF, as `Rc and the gain margin`_ describes. The command stops when the least gain margin at the chosen Rc is under ``gain_margin_db`` of ``design.toml`` (12 dB). The predictions, gmB/gm1 and the prediction with M6 at a fifth of its width are then taken at the chosen Rc, and the input range is checked on the netlist that contains it.
 #. gmB/gm1 must be at least 1.3 times the ratio below which the as-drawn model shows a second unity crossing at any load, at every corner.

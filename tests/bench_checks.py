@@ -167,6 +167,18 @@ def netlist_fingers(devices) -> dict[str, int]:
     return {device: counts[device] for device in devices}
 
 
+def finger_prints(devices) -> list[str]:
+    """A print of gm and id for every finger of the named devices, with the model of each finger in the netlist."""
+    models = {(match.group(1).lower(), int(match.group(2))): match.group(3).lower() for match in
+              re.finditer(r"^X(M\w+?)_(\d+)\s+(?:\S+\s+){4}(\S+)", (DESIGN / "holdamp.spice").read_text(), re.MULTILINE)}
+    lines = []
+    for device, count in netlist_fingers(devices).items():
+        for finger in range(1, count + 1):
+            name = f"@m.xdut.x{device}_{finger}.m{models[(device, finger)]}"
+            lines.append(f"print {name}[gm] {name}[id]")
+    return lines
+
+
 def read_columns(path: Path, columns: int) -> np.ndarray:
     """The rows of a wrdata file with one scale and columns - 1 vectors."""
     if not path.is_file():

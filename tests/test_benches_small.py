@@ -11,7 +11,7 @@ from ensign_poles.spice.runner import SpiceError, run_deck
 
 from bench_checks import (BENCHES, CHARGE, CLOAD, CORNER, CheckError, Device, FigureError, LOADS, NOISE_START_HZ,
                           NOISE_STOP_HZ, NoiseParts, PAIR, RIPPLE_HZ, RIPPLE_PERIODS, VCM, compare_noise,
-                          compare_offset, compare_psrr, compose, crossing, group, kit_header, netlist_fingers,
+                          compare_offset, compare_psrr, compose, crossing, finger_prints, group, kit_header, netlist_fingers,
                           parse_figure, parse_noise_parts, parse_operating_point, read_columns, ripple_amplitude,
                           thermal_density)
 from conftest import CASES
@@ -242,8 +242,10 @@ def kit_runs(tmp_path_factory):
     }
     print(f"running {len(jobs)} decks at {CORNER} with CL {CLOAD}, each in its own ngspice")
     with ThreadPoolExecutor(len(jobs)) as pool:
-        futures = {name: pool.submit(run_deck, compose(deck, header), folder / name, finished)
-                   for name, (deck, finished) in jobs.items()}
+        decks = {name: compose(deck, header) for name, (deck, _) in jobs.items()}
+        decks["noise_parts"] = decks["noise_parts"].replace("\nop\n", "\nop\n" + "\n".join(finger_prints(PAIR + LOADS)) + "\n", 1)
+        futures = {name: pool.submit(run_deck, decks[name], folder / name, finished)
+                   for name, (_, finished) in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
 

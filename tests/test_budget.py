@@ -135,12 +135,14 @@ def test_netlist_of_the_design():
 
 def test_netlist_refuses(tmp_path):
     text = NETLIST.read_text()
+    count = text.count("\nXM7_")
+    gap = ", ".join(str(finger) for finger in [1, *range(3, count + 2)])
     edits = {
         "no_m10.spice": ("\n".join(line for line in text.splitlines() if not line.startswith("XM10_")),
                          "fingers \\[\\] of M10"),
         "stranger.spice": (text.replace(".ends holdamp", "XQ1_1 a b c sky130_fd_pr__nfet_01v8 W=1 L=1\n.ends holdamp"),
                            "XQ1_1, which is in no group"),
-        "gap.spice": (text.replace("XM7_2 ", "XM7_12 "), "fingers \\[1, 3, 4, 5, 6, 7, 8, 9, 12\\] of M7"),
+        "gap.spice": (text.replace("XM7_2 ", f"XM7_{count + 1} "), f"fingers \\[{gap}\\] of M7"),
         "no_subckt.spice": (text.replace(".subckt holdamp", ".subckt other"), "no subcircuit holdamp"),
         "open.spice": (text.replace(".ends holdamp", ""), "no end of the subcircuit holdamp"),
     }

@@ -95,8 +95,8 @@ def transfer(role: str, setup: Setup, points: dict) -> np.ndarray:
     The follower is taken to pass the band at a gain of one, which holds while its crossing lies above
     1 MHz and reads the white noise a little high near 1 MHz, where the closed loop has begun to fall. Currents of the
     pair, the sinks and the mirror reach the first stage's output whole and are referred by gm1. A cascode's
-    current is divided by 1 + gm Z at its source, Z being the output resistance of the devices there and Cc
-    where Cc ends on that node (out taken as AC ground). A current at out is referred by gm9 and by the
+    current is divided by 1 + gm Z at its source, Z being the output resistance and the capacitance of the devices
+    there, and Cc where Cc ends on that node (out taken as AC ground). A current at out is referred by gm9 and by the
     first stage's gain gm1/Y1, Y1 being the admittance at v1.
     """
     gm1 = (points["M1"].gm + points["M2"].gm) / 2
@@ -105,8 +105,8 @@ def transfer(role: str, setup: Setup, points: dict) -> np.ndarray:
         return np.full_like(FREQUENCIES, 1 / gm1**2)
     if group == "cascodes":
         node = ROLE[role].source
-        admittance = source_conductance(node, points, role) + (2j * np.pi * FREQUENCIES * setup.cc
-                                                              if node == setup.cc_net else 0)
+        capacitance = node_capacitance(node, points) + (setup.cc if node == setup.cc_net else 0.0)
+        admittance = source_conductance(node, points, role) + 2j * np.pi * FREQUENCIES * capacitance
         gain = np.abs(admittance / (admittance + points[role].gm + points[role].gmbs)) ** 2
         return gain / gm1**2
     if group == "second":
