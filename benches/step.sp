@@ -18,9 +18,11 @@ vfollow out inn 0
 set num_threads=1
 
 * one step up at 1 us and one down 12 us later
-* Keep the maximum step at 0.5 ns or below. The output rings at about 25 MHz after the fall, a peak of
-* that ring can decide the last exit from the band, and a 2 ns step overstates those peaks by about 3 %.
-tran 0.5n 25.01u 0 0.5n
+* The maximum step is 2 ns. An amplifier that rings after the fall needs less: the first sizing rang at
+* about 25 MHz, where a peak of the ring could decide the last exit from the band and 2 ns overstated
+* those peaks by about 3 %, so it ran at 0.5 ns. tests/test_step_bench.py runs doc/step_convergence.py on
+* the committed amplifier, which fails when halving the step moves a settling time by more than 1 %.
+tran 2n 25.01u 0 2n
 
 * resample on the grid of the time step
 linearize v(out) v(inp)

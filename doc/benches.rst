@@ -217,61 +217,63 @@ Every bench is a plain ngspice deck in ``benches/`` with ideal sources, the load
      - the follower's input swept from 0.15 V to 0.65 V (design runs only, in ``signoff/crossings_sky130.toml``)
      - ``range_error_mv``, the largest difference of out from inp
 
-The loop bench prints the gain margin ``gm_db`` once for each run. It is the least margin over every phase crossover of the loop gain from 1 Hz to 1 GHz. A phase crossover is a point where the continuous phase passes an odd multiple of -180 degrees (-180 or -540, for example) in either direction, because the loop gain is real and negative there. At each crossover the bench interpolates the loop gain in dB linearly in log frequency, and the margin is its negative. When the phase at 1 Hz lies nearer -180 than 0 degrees, the loop is taken as positive feedback at DC and the loss at 1 Hz counts as a margin as well, so that such a loop with a gain above unity shows a negative margin. Note that a loop with two poles below 1 Hz is read the same way and fails too. When the phase does not reach -180 degrees up to 1 GHz, the bench prints the loss at 1 GHz as a lower bound and says so in its log. ``tests/test_loop_bench.py`` holds ``gm_db`` to stand-in loops whose loop gain is known and to an open-loop .ac of the amplifier at tt with CL of 2.2 pF, within 0.5 dB. In this session's run of that test (2026-12-25, two ngspice runs at once) the probe gave 14.876 dB and the open loop 14.868 dB.
+The loop bench prints the gain margin ``gm_db`` once for each run. It is the least margin over every phase crossover of the loop gain from 1 Hz to 1 GHz. A phase crossover is a point where the continuous phase passes an odd multiple of -180 degrees (-180 or -540, for example) in either direction, because the loop gain is real and negative there. At each crossover the bench interpolates the loop gain in dB linearly in log frequency, and the margin is its negative. When the phase at 1 Hz lies nearer -180 than 0 degrees, the loop is taken as positive feedback at DC and the loss at 1 Hz counts as a margin as well, so that such a loop with a gain above unity shows a negative margin. Note that a loop with two poles below 1 Hz is read the same way and fails too. When the phase does not reach -180 degrees up to 1 GHz, the bench prints the loss at 1 GHz as a lower bound and says so in its log. ``tests/test_loop_bench.py`` holds ``gm_db`` to stand-in loops whose loop gain is known and to an open-loop .ac of the amplifier at tt with CL of 2.2 pF, within 0.5 dB. In the run of that test on the committed netlist (2026-12-25, two ngspice runs at once) the probe gave 16.211 dB and the open loop 16.432 dB, at a phase crossing near 14.45 MHz.
 
 A step that does not settle within its half, or whose output moves less than 90 % or more than 110 % of the input step, prints the whole half as its settling time, so that it fails its row.
 
 Time step of the step bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The step bench runs its transient with a maximum step of 0.5 ns and resamples the output on a grid of the same 0.5 ns. The last exit from the band is interpolated between two grid points, which makes the settling times finer than the grid. The slewing times are taken at a grid point and are resolved to 0.5 ns.
+The step bench runs its transient with a maximum step of 2 ns and resamples the output on a grid of the same 2 ns. The last exit from the band is interpolated between two grid points, which makes the settling times finer than the grid. The slewing times are taken at a grid point and are resolved to 2 ns.
 
-The step of 0.5 ns was chosen on the netlist of the first sizing (tail current 1.5 uA, Cc of 0.55 pF, sha256 ``32b791294bdaeddfbaf6bfb4f2716370c9787421380db12945b8bf9832e8ae5b``), and the figures of this paragraph are of that netlist. After the falling step its output rang at about 25 MHz (a period of 40 ns), and a peak of that ring could decide the last exit from the band. At ss_cold with 1 pF the peak 0.63 us after the edge lay 0.4 % under the band (0.398 mV against 0.4 mV with a maximum step of 0.125 ns). The former maximum step of 2 ns computed that peak 3 % high. The output then left the band once more, and the falling settling time came out one period late (0.633 us in place of 0.596 us). With 0.5 ns the peak was 0.3 % high, and with 0.25 ns 0.1 %.
+The maximum step was 0.5 ns until the noise and offset redesign. It was chosen on the netlist of the first sizing (tail current 1.5 uA, Cc of 0.55 pF, sha256 ``32b791294bdaeddfbaf6bfb4f2716370c9787421380db12945b8bf9832e8ae5b``), and the figures of this paragraph are of that netlist. After the falling step its output rang at about 25 MHz (a period of 40 ns), and a peak of that ring could decide the last exit from the band. At ss_cold with 1 pF the peak 0.63 us after the edge lay 0.4 % under the band (0.398 mV against 0.4 mV with a maximum step of 0.125 ns). A maximum step of 2 ns computed that peak 3 % high. The output then left the band once more, and the falling settling time came out one period late (0.633 us in place of 0.596 us). With 0.5 ns the peak was 0.3 % high, and with 0.25 ns 0.1 %.
 
-``doc/step_convergence.py`` runs the step bench at its own maximum step and at half of it, through ``signoff sim`` on scratch copies of the deck, at ss_cold with 1 pF and at ss_hot with 5 pF. It exits with 1 when halving the step moves a settling figure by more than 1 % or when a figure is missing or unreadable. The table below was printed in this session (2026-12-25) by ``.venv/bin/python doc/step_convergence.py --jobs 2`` on ``designs/holdamp/sky130/holdamp.spice`` with sha256 ``d1373485133032d8ce9d9927e9a2cc427e9feb214515c72169a0e9a779359785`` and ``benches/step.sp`` with sha256 ``d83fafcbf621ea3ecf644b466043fe348ef54bb815f1940b072c172f944d2260``. The script took 68 s on 2 cores, and it exited with 0.
+The redesigned amplifier has 215 instances against 72 before, and at 0.5 ns one step run took 93 s to 98 s on one core at ss_cold with 1 pF and ss_hot with 5 pF (direct ngspice runs of the sign-off decks, 2026-12-25), which put the sign-off run over the two-core time of CI. Its as-drawn model shows no complex pair at any corner and load (the sizing guide, Rc and the gain margin). The same two decks at 2 ns took 24 s to 26 s and moved no settling time by more than 0.01 % against 0.5 ns, so the bench now runs at 2 ns.
 
-.. list-table:: Settling times at a maximum step of 0.5 ns and 0.25 ns
+``doc/step_convergence.py`` runs the step bench at its own maximum step and at half of it, through ``signoff sim`` on scratch copies of the deck, at ss_cold with 1 pF and at ss_hot with 5 pF. It exits with 1 when halving the step moves a settling figure by more than 1 % or when a figure is missing or unreadable. ``tests/test_step_bench.py`` runs it on the committed amplifier, so a sizing that rings again fails the tests until the step is made smaller. The table below was printed on 2026-12-25 by ``.venv/bin/python doc/step_convergence.py --jobs 4`` on ``designs/holdamp/sky130/holdamp.spice`` with sha256 ``8ede54d8eaa7f2e1c6f6ea19cc415cd941d1714416cf46fe0eb2f30aad846246`` and ``benches/step.sp`` with sha256 ``9503a1e2a1f85f6ebdde3d3b6b2d3090d339c2fd55d338823a81bb2b30674ee0``. One step run took 30.9 s to 35.9 s at 2 ns and 46.7 s to 49.6 s at 1 ns, the script 50 s on 4 cores, and it exited with 0.
+
+.. list-table:: Settling times at a maximum step of 2 ns and 1 ns
    :header-rows: 1
 
    * - Corner
      - CL
      - Figure
-     - 0.5 ns
-     - 0.25 ns
+     - 2 ns
+     - 1 ns
      - Change
    * - ss_cold
      - 1 pF
      - ``settle_rise_us``
-     - 0.71749 us
-     - 0.71749 us
-     - 0.000 %
+     - 0.68515 us
+     - 0.68517 us
+     - +0.003 %
    * - ss_cold
      - 1 pF
      - ``settle_fall_us``
-     - 0.7182 us
-     - 0.7182 us
+     - 1.1633 us
+     - 1.1633 us
      - 0.000 %
    * - ss_hot
      - 5 pF
      - ``settle_rise_us``
-     - 0.80706 us
-     - 0.80705 us
-     - -0.001 %
+     - 0.66842 us
+     - 0.66842 us
+     - 0.000 %
    * - ss_hot
      - 5 pF
      - ``settle_fall_us``
-     - 1.0331 us
-     - 1.033 us
-     - -0.010 %
+     - 2.3924 us
+     - 2.3926 us
+     - +0.008 %
 
-Scratch copies of the deck at a maximum step of 0.125 ns, and at 0.5 ns with a relative tolerance of 1e-6 in place of 1e-5, were run at the same two points through ``signoff sim`` in this session, two at a time on one core each. The runs at 0.125 ns agree with those at 0.25 ns within 0.003 % (0.71822 us against 0.7182 us for the fall at ss_cold, the other three figures equal in the five digits that signoff prints). The tighter tolerance moves no figure by more than 0.002 %, and the bench keeps 1e-5. In the script's run one step run took 21 s to 25 s on one core at 0.5 ns and 43 s to 44 s at 0.25 ns, and a run at 0.125 ns took 68 s to 79 s. Most of that time goes to the settled part of each 12 us half, because ngspice keeps the step at its maximum throughout.
+On the first sizing, scratch copies of the deck at a maximum step of 0.125 ns, and at 0.5 ns with a relative tolerance of 1e-6 in place of 1e-5, agreed with those at 0.25 ns within 0.003 %, and the tighter tolerance moved no figure by more than 0.002 %, so the bench keeps 1e-5. Most of a step run's time goes to the settled part of each 12 us half, because ngspice keeps the step at its maximum throughout.
 
-Run the script again whenever the sizing changes. A ring peak that comes within a few tenths of a percent of the band can make the settling time at 0.5 ns differ from the converged one by a whole period of the ring.
+The tests run the script on the committed sizing at every run. A ring peak that comes within a few tenths of a percent of the band can make the settling time at too long a step differ from the converged one by a whole period of the ring.
 
 Results on the schematic
 ------------------------
 
-The figures below come from the sign-off run of this session, ``signoff run signoff/holdamp_sky130.toml`` on 2026-12-25 with signoff's default core count on a machine of 8 cores, on the sizing of ``designs/holdamp/sky130/sizes.toml`` (netlist sha256 ``d1373485133032d8ce9d9927e9a2cc427e9feb214515c72169a0e9a779359785``). Its spec check ran every bench at every corner of its rows in 84 s. The offset without mismatch is not one of its rows, so it comes from ``signoff sim signoff/holdamp_sky130.toml offset --schematic --samples 0 --at vcm=0.4`` in the same session on one core.
+The figures below come from the sign-off run of 2026-12-25, ``signoff run signoff/holdamp_sky130.toml -j 6`` under ``taskset -c 0-5``, on the committed sizing (netlist sha256 ``8ede54d8eaa7f2e1c6f6ea19cc415cd941d1714416cf46fe0eb2f30aad846246``). Its step bench ran at the former maximum step of 0.5 ns; at the two points of the convergence check, 2 ns and 0.5 ns agree within 0.01 % (section Time step of the step bench). Its spec check ran every bench at every corner of its rows in 679 s. The offset without mismatch is not one of its rows, so it comes from ``signoff sim signoff/holdamp_sky130.toml offset --schematic --samples 0 --at vcm=0.4`` on the same day on one core.
 
 .. list-table:: Settling (rows at most 3 us)
    :header-rows: 1
@@ -281,51 +283,51 @@ The figures below come from the sign-off run of this session, ``signoff run sign
      - Rise
      - Fall
      - Falling slew
-     - I10/(CL + Cc)
+     - I10/(CL + Cc), I10 = 1.5 uA
    * - tt
      - 1 pF
-     - 0.676 us
-     - 0.686 us
-     - 1.840 V/us
-     - 1.999 V/us
+     - 0.574 us
+     - 1.124 us
+     - 0.913 V/us
+     - 0.732 V/us
    * - tt
      - 5 pF
-     - 0.645 us
-     - 1.042 us
-     - 0.539 V/us
-     - 0.545 V/us
+     - 0.546 us
+     - 2.279 us
+     - 0.250 V/us
+     - 0.248 V/us
    * - ss_hot
      - 1 pF
-     - 0.836 us
-     - 0.860 us
-     - 1.789 V/us
-     - 1.923 V/us
+     - 0.703 us
+     - 0.951 us
+     - 0.876 V/us
+     - 0.687 V/us
    * - ss_hot
      - 5 pF
-     - 0.807 us
-     - 1.033 us
-     - 0.536 V/us
-     - 0.541 V/us
+     - 0.668 us
+     - 2.392 us
+     - 0.242 V/us
+     - 0.243 V/us
    * - ss_cold
      - 5 pF
-     - 0.691 us
-     - 1.094 us
-     - 0.526 V/us
-     - 0.533 V/us
+     - 0.660 us
+     - 2.332 us
+     - 0.255 V/us
+     - 0.243 V/us
    * - ff_hot
      - 5 pF
-     - 0.624 us
-     - 1.162 us
-     - 0.552 V/us
-     - 0.557 V/us
+     - 0.637 us
+     - 2.214 us
+     - 0.249 V/us
+     - 0.253 V/us
    * - ff_cold
      - 5 pF
-     - 0.517 us
-     - 1.018 us
-     - 0.543 V/us
-     - 0.549 V/us
+     - 0.554 us
+     - 2.189 us
+     - 0.259 V/us
+     - 0.253 V/us
 
-Every corner with CL of 1, 2.2 and 5 pF settles within 0.836 us rising and 1.162 us falling. On the falling edge M9 cuts off and M10 discharges CL and Cc together, so the slew rate follows I10/(CL + Cc), as DR-6 says. I10 in the table is the current of M10 at the operating point of each corner's step deck with the input held at ``vhigh`` (2.97 uA to 3.03 uA, one ngspice run per corner in this session), and Cc is the value of ``sizes.toml`` at the corner's cap corner (0.567 pF high, 0.5 pF typical and 0.437 pF low). With CL of 5 pF the measured rate lies 0.9 % to 1.4 % under I10/(CL + Cc), and the output takes 0.72 us to 0.75 us of the fall to come within 5 % of the step. With 1 pF the peak rate stays 5.9 % to 8.4 % under it, and the fall takes as long to come within 5 % of the step as the rise (0.29 us to 0.40 us, the two within 2 ns of each other at every corner). Why the fall follows the rise at that load was not looked into. The rising edge does not slew at the tail current over Cc, because vx rises with the output while it slews. ``tests/test_step_bench.py`` holds the falling rate to I10/(CL + Cc) within 5 % at tt with 5 pF and the current in Cc on the rising edge to the tail current within 30 %. In this session's run of those tests the falling rate was 0.539 V/us against 0.545 V/us, and Cc carried at most 0.90 uA against a tail of 0.76 uA.
+Every corner with CL of 1, 2.2 and 5 pF settles within 0.703 us rising and 2.392 us falling, against 0.836 us and 1.162 us before the noise and offset redesign. The fall now takes longer because M10 carries 1.5 uA, half of its former 3 uA, and Cc is 1.05 pF. On the falling edge M9 cuts off and M10 discharges CL and Cc together, so the slew rate follows I10/(CL + Cc), as DR-6 says. I10 in the table is the budget current of M10, 1.5 uA, not a measured one, and Cc is the value of ``sizes.toml`` at the corner's cap corner (1.184 pF high, 1.05 pF typical and 0.923 pF low). With CL of 5 pF the measured rate lies between 1.6 % under and 5.3 % over that figure, and the output takes 1.61 us to 1.69 us of the fall to come within 5 % of the step. With 1 pF the peak rate lies 15 % to 37 % over it, so at that load the fall is not set by M10 over CL + Cc alone; why was not looked into. ``tests/test_step_bench.py`` holds the falling rate to I10/(CL + Cc) within 5 % at tt with 5 pF, with I10 from an operating point of the deck, and the current in Cc on the rising edge to the tail current within 30 %. In the run of those tests on 2026-12-25 (``pytest -s`` on two cores) the falling rate was 0.2491 V/us against 1.498 uA / (5 pF + 1.05 pF) = 0.2476 V/us, and Cc carried at most 1.19 uA against a tail of 1.25 uA.
 
 .. list-table:: Stretch rows
    :header-rows: 1
@@ -337,38 +339,38 @@ Every corner with CL of 1, 2.2 and 5 pF settles within 0.836 us rising and 1.162
      - ff_hot
      - ff_cold
    * - psrr at 10 kHz, CL 5 pF (at least 50 dB)
-     - 75.4 dB
-     - 73.8 dB
+     - 77.1 dB
+     - 77.2 dB
      - 74.8 dB
-     - 75.3 dB
-     - 76.3 dB
+     - 78.3 dB
+     - 76.0 dB
    * - noise from 1 Hz to 1 MHz, CL 1 pF (at most 100 uV)
-     - 382 uV
-     - 435 uV
-     - 348 uV
-     - 428 uV
-     - 340 uV
+     - 189 uV
+     - 226 uV
+     - 162 uV
+     - 226 uV
+     - 161 uV
    * - noise from 1 Hz to 1 MHz, CL 5 pF (at most 100 uV)
-     - 385 uV
-     - 439 uV
-     - 350 uV
-     - 432 uV
-     - 341 uV
+     - 190 uV
+     - 229 uV
+     - 163 uV
+     - 228 uV
+     - 162 uV
    * - offset without mismatch
-     - 0.30 mV
-     - 0.44 mV
      - 0.23 mV
-     - 0.46 mV
-     - 0.24 mV
+     - 0.28 mV
+     - 0.22 mV
+     - 0.29 mV
+     - 0.22 mV
 
-PSRR meets its row with about 24 dB to spare. The noise row is missed at every corner by 3.4 to 4.4 times. At tt with 5 pF, .noise gives 280 uV of channel thermal and 264 uV of flicker noise. The folding sinks M7 and M8 give the largest parts (about 164 uV thermal and 177 uV flicker each), because each carries 2.13 uA in weak inversion, so its gm is about 6.2 times gm1 (40.6 uS against 6.5 uS) and its noise current reaches v1 at unit gain. Halving the tail current halved gm1 while the sinks kept their current, and the noise at tt with 5 pF is about twice that of the first sizing (385 uV against 196 uV). Meeting the row needs sinks with a much lower gm/ID and larger area, which the 0.18 V to 0.29 V at vx leaves little room for, or more current in the pair. The offset sigma of 30 mismatch samples at tt is 14.9 mV against at most 2 mV. Both are stretch rows, which gate nothing, and both stay listed on ``signoff/pending`` as misses.
+PSRR meets its row with about 25 dB to spare. The noise row is missed at every corner by 1.6 to 2.3 times, and the offset sigma of 30 mismatch samples at tt is 2.41 mV against at most 2 mV. At tt with 5 pF, .noise gives 182.3 uV of channel thermal and 54.5 uV of flicker noise, 8 % of the power. The folding sinks M7 and M8 give the largest part, 160 uV of the 190 uV at tt (the budget in the sizing guide), because each carries 3.75 uA at a gm/ID of 16.3, so their gm is about 4.75 times gm1. The sizing guide's section The noise and offset redesign gives the three attempts and why the noise row is out of reach with this current split. Both are stretch rows, which gate nothing, and both stay listed on ``signoff/pending`` as misses.
 
-The checks of ``tests/test_benches_small.py`` hold PSRR by .ac to a transient with a 10 mV, 10 kHz ripple on vdd, the integrated noise to an estimate from the pair's, mirror's and sinks' channel noise 2q ID with the flicker part from .noise, and the offset to a DC sweep of the open-loop amplifier, all at tt. In this session's run of those checks (2026-12-25, on 4 cores) PSRR was 75.4285 dB against 75.4278 dB, the noise 385 uV against 366 uV, and the offset 0.30497 mV against 0.30525 mV. The device currents, gm and noise parts above are from the same run, and the voltage at vx from operating points at every corner with the input at 0.4 V.
+The checks of ``tests/test_benches_small.py`` hold PSRR by .ac to a transient with a 10 mV, 10 kHz ripple on vdd, the integrated noise to an estimate from the pair's, mirror's and sinks' channel noise 2q ID with the flicker part from .noise, and the offset to a DC sweep of the open-loop amplifier, all at tt. In the run of those checks on 2026-12-25 (``pytest -s`` on two cores) PSRR was 77.1163 dB against 77.1130 dB, the noise 190.2 uV against 179.8 uV, and the offset 0.23176 mV against 0.23507 mV.
 
 Input range and the crossings
 -----------------------------
 
-``signoff/crossings_sky130.toml`` is a configuration for design runs only. It adds four corners to the specification's: ss at -40 C and ff at 125 C with vdd 10 % low (1.62 V), ss at 125 C with res and cap low, and ff at -40 C with res and cap high. The runs below were made in this session (2026-12-25) on the netlist of the results above, with one ``signoff sim`` call for each bench and up to 4 cores:
+``signoff/crossings_sky130.toml`` is a configuration for design runs only. It adds four corners to the specification's: ss at -40 C and ff at 125 C with vdd 10 % low (1.62 V), ss at 125 C with res and cap low, and ff at -40 C with res and cap high. The runs below were made on 2026-12-25 on the committed netlist (sha256 ``8ede54d8eaa7f2e1c6f6ea19cc415cd941d1714416cf46fe0eb2f30aad846246``) with the step bench at its maximum step of 2 ns, one ``signoff sim`` call for each bench on 4 cores (``--out`` a scratch folder). The four calls took 97 s in all:
 
 .. code-block:: sh
 
@@ -388,26 +390,26 @@ Here ``C`` is the four corners with commas between them. The loop columns give t
      - Settling rise and fall, CL 5 pF
      - Offset
    * - ss_cold_low_vdd
-     - 88.0 dB, 1.94 MHz, 90.1 deg, 13.6 dB
-     - 1.95 MHz, 83.1 deg, 17.1 dB
-     - 0.715 us, 1.102 us
-     - 0.26 mV
+     - 103.0 dB, 1.74 MHz, 79.5 deg, 17.8 dB
+     - 1.76 MHz, 74.3 deg, 16.1 dB
+     - 0.669 us, 2.348 us
+     - 0.30 mV
    * - ff_hot_low_vdd
-     - 84.1 dB, 2.10 MHz, 87.8 deg, 13.9 dB
-     - 2.09 MHz, 75.9 deg, 16.6 dB
-     - 0.636 us, 1.167 us
-     - 0.49 mV
+     - 102.1 dB, 1.83 MHz, 73.6 deg, 16.6 dB
+     - 1.85 MHz, 65.1 deg, 13.9 dB
+     - 0.643 us, 2.222 us
+     - 0.32 mV
    * - ss_hot_passives_low
-     - 85.0 dB, 2.15 MHz, 87.8 deg, 13.4 dB
-     - 2.13 MHz, 75.5 deg, 16.1 dB
-     - 0.626 us, 1.179 us
-     - 0.44 mV
+     - 103.2 dB, 1.85 MHz, 73.4 deg, 16.3 dB
+     - 1.87 MHz, 64.7 deg, 13.6 dB
+     - 0.648 us, 2.228 us
+     - 0.28 mV
    * - ff_cold_passives_high
-     - 88.9 dB, 2.04 MHz, 90.3 deg, 13.0 dB
-     - 2.05 MHz, 83.2 deg, 16.6 dB
-     - 0.684 us, 1.078 us
-     - 0.24 mV
+     - 104.4 dB, 1.78 MHz, 79.7 deg, 17.7 dB
+     - 1.80 MHz, 74.9 deg, 15.9 dB
+     - 0.664 us, 2.309 us
+     - 0.22 mV
 
-The amplifier works at every crossing and meets every binding row there that these benches measure. Its gain margin stays above the 10 dB of the ``gain_margin`` row (12.99 dB at least, at ff_cold_passives_high with 1 pF), although that row is not in this configuration. No crossing became a row of the project's own. The supply current at the crossings was 7.73 uA to 8.08 uA.
+The amplifier works at every crossing and meets every binding row there that these benches measure. The least phase margin is 64.7 degrees, at ss_hot_passives_low with 5 pF, 0.6 degree under the least of the specification's corners. Its gain margin stays above the 10 dB of the ``gain_margin`` row (13.6 dB at least, at ss_hot_passives_low with 5 pF), although that row is not in this configuration. The falling step settles in 2.35 us at most (ss_cold_low_vdd), against the row's 3 us. No crossing became a row of the project's own. The supply current at the crossings was 9.43 uA to 9.63 uA.
 
-The range bench swept the follower's input from 0.15 V to 0.65 V. The output stayed within 0.24 mV of the input at ss_cold, 0.50 mV at ff_hot and 0.53 mV at ff_hot with vdd 1.62 V, which closes the SKY130 part of DR-4 together with the step bench at those corners.
+The range bench swept the follower's input from 0.15 V to 0.65 V. The output stayed within 0.22 mV of the input at ss_cold, 0.33 mV at ff_hot and 0.39 mV at ff_hot with vdd 1.62 V (0.22 mV to 0.31 mV at the other three crossings), which keeps the SKY130 part of DR-4 closed on the committed sizing together with the step bench at those corners. The same runs on the sizing before the noise and offset redesign gave 0.24 mV, 0.50 mV and 0.53 mV.

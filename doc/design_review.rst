@@ -186,8 +186,8 @@ A third reading of the plan, with the sized SKY130 netlist and its benches besid
        ``review:DR-12``
      - Rc was meant to buy gain margin, but with Cc and Rc into vx the impedance into vx becomes Rc + 1/gmB, so Rc raises Q of the pair instead of damping it. The sized netlist of the first sizing had a gain margin of only 4.5 dB to 5.2 dB at CL of 1 pF (about 9 dB at 5 pF), set by the pair near 25 MHz with Q near 2, and no row looked at it.
      - serious
-     - The loop bench prints the least gain margin (``gm_db``), and the project's own row ``gain_margin`` (at least 10 dB at every corner and load) is in the sign-off configuration. Rc is drawn as res_xhigh_po bodies, and the sizing loop runs the loop bench at every corner with CL of 1 pF and 5 pF for every drawable Rc and keeps the one with the largest least gain margin. The gain margin is designed with gm1/gmB instead: the tail was cut from 1.5 uA to 0.75 uA with the folding sinks unchanged, so gm1 halves and gmB rises by a quarter.
-     - The Rc table of the user guide's sizing chapter, made by ``ensign-poles size``. The least gain margin falls from 12.96 dB at 209 Ohm to 6.06 dB at 20.9 kOhm with one unity crossing at every value, so the smallest drawable Rc is kept. ``gain_margin/schematic`` in the sign-off run. The row stays open on ``signoff/pending`` until it is met after extraction.
+     - The loop bench prints the least gain margin (``gm_db``), and the project's own row ``gain_margin`` (at least 10 dB at every corner and load) is in the sign-off configuration. Rc is drawn as res_xhigh_po bodies, and the sizing loop runs the loop bench at every corner with CL of 1 pF and 5 pF for every drawable Rc and keeps the one with the largest least gain margin. The gain margin is designed with gm1/gmB instead: the tail was first cut from 1.5 uA to 0.75 uA with the folding sinks unchanged, so gm1 halved and gmB rose by a quarter. The noise and offset redesign then ran each common-gate branch at 2.5 times a tail of 1.25 uA, which keeps gmB/gm1 at 5.30 to 5.85.
+     - The Rc table of the user guide's sizing chapter, made by ``ensign-poles size``. The least gain margin falls from 13.82 dB at 209 Ohm to 2.97 dB at 20.9 kOhm with one unity crossing at every value, so the smallest drawable Rc is kept. ``gain_margin/schematic`` in the sign-off run. The row stays open on ``signoff/pending`` until it is met after extraction.
      - Sizing
    * - DR-13
 
@@ -203,7 +203,7 @@ A third reading of the plan, with the sized SKY130 netlist and its benches besid
      - The sizing loop kept 10 degrees of predicted phase margin above the row, but mismatch alone can cost about that much at tt with 5 pF (an exploratory redesign gave 74.3 degrees nominal and 64.3 degrees in the worst of 30 samples), and extraction costs more. A design placed near 65 degrees would fail ``phase_margin_mismatch``.
      - serious
      - The loop's allowance is the sum of two entries of ``design.toml``: ``pm_spread_deg`` (10 degrees, the spread of the 30 samples at tt with 5 pF) and ``pm_extraction_deg`` (5 degrees until the drawn amplifier measures the change from schematic to extracted). A candidate whose predicted margin is under 55 + 15 = 70 degrees at any corner and load is refused.
-     - The judge cases just past and just inside 70 degrees in ``tests/test_sizing.py``, and ``phase_margin_mismatch/schematic`` in the sign-off run of 2026-12-25, where the committed design gave 79.86 degrees nominal at tt with 5 pF and 77.85 degrees to 81.89 degrees in its 30 samples. The extraction allowance is not measured until the layout exists, so the row stays open on ``signoff/pending``.
+     - The judge cases just past and just inside 70 degrees in ``tests/test_sizing.py``, and ``phase_margin_mismatch/schematic`` in the sign-off run of 2026-12-25, where the committed design gave 70.44 degrees nominal at tt with 5 pF and 69.72 degrees to 71.20 degrees in its 30 samples. The long, wide devices of the noise and offset redesign leave far less spread than the 10 degrees allowed, while the model reads the nominal margin up to 4.9 degrees high on this sizing (ff_hot, 5 pF; the sizing guide, Results), which the allowance also has to cover. The extraction allowance is not measured until the layout exists, so the row stays open on ``signoff/pending``.
      - Sizing
    * - DR-17
 
@@ -212,4 +212,12 @@ A third reading of the plan, with the sized SKY130 netlist and its benches besid
      - serious
      - The noise budget counts 4kTR of every resistor body by hand, Rc included, and prints the total with the bodies beside the .noise figure at every corner. ``ensign-poles bodies`` prints the same beside the sign-off run's noise figures.
      - The one-resistor .noise test and the hand count of one body in ``tests/test_bodies.py``, and the budget tables of the sizing guide. The Rc of the sized design adds well under 1 uV, so the verdict of the noise row does not change.
+     - Sizing
+   * - DR-18
+
+       ``review:DR-18``
+     - Under signoff's ngspice settings, 2 of 30 mismatch samples of an exploratory redesign with poly degeneration settled on a false operating point with nodes near 900 V across res_xhigh_po, where the kit's voltage coefficient turns over. Those samples gave an offset sigma of 267 mV and 0 degrees of phase margin.
+     - serious
+     - The committed design keeps every res_xhigh_po body out of DC paths: Rc is its only body, in series with Cc. ``sizing/dcpath.py`` finds every chain of bodies through which DC can flow, and a test holds the committed netlist to none, so the node_voltage row that DR-18 asks for where a body sits in a DC path is not built. No sample is dropped.
+     - ``tests/test_dcpath.py``, with the committed netlist and cases of a degenerated sink, a body between two driven nets and a chain tapped at its middle. The degenerated Attempt 3 of the sizing guide printed the largest node voltage of 150 mismatch samples, 1.800 V, with no .nodeset; its run folder was lost when the machine was shut down.
      - Sizing

@@ -6,6 +6,7 @@ import math
 import re
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -215,7 +216,7 @@ def test_settling_different_corners():
         settling([one([(2e6, 60.0)], "tt")], [one([(2e6, 60.0)], "ss_hot")])
 
 
-# the loop over passes, with the tables, the netlist's operating points and the placement of Cc replaced
+# the loop over passes, with the tables, the netlist's operating points, the placement of Cc and the budgets replaced
 @pytest.fixture
 def passes_run(monkeypatch, tmp_path, devices, design):
     """size() with place_compensation giving candidates of the given tt crossings, one a pass; the views are written.
@@ -273,6 +274,14 @@ def passes_run(monkeypatch, tmp_path, devices, design):
         monkeypatch.setattr(loop, "second_crossing_ratio", lambda values, loads: 1.4)
         monkeypatch.setattr(loop, "spice_margins", lambda *args, **kwargs: [
             (Margin("vdd", "ff_hot", 0.2, "M10", 0.105, "ngspice"), 0.2002)])
+        # the budgets run ngspice for minutes on the written netlist and are not what these cases are about
+        fake_budget = SimpleNamespace(setup=SimpleNamespace(cload=5e-12),
+                                      noise={name: SimpleNamespace(total=300e-6) for name in corners},
+                                      offset=[SimpleNamespace(key="sinks", simulated=9e-3)])
+        monkeypatch.setattr(loop, "run_budget", lambda *args, **kwargs: fake_budget)
+        monkeypatch.setattr(loop, "group_powers", lambda summary: {"sinks": summary.total**2})
+        monkeypatch.setattr(loop, "read_bodies", lambda kit, netlist: [])
+        monkeypatch.setattr(loop, "budget_rst", lambda budget, command, bodies: "budget\n")
         monkeypatch.setattr(loop, "sweep_rc", sweep_rc)
         monkeypatch.setattr(loop, "evaluate", evaluate)
         return loop.size("sky130", DESIGN / "design.toml", tmp_path / "out", tmp_path / "work", progress=print, jobs=1)

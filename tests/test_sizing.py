@@ -306,7 +306,8 @@ def test_committed_cc_prices_the_drawn_side(sky130, committed_sizes):
     for cap in ("typ", "high", "low"):
         drawn = mim_capacitance(sky130, cc["w"], cc["units"], cap) * 1e12
         print(f"{cap}: {cc['units']} units of {cc['w']} um give {drawn:.5f} pF, sizes.toml says {cc[f'pf_{cap}']} pF")
-        assert drawn == pytest.approx(cc[f"pf_{cap}"], rel=1.5e-4)
+        # sizes.toml writes four significant digits, so the price may differ by half a unit of the fourth
+        assert drawn == pytest.approx(cc[f"pf_{cap}"], rel=5e-4)
 
 
 def test_size_unknown_kit(tmp_path, capsys):

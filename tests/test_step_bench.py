@@ -3,6 +3,8 @@
 import importlib.util
 import math
 import re
+import subprocess
+import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,6 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from ensign_poles.cores import core_count
 from ensign_poles.spice.runner import SpiceError, run_deck
 
 import benchdecks
@@ -21,6 +24,9 @@ DESIGN = ROOT / "designs" / "holdamp" / "sky130"
 
 # the point of the transistor run
 CORNER, TEMP, CLOAD = "tt", 27, "5p"
+# a hung transistor run fails; the step bench with its waves ran in 113 s on one core on the sizing of
+# 2026-12-25 at a maximum step of 0.5 ns, near the runner's 120 s, and a busy machine can slow it further
+STEP_HANG_SECONDS = 1800
 
 # M10 alone slews the falling output, so its rate must follow I10/(CL + Cc) closely. The bound lies
 # under Cc/(CL + Cc), about 10 % at 5 pF, so that a rate of I10/CL fails it. The rising output rings
@@ -127,7 +133,8 @@ def test_bench_settings():
     print(timing)
     assert timing["rise"] <= 10e-9 and timing["fall"] <= 10e-9
     assert timing["half"] >= 10e-6 and timing["last_half"] >= 10e-6
-    assert timing["max_step"] <= 0.5e-9 and timing["step"] <= timing["max_step"]
+    # 2 ns holds on the committed amplifier, which does not ring (test_convergence_of_the_committed_amplifier)
+    assert timing["max_step"] <= 2e-9 and timing["step"] <= timing["max_step"]
     assert timing["reltol"] <= 1e-5
 
 
@@ -167,6 +174,15 @@ def test_convergence_config_names_the_bench_once():
     assert 'deck = "/tmp/scratch/step_h.sp"' in text and 'deck = "benches/step.sp"' not in text
     with pytest.raises(convergence.ConvergenceError, match="0 times"):
         convergence.scratch_config(config.replace("benches/step.sp", "benches/other.sp"), Path("/tmp/step.sp"))
+
+
+def test_convergence_of_the_committed_amplifier(tmp_path):
+    # the bench's maximum step against half of it on the committed netlist, at the two points of the script
+    done = subprocess.run([sys.executable, str(ROOT / "doc" / "step_convergence.py"), "--jobs", str(min(4, core_count())),
+                           "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    assert "halving the step moves every settling figure by at most 1 %" in done.stdout
 
 
 def test_convergence_reads_the_run_line():
@@ -423,7 +439,8 @@ def kit_runs(tmp_path_factory):
             "op": (operating_deck(header), "tail_low")}
     print(f"running the step bench and the operating points at {CORNER} with CL {CLOAD}, each in its own ngspice")
     with ThreadPoolExecutor(len(jobs)) as pool:
-        futures = {name: pool.submit(run_deck, deck, folder / name, finished) for name, (deck, finished) in jobs.items()}
+        futures = {name: pool.submit(run_deck, deck, folder / name, finished, seconds=STEP_HANG_SECONDS)
+                   for name, (deck, finished) in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
 

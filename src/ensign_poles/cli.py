@@ -12,7 +12,7 @@ from .sizing.design import SizingError
 from .smallsignal.network import ModelError
 from .spice.runner import SpiceError
 from .cores import CoresError
-from .commands import (OutputError, build_gmid, build_layouts, build_netlists, print_tables, run_bodies, run_lookup,
+from .commands import (OutputError, build_gmid, build_layouts, build_netlists, print_area, print_tables, run_bodies, run_lookup,
                        run_proof, run_report, run_size, run_study, run_sweep, solve_model, write_budget,
                        write_gmid_slices)
 
@@ -114,6 +114,10 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--values", help="sign-off report (default: build/signoff/holdamp_KIT/spec/values.csv)")
     command.add_argument("--netlist", help="netlist of the amplifier (default: designs/holdamp/KIT/holdamp.spice)")
     command.set_defaults(action=run_bodies)
+    command = commands.add_parser("area", help="area estimate of the sized amplifier from the generators' cells")
+    command.add_argument("--kit", default="sky130")
+    command.add_argument("--sizes", help="sizes.toml of a sizing run (default: designs/holdamp/KIT/sizes.toml)")
+    command.set_defaults(action=print_area)
     command = commands.add_parser("budget", help="noise and offset budgets of the sized amplifier by device group")
     command.add_argument("--kit", default="sky130")
     command.add_argument("--netlist", help="sized netlist with bias.spice beside it (default: designs/holdamp/KIT/holdamp.spice)")

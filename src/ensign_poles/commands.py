@@ -375,6 +375,16 @@ def run_bodies(args) -> int:
     return 1 if hidden else 0
 
 
+def print_area(args) -> int:
+    from .sizing.area import area_limit, area_lines, estimate
+
+    kit = load_kit(args.kit)
+    sizes = args.sizes or f"designs/holdamp/{kit.name}/sizes.toml"
+    parts = estimate(kit, sizes)
+    print("\n".join(area_lines(parts, area_limit(f"signoff/holdamp_{kit.name}.limits.toml"))))
+    return 0
+
+
 def write_budget(args) -> int:
     from .sizing.budget import budget_rst, run_budget
 

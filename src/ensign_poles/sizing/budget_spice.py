@@ -18,6 +18,9 @@ from .topology import ROLE, ROLES
 BAND = (1.0, 1e6)
 POINTS_PER_DECADE = 50
 FINISHED = "budget deck finished"
+# a hung budget deck fails; the sensitivity deck runs two operating points a finger, 425 on the sizing of
+# 2026-12-25, which ran in 165 s on one core, so the runner's 120 s would cut it off
+HANG_SECONDS = 1800
 
 # the step of delvto for the sensitivities
 STEP = 1e-3

@@ -25,7 +25,7 @@ You need a machine of the project's kind (Debian with the open PDKs under `$PDK_
 
 The generators draw every cell from the kit data in `src/ensign_poles/kits/sky130.toml`, which holds the layer numbers, device names and design rules. The sizes are in `designs/cells/sky130/cells.toml`.
 
-Note that these cells are drawn at the budget sizes of the plan, not at the sizes of the sized amplifier. They prove the generators in sign-off. The sized amplifier in `designs/holdamp/sky130/sizes.toml` uses other values (for example M1 and M2 of 10/1 in four fingers and a smaller Cc), and its own cells are not drawn yet.
+Note that these cells are drawn at the budget sizes of the plan, not at the sizes of the sized amplifier. They prove the generators in sign-off. The sized amplifier in `designs/holdamp/sky130/sizes.toml` uses other values (for example M1 and M2 of 45 fingers of 2.5/2 each, and Cc of 1.05 pF in two units of 16.05 by 16.05 um), and its own cells are not drawn yet.
 
 | Cell | Device | Ports |
 |---|---|---|
@@ -58,7 +58,7 @@ The commands that start ngspice runs side by side (`gmid`, `size`, `report`, `sw
 
 | Command | What it does |
 |---|---|
-| `make` or `make all` | Draws `build/gds/sky130/*.gds` and writes `build/cells/sky130/*.spice` |
+| `make` or `make all` | Draws `build/gds/sky130/*.gds`, writes `build/cells/sky130/*.spice` and runs `make holdamp` |
 | `make test` | Runs pytest |
 | `make gmid` | Sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at the five corners into `build/gmid/sky130/*.npz` with their plots (about 40 s on 8 cores) |
 | `make holdamp` | Builds the tables and sizes the amplifier into `build/holdamp/sky130/` (about 85 s on 8 cores, of which `ensign-poles size` takes about 50 s) |
@@ -73,6 +73,7 @@ The commands that start ngspice runs side by side (`gmid`, `size`, `report`, `sw
 | `ensign-poles gmid-slice --tables DIR --corner C --l L --vds V --vsb V --out DIR` | Writes one length, Vds and Vsb of every kind's table as a small text slice, as the tests use |
 | `ensign-poles size --kit sky130 [--design FILE] [--out DIR]` | Sizes the amplifier, chooses Rc by the loop bench, checks the input range and writes `sizes.toml`, `holdamp.spice`, `bias.spice`, `rc.rst` and `budget.rst`; it prints the predicted gain, every crossing with its margin, w0 and Q of the pair and the zeros at every corner and load, and gmB/gm1 at every corner |
 | `ensign-poles budget --kit sky130 [--netlist FILE] [--out DIR]` | Splits the follower's output noise and its offset sigma by device group, ngspice beside a hand estimate, into `budget.rst` (the sizing run writes the same file for the sized netlist) |
+| `ensign-poles area --kit sky130 [--sizes FILE]` | Estimates the amplifier's area as the sum of the bounding boxes of the cells that the generators draw for every device, Cc and Rc of a `sizes.toml`, before routing, beside the area row |
 | `ensign-poles bodies --kit sky130 [--values FILE]` | Adds the thermal noise of the res_xhigh_po bodies, which ngspice .noise leaves out, to the noise figures of a sign-off report, counted by hand as 4kTR |
 | `ensign-poles report --kit sky130 [--out DIR]` | Holds the engine's prediction to ngspice .pz and .ac of the transistor netlist at every corner and CL 1, 2.2 and 5 pF, beside the reference's Fig. 2 model (`doc/prediction.rst`) |
 | `ensign-poles sweep --kit sky130` | Runs the loop and step benches through `signoff sim` over CL from 1 pF to 5 pF in nine steps at every corner, and writes a table and a plot to `build/sweep/sky130/` (about 5.5 minutes with 4 ngspice runs at once on 8 cores, this session's run with `--jobs 4`) |
