@@ -87,22 +87,22 @@ In the tables, a star marks a figure that was printed several times and an excla
 Results on SKY130
 ~~~~~~~~~~~~~~~~~
 
-The run of this session (2026-12-25) was ``PYTHONPATH=src .venv/bin/python -m ensign_poles.cli sweep --kit sky130 --jobs 4`` from the top of the checkout, which is ``ensign-poles sweep --kit sky130 --jobs 4``. It made 90 runs (two benches, five corners and nine loads) with 4 ngspice runs at once on a machine of 8 cores. It took 328 s of wall-clock time (325 s in the command's own report), and all 90 runs passed. The tables below are copied from its ``sweep.txt``.
+The run of 2026-12-25 on the committed sizing was ``PYTHONPATH=src .venv/bin/python -m ensign_poles.cli sweep --kit sky130 --jobs 6`` under ``taskset -c 0-3,6,7``, from the top of the checkout, which is ``ensign-poles sweep --kit sky130 --jobs 6``, with the step bench at its maximum step of 2 ns. It made 90 runs (two benches, five corners and nine loads) with 6 ngspice runs at once on a machine of 8 cores, whose other two cores ran other jobs. It took 436 s by the command's own report, and all 90 runs passed. The tables below are copied from its ``sweep.txt``.
 
 .. table:: Unity crossing of the loop gain in MHz
 
    =======  =====  ======  =======  ======  =======
    CL (pF)  tt     ss_hot  ss_cold  ff_hot  ff_cold
    =======  =====  ======  =======  ======  =======
-   1        2.092  1.655   2.01     2.156   2.648
-   1.5      2.096  1.657   2.013    2.16    2.653
-   2        2.099  1.659   2.016    2.163   2.657
-   2.5      2.101  1.661   2.018    2.163   2.659
-   3        2.102  1.663   2.02     2.163   2.659
-   3.5      2.103  1.663   2.022    2.16    2.658
-   4        2.102  1.664   2.022    2.156   2.655
-   4.5      2.101  1.663   2.023    2.151   2.65
-   5        2.099  1.663   2.023    2.144   2.643
+   1        1.838  1.474   1.777    1.853   2.246
+   1.5      1.842  1.477   1.78     1.858   2.251
+   2        1.845  1.48    1.782    1.862   2.256
+   2.5      1.849  1.482   1.785    1.865   2.26
+   3        1.852  1.485   1.788    1.868   2.263
+   3.5      1.854  1.487   1.79     1.87    2.266
+   4        1.857  1.489   1.792    1.872   2.269
+   4.5      1.859  1.491   1.794    1.873   2.271
+   5        1.86   1.492   1.796    1.874   2.272
    =======  =====  ======  =======  ======  =======
 
 .. table:: Phase margin in degrees
@@ -110,15 +110,15 @@ The run of this session (2026-12-25) was ``PYTHONPATH=src .venv/bin/python -m en
    =======  =====  ======  =======  ======  =======
    CL (pF)  tt     ss_hot  ss_cold  ff_hot  ff_cold
    =======  =====  ======  =======  ======  =======
-   1        89.17  90.01   90.26    87.8    88.19
-   1.5      88.01  89.07   89.38    86.28   86.75
-   2        86.85  88.13   88.49    84.75   85.3
-   2.5      85.68  87.17   87.6     83.22   83.84
-   3        84.51  86.22   86.71    81.7    82.39
-   3.5      83.34  85.27   85.81    80.18   80.94
-   4        82.18  84.31   84.92    78.69   79.5
-   4.5      81.02  83.36   84.02    77.21   78.08
-   5        79.86  82.41   83.13    75.76   76.68
+   1        76.94  77.9    79.56    73.7    75.79
+   1.5      76.14  77.2    78.94    72.66   74.86
+   2        75.34  76.5    78.32    71.62   73.93
+   2.5      74.53  75.8    77.7     70.57   72.99
+   3        73.71  75.09   77.08    69.51   72.05
+   3.5      72.9   74.38   76.45    68.46   71.11
+   4        72.08  73.67   75.83    67.41   70.16
+   4.5      71.26  72.95   75.2     66.36   69.22
+   5        70.44  72.24   74.56    65.31   68.28
    =======  =====  ======  =======  ======  =======
 
 .. table:: Least gain margin in dB
@@ -126,15 +126,15 @@ The run of this session (2026-12-25) was ``PYTHONPATH=src .venv/bin/python -m en
    =======  =====  ======  =======  ======  =======
    CL (pF)  tt     ss_hot  ss_cold  ff_hot  ff_cold
    =======  =====  ======  =======  ======  =======
-   1        13.34  12.98   12.96    13.56   13.47
-   1.5      14.09  13.77   13.79    14.23   14.2
-   2        14.68  14.4    14.45    14.74   14.74
-   2.5      15.14  14.9    14.98    15.14   15.16
-   3        15.51  15.3    15.4     15.45   15.49
-   3.5      15.8   15.64   15.75    15.71   15.75
-   4        16.05  15.93   16.04    15.91   15.97
-   4.5      16.27  16.17   16.29    16.09   16.15
-   5        16.45  16.38   16.51    16.24   16.31
+   1        17.12  17      17.46    16.47   17.03
+   1.5      16.67  16.54   17.09    15.95   16.58
+   2        16.33  16.2    16.81    15.52   16.23
+   2.5      16.04  15.92   16.58    15.17   15.92
+   3        15.79  15.68   16.38    14.85   15.65
+   3.5      15.56  15.46   16.2     14.56   15.4
+   4        15.35  15.26   16.03    14.3    15.17
+   4.5      15.15  15.08   15.88    14.05   14.95
+   5        14.96  14.9    15.73    13.82   14.74
    =======  =====  ======  =======  ======  =======
 
 .. table:: Settling to 0.1 % after the rising step in us
@@ -142,50 +142,50 @@ The run of this session (2026-12-25) was ``PYTHONPATH=src .venv/bin/python -m en
    =======  ======  ======  =======  ======  =======
    CL (pF)  tt      ss_hot  ss_cold  ff_hot  ff_cold
    =======  ======  ======  =======  ======  =======
-   1        0.6755  0.8359  0.7175   0.6562  0.5508
-   1.5      0.6718  0.8324  0.7143   0.6523  0.5468
-   2        0.668   0.8288  0.7111   0.6484  0.5429
-   2.5      0.6642  0.8252  0.7078   0.6444  0.5389
-   3        0.6604  0.8216  0.7046   0.6404  0.5347
-   3.5      0.6565  0.818   0.7014   0.6364  0.5305
-   4        0.6526  0.8144  0.6981   0.6324  0.5262
-   4.5      0.6486  0.8107  0.6948   0.6284  0.5216
-   5        0.6445  0.8071  0.6915   0.6243  0.517
+   1        0.5738  0.7025  0.6852   0.6405  0.4779
+   1.5      0.57    0.6982  0.6821   0.6406  0.4746
+   2        0.5662  0.6938  0.6789   0.6405  0.4714
+   2.5      0.5625  0.6895  0.6758   0.6403  0.4684
+   3        0.559   0.6852  0.6726   0.6399  0.4655
+   3.5      0.5555  0.6809  0.6694   0.6394  0.5386
+   4        0.5522  0.6767  0.6661   0.6388  0.5462
+   4.5      0.549   0.6725  0.6629   0.6381  0.5509
+   5        0.5459  0.6684  0.6596   0.6373  0.5544
    =======  ======  ======  =======  ======  =======
 
 .. table:: Settling to 0.1 % after the falling step in us
 
-   =======  ======  ======  =======  ======  =======
-   CL (pF)  tt      ss_hot  ss_cold  ff_hot  ff_cold
-   =======  ======  ======  =======  ======  =======
-   1        0.6859  0.8596  0.7182   0.6836  0.554
-   1.5      0.6898  0.86    0.7163   0.7086  0.5631
-   2        0.7132  0.88    0.717    0.768   0.5667
-   2.5      0.6458  0.9254  0.6758   0.8272  0.6489
-   3        0.7338  0.9729  0.7723   0.8892  0.7254
-   3.5      0.8152  1.022   0.8592   0.9542  0.8002
-   4        0.8933  1.071   0.9406   1.022   0.8743
-   4.5      0.969   1.117   1.018    1.091   0.9468
-   5        1.042   1.033   1.093    1.162   1.018
-   =======  ======  ======  =======  ======  =======
+   =======  =====  ======  =======  ======  =======
+   CL (pF)  tt     ss_hot  ss_cold  ff_hot  ff_cold
+   =======  =====  ======  =======  ======  =======
+   1        1.124  0.9513  1.163    1.075   1.064
+   1.5      1.288  1.094   1.326    1.242   1.215
+   2        1.439  1.46    1.478    1.393   1.359
+   2.5      1.584  1.648   1.625    1.538   1.501
+   3        1.726  1.811   1.769    1.677   1.64
+   3.5      1.866  1.963   1.911    1.814   1.779
+   4        2.004  2.109   2.052    1.949   1.916
+   4.5      2.142  2.252   2.192    2.082   2.053
+   5        2.279  2.392   2.332    2.214   2.189
+   =======  =====  ======  =======  ======  =======
 
 .. table:: Worst point of each gated figure
 
-   ===================  ===========  ======  =======  =======  ======
-   Figure               Row          Worst   Corner   CL (pF)  Status
-   ===================  ===========  ======  =======  =======  ======
-   loop.idd_ua          at most 10   8.095   ff_hot   1        met
-   loop.gain_db         at least 60  84.65   ff_hot   1        met
-   loop.gbw_mhz         at least 1   1.655   ss_hot   1        met
-   loop.pm_deg          at least 55  75.76   ff_hot   5        met
-   step.settle_rise_us  at most 3    0.8359  ss_hot   1        met
-   step.settle_fall_us  at most 3    1.162   ff_hot   5        met
-   loop.gm_db           at least 10  12.96   ss_cold  1        met
-   ===================  ===========  ======  =======  =======  ======
+   ===================  ===========  ======  ======  =======  ======
+   Figure               Row          Worst   Corner  CL (pF)  Status
+   ===================  ===========  ======  ======  =======  ======
+   loop.idd_ua          at most 10   9.637   ff_hot  1        met
+   loop.gain_db         at least 60  102.8   ff_hot  1        met
+   loop.gbw_mhz         at least 1   1.474   ss_hot  1        met
+   loop.pm_deg          at least 55  65.31   ff_hot  5        met
+   step.settle_rise_us  at most 3    0.7025  ss_hot  1        met
+   step.settle_fall_us  at most 3    2.392   ss_hot  5        met
+   loop.gm_db           at least 10  13.82   ff_hot  5        met
+   ===================  ===========  ======  ======  =======  ======
 
-The supply current (7.75 to 8.10 uA) and the loop gain at 1 Hz (84.6 to 89.1 dB) differ between the corners but not between the loads. Every run found one unity crossing. The crossing moves by less than 0.02 MHz at each corner over the sweep, while the phase margin falls steadily with the load and is least at ff_hot with 5 pF. The gain margin grows with the load, from 12.96 to 13.56 dB at 1 pF to 16.24 to 16.51 dB at 5 pF, and is least at ss_cold with 1 pF.
+The supply current (9.44 to 9.64 uA) and the loop gain at 1 Hz (102.8 to 104.7 dB) differ between the corners but not between the loads. Every run found one unity crossing. The crossing moves by less than 0.03 MHz at each corner over the sweep, while the phase margin falls steadily with the load and is least at ff_hot with 5 pF. The gain margin falls as the load grows, from 16.47 to 17.46 dB at 1 pF to 13.82 to 15.73 dB at 5 pF, and is least at ff_hot with 5 pF. Before the noise and offset redesign it grew with the load and was least at ss_cold with 1 pF.
 
-Settling after the rising step lies between 0.52 and 0.84 us and shortens slightly as the load grows. Settling after the falling step grows with the load from 0.55 to 0.86 us at 1 pF to 1.02 to 1.16 us at 5 pF, because the falling output slews. It does not grow at every step of the load (at tt 0.713 us with 2 pF and 0.646 us with 2.5 pF, at ss_hot 1.117 us with 4.5 pF and 1.033 us with 5 pF). The point at ss_hot with 5 pF moves by 0.01 % when the time step is halved (section Time step of the step bench), so the dip there is not a matter of the time step. At 5 pF the bench's peak falling rate is 0.53 to 0.55 V/us, near the 0.6 V/us that the 3 uA of M10 gives on 5 pF, and the slewing time of the fall (to within 5 % of the step) rises from 0.29 to 0.40 us at 1 pF to 0.72 to 0.75 us at 5 pF. The slewing time of the rise is 0.28 to 0.40 us at every load. The slewing figures of the step bench (``slew_rise_us``, ``slew_fall_us``, ``sr_rise`` and ``sr_fall``) are in ``sweep.csv`` and ``sweep.txt``.
+Settling after the rising step lies between 0.47 and 0.70 us at every corner and load. At ff_cold it shortens with the load up to 3 pF and then jumps from 0.466 us to 0.539 us at 3.5 pF and grows to 0.554 us at 5 pF; why was not looked into. Settling after the falling step grows with the load from 0.95 to 1.16 us at 1 pF to 2.19 to 2.39 us at 5 pF, because the falling output slews: M10 carries 1.5 uA, and the slewing time of the fall (to within 5 % of the step) rises from 0.58 to 0.66 us at 1 pF to 1.61 to 1.69 us at 5 pF. The slewing time of the rise is 0.36 to 0.48 us at every load. The slewing figures of the step bench (``slew_rise_us``, ``slew_fall_us``, ``sr_rise`` and ``sr_fall``) are in ``sweep.csv`` and ``sweep.txt``.
 
 The benches
 -----------

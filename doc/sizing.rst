@@ -103,7 +103,7 @@ Every device is drawn as whole fingers at the kit's finger width (1 um for nfet_
      - 0.25
      - 19.6 (MB5)
 
-Cc is two cap_mim_m3_1 units of 16.05 by 16.05 um, 1.05 pF at the typical corner, 1.184 pF at cap high and 0.923 pF at cap low. Rc is one res_xhigh_po body of 5.73 by 0.5 um, the kit's widest body at its shortest length, with a typical value of 209 Ohm by the kit model's equations (``layout/rpoly.py``). It lies between out and Cc, and Cc's top plate is on vx. The reference current is 0.25 uA, and the whole block draws 7.75 uA to 8.10 uA from vdd with it (``supply_current/schematic`` of the sign-off run of 2026-12-25, ``signoff run signoff/holdamp_sky130.toml``).
+Cc is two cap_mim_m3_1 units of 16.05 by 16.05 um, 1.05 pF at the typical corner, 1.184 pF at cap high and 0.923 pF at cap low. Rc is one res_xhigh_po body of 5.73 by 0.5 um, the kit's widest body at its shortest length, with a typical value of 209 Ohm by the kit model's equations (``layout/rpoly.py``). It lies between out and Cc, and Cc's top plate is on vx. The reference current is 0.25 uA, and the whole block draws 9.44 uA to 9.64 uA from vdd with it (``supply_current/schematic`` of the sign-off run of 2026-12-25, ``signoff run signoff/holdamp_sky130.toml``).
 
 The bias network is drawn from kit devices only. The reference current enters MB1, whose gate voltage sets M7, M8, M10 and MB2 by whole-finger ratios. MB2 pulls the reference current out of the PMOS diode MB3, which sets M11 and MB4. MB4 feeds MB5 and MB6, whose gates are tied together. MB6 is in triode, so the cascode gate vcn sits one Vgs of M6 above the drain voltage of MB6, and vx follows that voltage over the corners. In follower operating points at vcm = 0.4 V on the netlist of the sizing run of 2026-12-25 (one ngspice .op a corner), vx sat at 0.218 V at tt, 0.282 V at ss_hot, 0.176 V at ss_cold, 0.274 V at ff_hot and 0.172 V at ff_cold.
 
