@@ -19,6 +19,10 @@ cl out 0 {cload}
 vprobe out inn dc 0 ac 1
 iprobe 0 out dc 0 ac 0
 
+* the sparse solver KLU: two .ac sweeps of 1800 points each on the sized amplifier ran in 8.8 s in place
+* of 11.3 s on one core, with every printed figure the same to its last digit (tt, 5 pF, 2026-12-25)
+.options klu
+
 .control
 set num_threads=1
 

@@ -318,7 +318,7 @@ Noise and offset budgets
 
 The sizing run ends with the noise and offset budgets of the written netlist by device group (``sizing/budget.py``), and writes them into ``designs/holdamp/sky130/budget.rst``, which is included below. The rebuilt check holds that file to a fresh run.
 
-For the noise, one ngspice .noise of the follower at every corner with CL of 5 pF integrates the output noise of every device from 1 Hz to 1 MHz, and the parts are summed by group. The estimate beside it takes the white and flicker drain noise of one finger alone at its operating point and refers it to the input by hand. Currents of the pair, the sinks and the mirror are divided by gm1, a cascode's current is first divided by 1 + gm Z at its source, and a current at out is referred through gm9 and the first stage's gain. For the offset, each finger's threshold is moved by 1 mV up and down through its ``delvto``, the change of out gives the sensitivity, and the sensitivity times the kit's sigma of that finger gives its part. The estimate beside it multiplies the group's threshold sigma by its gm over gm1. A group whose estimate and simulation differ by more than 30 % carries the reason in the table.
+For the noise, one ngspice .noise of the follower at every corner with CL of 5 pF integrates the output noise of every device from 1 Hz to 1 MHz, and the parts are summed by group. The estimate beside it takes the white and flicker drain noise of one finger alone at its operating point and refers it to the input by hand. Currents of the pair, the sinks and the mirror are divided by gm1, a cascode's current is first divided by 1 + gm Z at its source, and a current at out is referred through gm9 and the first stage's gain. For the offset, a finger's threshold is moved by 1 mV up and down through its ``delvto``, the change of out gives the sensitivity, and the sensitivity times the kit's sigma of that finger gives its part. Fingers with the same model, nodes, sizes and starting ``delvto`` lie in parallel and are alike, so the run steps only the first and the last finger of each such class, and every finger of the class takes the first's sensitivity. The reader refuses a run in which the first and the last differ by more than 1e-4 of the largest sensitivity; on the committed netlist they agreed within 1.1e-6. That cuts the run from 425 operating points to 69 (165 s to 17.6 s on one core, 2026-12-25). The estimate beside it multiplies the group's threshold sigma by its gm over gm1. A group whose estimate and simulation differ by more than 30 % carries the reason in the table.
 
 Note that ngspice gives no noise for the body of res_xhigh_po, because the kit writes its value as an expression of its own voltage. The bodies of Rc are therefore counted by hand as 4kTR, filtered by the loop's crossing, and added as their own row (``sizing/bodies.py``, or ``ensign-poles bodies`` on a sign-off report).
 

@@ -257,30 +257,66 @@ def test_operating_point_sums_fingers_and_refuses():
             parse_op("\n".join(edited), netlist)
 
 
-def steps_output(netlist, slope: float = 0.5) -> list[str]:
+def steps_output(netlist, baseline: dict, slope: float = 0.5, moved: dict | None = None) -> list[str]:
+    """A sensitivity run that steps the first and last finger of every class; `moved` gives other slopes."""
     lines = ["v(out) = 4.000000000000e-01"]
-    for finger in netlist.mos():
+    for finger in budget_spice.stepped(netlist.mos(), baseline):
+        rate = (moved or {}).get((finger.role, finger.index), slope)
         for label, sign in (("plus", 1), ("minus", -1)):
-            lines += [f"step X{finger.role}_{finger.index} {label}", f"v(out) = {0.4 + sign * slope * STEP:.12e}"]
+            lines += [f"step X{finger.role}_{finger.index} {label}", f"v(out) = {0.4 + sign * rate * STEP:.12e}"]
     return lines
 
 
 def test_sensitivities_from_steps_and_refusals():
     holder = SimpleNamespace(netlist=read_netlist(NETLIST))
-    lines = steps_output(holder.netlist)
-    out, sensitivities = parse_sensitivities("\n".join(lines), holder)
-    print(f"out {out} V, {len(sensitivities)} fingers")
+    baseline = {(finger.role, finger.index): 0.0 for finger in holder.netlist.mos()}
+    lines = steps_output(holder.netlist, baseline)
+    out, sensitivities = parse_sensitivities("\n".join(lines), holder, baseline)
+    print(f"out {out} V, {len(sensitivities)} fingers from {len(lines) // 4} stepped ones")
     assert out == pytest.approx(0.4)
-    assert sensitivities[("M7", 9)] == pytest.approx(0.5)
-    cut = lines.index("step XM7_9 plus")
-    edits = {"missing": (lines[:cut] + lines[cut + 4:], "lacks a step of XM7_9"),
+    # M7's 30 fingers lie in parallel: the first and the 30th are stepped, the 9th takes the first's slope
+    assert "step XM7_9 plus" not in lines and "step XM7_30 plus" in lines
+    assert sensitivities[("M7", 9)] == pytest.approx(0.5) and len(sensitivities) == len(holder.netlist.mos())
+    cut = lines.index("step XM7_1 plus")
+    extra = ["step XM7_9 plus", "v(out) = 4.005e-01", "step XM7_9 minus", "v(out) = 3.995e-01"]
+    edits = {"missing": (lines[:cut] + lines[cut + 4:], "lacks a step of XM7_1"),
              "twice": (lines + lines[1:3], "steps XM1_1 plus twice"),
+             "not stepped": (lines + extra, "steps XM7_9, which is not the first or last"),
              "garbled": (lines[:2] + ["v(out) = 4.0e-0x"] + lines[3:], "unreadable v\\(out\\)"),
              "no start": (lines[1:], "v\\(out\\) 0 times")}
     for name, (edited, message) in edits.items():
         print(f"refusing {name}")
         with pytest.raises(BudgetError, match=message):
-            parse_sensitivities("\n".join(edited), holder)
+            parse_sensitivities("\n".join(edited), holder, baseline)
+
+
+@pytest.mark.parametrize("last, passes", [(0.5 + 0.9e-4 * 0.5, True), (0.5 - 0.9e-4 * 0.5, True),
+                                          (0.5 + 1.1e-4 * 0.5, False), (0.5 - 1.1e-4 * 0.5, False)])
+def test_alike_fingers_must_agree(last, passes):
+    # the largest sensitivity is 0.5, so the first and last of M7 may differ by 1e-4 of it
+    holder = SimpleNamespace(netlist=read_netlist(NETLIST))
+    baseline = {(finger.role, finger.index): 0.0 for finger in holder.netlist.mos()}
+    text = "\n".join(steps_output(holder.netlist, baseline, moved={("M7", 30): last}))
+    print(f"XM7_30 at {last:.8f} against 0.5")
+    if passes:
+        assert parse_sensitivities(text, holder, baseline)[1][("M7", 30)] == pytest.approx(0.5)
+    else:
+        with pytest.raises(BudgetError, match="XM7_1 and XM7_30 lie in parallel"):
+            parse_sensitivities(text, holder, baseline)
+
+
+def test_alike_classes_split_on_nodes_and_start():
+    netlist = read_netlist(NETLIST)
+    fingers = netlist.mos()
+    baseline = {(finger.role, finger.index): 0.0 for finger in fingers}
+    groups = budget_spice.alike(fingers, baseline)
+    sizes = {group[0].role: len(group) for group in groups if group[0].role != "MB6"}
+    print({role: size for role, size in sizes.items()}, f"and {sum(g[0].role == 'MB6' for g in groups)} of MB6")
+    # MB6 is a chain in series, so none of its fingers share all nodes
+    assert sizes["M7"] == 30 and sizes["M1"] == 45 and sum(group[0].role == "MB6" for group in groups) == 5
+    # a finger with another starting delvto leaves its class
+    moved = {**baseline, ("M7", 9): 1e-3}
+    assert [len(group) for group in budget_spice.alike(fingers, moved) if group[0].role == "M7"] == [29, 1]
 
 
 def test_read_number_needs_one_value():

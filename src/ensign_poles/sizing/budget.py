@@ -357,7 +357,7 @@ def run_budget(kit_name: str, netlist: Path | str | None, folder: Path | str, jo
     own = parse_device_noise(outputs["devices_tt"], setup, tt, points, roles)
     expected = expected_generators(setup.netlist)
     noise = {corner.name: parse_noise(outputs[f"noise_{corner.name}"], expected) for corner in chosen}
-    out, sensitivities = parse_sensitivities(outputs["sensitivity_tt"], setup)
+    out, sensitivities = parse_sensitivities(outputs["sensitivity_tt"], setup, baseline)
     return Budget(setup, points, own, noise, hand_powers(setup, points, own), slopes, sigmas, baseline, out, sensitivities,
                   offset_rows(setup, points, sigmas, sensitivities), samples)
 

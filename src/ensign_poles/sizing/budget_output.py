@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass
 
 from ..gmid.sweep import physical
-from .budget_spice import BAND, OP_VALUES, STEP, BudgetError, Netlist, Setup, printed_number
+from .budget_spice import BAND, OP_VALUES, STEP, BudgetError, Netlist, Setup, alike, printed_number, stepped
 from .design import Corner
 from .topology import ROLES
 
@@ -21,6 +21,9 @@ SUM_TOLERANCE = 1e-4
 
 # how closely vth must follow the step of delvto
 VTH_TOLERANCE = 0.01
+# how closely the first and last of a class of alike fingers must agree, as a share of the largest sensitivity;
+# on the sizing of 2026-12-25 they agreed within 1.1e-6
+TWIN_TOLERANCE = 1e-4
 
 
 # read the operating point
@@ -213,8 +216,13 @@ def read_number(lines: list[str], name: str, where: str) -> float:
     return value
 
 
-def parse_sensitivities(output: str, setup: Setup) -> tuple[float, dict]:
-    """out at the operating point and d(out)/d(delvto) of every finger, from its steps up and down."""
+def parse_sensitivities(output: str, setup: Setup, baseline: dict) -> tuple[float, dict]:
+    """out at the operating point and d(out)/d(delvto) of every finger, from its steps up and down.
+
+    The run steps the first and the last finger of each class of alike fingers (budget_spice.alike), and every
+    finger of a class takes the first's sensitivity. The first and the last must agree within TWIN_TOLERANCE of
+    the largest sensitivity, and the run must step exactly those fingers.
+    """
     sections = re.split(r"^step X(\w+?)_(\d+) (plus|minus)\s*$", output, flags=re.M)
     head = sections[0].splitlines()
     out = read_number(head, "v(out)", "the sensitivity run before its first step")
@@ -224,13 +232,26 @@ def parse_sensitivities(output: str, setup: Setup) -> tuple[float, dict]:
         if label in steps.setdefault(key, {}):
             raise BudgetError(f"the sensitivity run steps X{key[0]}_{key[1]} {label} twice")
         steps[key][label] = sections[k + 3].splitlines()
-    sensitivities = {}
-    for finger in setup.netlist.mos():
-        key = (finger.role, finger.index)
-        where = f"the step of X{finger.role}_{finger.index}"
+    wanted = {(finger.role, finger.index) for finger in stepped(setup.netlist.mos(), baseline)}
+    extra = sorted(set(steps) - wanted)
+    if extra:
+        raise BudgetError(f"the sensitivity run steps X{extra[0][0]}_{extra[0][1]}, which is not the first or last of "
+                          f"its alike fingers")
+    measured = {}
+    for key in sorted(wanted, key=lambda key: (key[0], key[1])):
+        where = f"the step of X{key[0]}_{key[1]}"
         if set(steps.get(key, {})) != {"plus", "minus"}:
-            raise BudgetError(f"the sensitivity run lacks a step of X{finger.role}_{finger.index}")
+            raise BudgetError(f"the sensitivity run lacks a step of X{key[0]}_{key[1]}")
         plus = read_number(steps[key]["plus"], "v(out)", where)
         minus = read_number(steps[key]["minus"], "v(out)", where)
-        sensitivities[key] = (plus - minus) / (2 * STEP)
+        measured[key] = (plus - minus) / (2 * STEP)
+    largest = max(abs(value) for value in measured.values())
+    sensitivities = {}
+    for group in alike(setup.netlist.mos(), baseline):
+        first, last = [(finger.role, finger.index) for finger in (group[0], group[-1])]
+        if abs(measured[first] - measured[last]) > TWIN_TOLERANCE * largest:
+            raise BudgetError(f"X{first[0]}_{first[1]} and X{last[0]}_{last[1]} lie in parallel but move out by "
+                              f"{measured[first]:.6g} and {measured[last]:.6g} per volt of threshold")
+        for finger in group:
+            sensitivities[(finger.role, finger.index)] = measured[first]
     return out, sensitivities

@@ -18,8 +18,8 @@ from .topology import ROLE, ROLES
 BAND = (1.0, 1e6)
 POINTS_PER_DECADE = 50
 FINISHED = "budget deck finished"
-# a hung budget deck fails; the sensitivity deck runs two operating points a finger, 425 on the sizing of
-# 2026-12-25, which ran in 165 s on one core, so the runner's 120 s would cut it off
+# a hung budget deck fails; a deck that stepped every finger of the sizing of 2026-12-25 ran 425 operating
+# points in 165 s on one core, past the runner's 120 s, and a busy machine slows every deck
 HANG_SECONDS = 1800
 
 # the step of delvto for the sensitivities
@@ -293,9 +293,29 @@ def device(finger: Finger) -> str:
     return f"@{finger.device}"
 
 
+def alike(fingers: list[Finger], baseline: dict) -> list[list[Finger]]:
+    """The fingers in classes of the same model, nodes, parameters and starting delvto, in netlist order.
+
+    Fingers of one class lie in parallel and are alike, so a step of the threshold of any one of them moves out
+    by the same amount: the sensitivity deck steps the first of each class and, to show that, the last too.
+    """
+    classes: dict[tuple, list[Finger]] = {}
+    for finger in fingers:
+        key = (finger.model.lower(), tuple(finger.nodes), tuple(sorted(finger.parameters.items())),
+               baseline[(finger.role, finger.index)])
+        classes.setdefault(key, []).append(finger)
+    return list(classes.values())
+
+
+def stepped(fingers: list[Finger], baseline: dict) -> list[Finger]:
+    """The fingers that the sensitivity deck steps: the first and the last of every class."""
+    return [finger for group in alike(fingers, baseline) for finger in (group[:1] + group[1:][-1:])]
+
+
 def sensitivity_deck(setup: Setup, corner: Corner, baseline: dict) -> str:
-    """The follower's out with every finger's delvto moved up and down by STEP in turn."""
-    fingers = setup.netlist.mos()
+    """The follower's out with the delvto of the first and last finger of every class of alike fingers moved up
+    and down by STEP in turn."""
+    fingers = stepped(setup.netlist.mos(), baseline)
     lines = follower_lines(setup, corner, "sensitivity of out to the threshold of every finger", load=False)
     # twelve digits, because a bias device moves out by well under the seven that ngspice prints
     control = [".control", "set num_threads=1", "set numdgt=12", "op", "print v(out)"]
