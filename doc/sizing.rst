@@ -384,6 +384,8 @@ The loop bench
 
 ``benches/loop.sp`` closes the amplifier as a unity-gain follower and measures the loop gain with Middlebrook's double injection in the form of Tian and others: a voltage source in series with the feedback wire and a current source into out, driven one at a time. It prints ``idd_ua`` at the operating point, ``gain_db`` at 1 Hz, ``gbw_mhz`` and ``pm_deg`` at every unity crossing, and ``gm_db``, the least gain margin over every phase crossing of -180 degrees. ``tests/test_loop_bench.py`` holds it to an open-loop .ac of the same amplifier at tt with CL of 2.2 pF, whose operating point is held by a 1e12 H feedback inductor. In the test run of 2026-12-25 on the committed netlist (``pytest -s tests/test_loop_bench.py`` on two cores), the probe gave a crossing of 1.8464 MHz with 75.01 degrees and the open loop 1.8441 MHz with 75.55 degrees, against limits of 3 % and 2 degrees. The gain margin was 16.211 dB by the probe and 16.432 dB by the open loop, at a phase crossing near 14.45 MHz, against a limit of 0.5 dB. On the sizing before the redesign the same test gave 14.876 dB and 14.868 dB. An earlier run on a provisional sizing with three crossings agreed within 0.8 % and 0.35 degrees at every crossing.
 
+The bench sweeps 200 points a decade from 1 Hz to 1 GHz in each of its two .ac runs and solves them with ngspice's sparse solver KLU (``.options klu``). At tt with 5 pF one run took 8.8 s on one core with KLU and 11.3 s without, with every printed figure the same to its last digit (2026-12-25). A density of 100 points a decade would have saved more, but the bench then read the third crossing of the resonant stand-in of ``tests/test_loop_bench.py`` 0.46 degree off, past the test's 0.2 degree, so the density stays at 200; 50 points a decade took 3.9 s.
+
 Faults that phase margin guards
 -------------------------------
 

@@ -11,7 +11,7 @@ You need a machine of the project's kind (Debian with the open PDKs under `$PDK_
 | Set up and run the main job (build every layout, table and netlist, size the amplifier, then sign off) | `make setup signoff` |
 | Set up and pass the tests | `make setup test` |
 
-`make setup` makes a virtual environment in `.venv` and installs the package with its dependencies from PyPI. CI runs `.ci/run`, which installs the system packages it needs, runs both commands and prints `signoff/pending` last.
+`make setup` makes a virtual environment in `.venv` and installs the package with its dependencies from PyPI. CI runs `.ci/run`, which installs the system packages it needs, runs both commands and prints `signoff/pending` last. On a clean clone pinned to two cores (`taskset -c 0,1 .ci/run`, empty HOME, 2026-12-25) it took 46 min 9 s: 55 s to set up, 15 min 44 s for `make all`, 14 min 3 s for the tests and 15 min 27 s for the sign-off.
 
 ## Tools the project needs
 
@@ -60,8 +60,8 @@ The commands that start ngspice runs side by side (`gmid`, `size`, `report`, `sw
 |---|---|
 | `make` or `make all` | Draws `build/gds/sky130/*.gds`, writes `build/cells/sky130/*.spice` and runs `make holdamp` |
 | `make test` | Runs pytest |
-| `make gmid` | Sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at the five corners into `build/gmid/sky130/*.npz` with their plots (about 40 s on 8 cores) |
-| `make holdamp` | Builds the tables and sizes the amplifier into `build/holdamp/sky130/` (about 85 s on 8 cores, of which `ensign-poles size` takes about 50 s) |
+| `make gmid` | Sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at the five corners into `build/gmid/sky130/*.npz` with their plots (115 s on two cores, `JOBS=2 taskset -c 6,7 make gmid` of 2026-12-25, while other jobs ran on the machine's other cores) |
+| `make holdamp` | Builds the tables and sizes the amplifier into `build/holdamp/sky130/` (`ensign-poles size` took 659 s with `--jobs 4` under `taskset -c 2-5` on 2026-12-25, while a CI run used two other cores; in CI on two cores `make all`, which includes it, took 15 min 44 s) |
 | `make schematics` | Copies the written cell netlists and the sized amplifier into `designs/` for a commit |
 | `make signoff` | Builds and runs `signoff run signoff/holdamp_sky130.toml` |
 | `ensign-poles solve MODEL.toml` | Solves a small-signal model and prints G(s), the form, poles, zeros, GBW and every unity crossing with its phase margin (`builtin:two_stage`, `builtin:folded_cascode` and `builtin:rnmc` are built in, `--set NAME=VALUE` gives a value) |
