@@ -41,5 +41,5 @@ def test_bad_netlists_fail(case, message):
 
 
 def test_other_cell_is_refused():
-    with pytest.raises(ValueError, match="no .subckt nokit_amp"):
+    with pytest.raises(ValueError, match="holds no subcircuit nokit_amp"):
         check_netlist(CASES / "series_cc.sp", cell="nokit_amp")

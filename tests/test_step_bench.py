@@ -24,9 +24,6 @@ DESIGN = ROOT / "designs" / "holdamp" / "sky130"
 
 # the point of the transistor run
 CORNER, TEMP, CLOAD = "tt", 27, "5p"
-# a hung transistor run fails; the step bench with its waves ran in 113 s on one core on the sizing of
-# 2026-12-25 at a maximum step of 0.5 ns, near the runner's 120 s, and a busy machine can slow it further
-STEP_HANG_SECONDS = 1800
 
 # M10 alone slews the falling output, so its rate must follow I10/(CL + Cc) closely. The bound lies
 # under Cc/(CL + Cc), about 10 % at 5 pF, so that a rate of I10/CL fails it. The rising output rings
@@ -439,8 +436,7 @@ def kit_runs(tmp_path_factory):
             "op": (operating_deck(header), "tail_low")}
     print(f"running the step bench and the operating points at {CORNER} with CL {CLOAD}, each in its own ngspice")
     with ThreadPoolExecutor(len(jobs)) as pool:
-        futures = {name: pool.submit(run_deck, deck, folder / name, finished, seconds=STEP_HANG_SECONDS)
-                   for name, (deck, finished) in jobs.items()}
+        futures = {name: pool.submit(run_deck, deck, folder / name, finished) for name, (deck, finished) in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
 

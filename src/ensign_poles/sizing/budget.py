@@ -15,8 +15,8 @@ import numpy as np
 
 from ..spice.runner import run_ngspice
 from .budget_output import OwnNoise, expected_generators, parse_device_noise, parse_noise, parse_op, parse_sensitivities
-from .budget_spice import (BAND, FINISHED, HANG_SECONDS, BudgetError, Finger, Setup, device_deck, noise_deck, op_deck,
-                           read_setup, sensitivity_deck, spice_number, subcircuit_lines, printed_number, STEP)
+from .budget_spice import (BAND, FINISHED, BudgetError, Finger, Setup, device_deck, noise_deck, op_deck, read_setup,
+                           sensitivity_deck, spice_number, subcircuit_lines, printed_number, STEP)
 from .report import ReportError, list_table, model_lines
 from .topology import ROLE, ROLES
 
@@ -340,8 +340,7 @@ def run_budget(kit_name: str, netlist: Path | str | None, folder: Path | str, jo
     sigmas = device_sigmas(setup, slopes)
 
     progress(f"operating point of the follower at {tt.name}")
-    values, points = parse_op(run_ngspice(op_deck(setup, tt), folder / "op_tt", FINISHED, name="op.spice",
-                                          seconds=HANG_SECONDS), setup.netlist)
+    values, points = parse_op(run_ngspice(op_deck(setup, tt), folder / "op_tt", FINISHED, name="op.spice"), setup.netlist)
     baseline = {key: row["delvto"] for key, row in values.items()}
     roles = hand_roles()
     decks = {"devices_tt": device_deck(setup, tt, points, baseline, roles),
@@ -349,8 +348,7 @@ def run_budget(kit_name: str, netlist: Path | str | None, folder: Path | str, jo
     decks |= {f"noise_{corner.name}": noise_deck(setup, corner) for corner in chosen}
     progress(f"{len(decks)} ngspice sessions, {jobs} at once: {', '.join(decks)}")
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {name: pool.submit(run_ngspice, deck, folder / name, FINISHED, name=f"{name}.spice",
-                                     seconds=HANG_SECONDS)
+        futures = {name: pool.submit(run_ngspice, deck, folder / name, FINISHED, name=f"{name}.spice")
                    for name, deck in decks.items()}
         outputs = {name: future.result() for name, future in futures.items()}
 

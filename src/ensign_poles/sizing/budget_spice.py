@@ -18,9 +18,6 @@ from .topology import ROLE, ROLES
 BAND = (1.0, 1e6)
 POINTS_PER_DECADE = 50
 FINISHED = "budget deck finished"
-# a hung budget deck fails; a deck that stepped every finger of the sizing of 2026-12-25 ran 425 operating
-# points in 165 s on one core, past the runner's 120 s, and a busy machine slows every deck
-HANG_SECONDS = 1800
 
 # the step of delvto for the sensitivities
 STEP = 1e-3

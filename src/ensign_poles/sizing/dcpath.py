@@ -5,6 +5,8 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+from .budget_spice import subcircuit_lines
+
 # the kit's resistor whose value is an expression of its own voltage, and its MiM capacitor
 RESISTOR = re.compile(r"^sky130_fd_pr__res_xhigh_po", re.I)
 CAPACITOR = re.compile(r"^sky130_fd_pr__cap_mim_m3_[12]$", re.I)
@@ -12,23 +14,9 @@ CAPACITOR = re.compile(r"^sky130_fd_pr__cap_mim_m3_[12]$", re.I)
 
 def instances(text: str, cell: str) -> tuple[list[str], list[tuple[str, list[str], str]]]:
     """The ports of one .subckt and its instances as (name, nets, model); parameters after the model are dropped."""
-    lines, inside, found, ports = [], False, False, []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-            continue
-        words = line.split()
-        if words[:1] == [".subckt"] or words[:1] == [".SUBCKT"]:
-            inside = len(words) > 1 and words[1] == cell
-            if inside:
-                found, ports = True, [word for word in words[2:] if "=" not in word]
-        elif words[:1] in ([".ends"], [".ENDS"]):
-            inside = False
-        elif inside and line and not line.startswith("*"):
-            lines.append(line)
-    if not found:
-        raise ValueError(f"the netlist has no .subckt {cell}")
+    lines = subcircuit_lines(text, cell, "the netlist")
+    header = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b(.*)$", text, re.M | re.I)
+    ports = [word for word in header.group(1).split() if "=" not in word]
     result = []
     for line in lines:
         words = [word for word in line.split() if "=" not in word]

@@ -56,9 +56,9 @@ def run_ngspice(deck: str, folder: Path, finished: str, name: str = "deck.spice"
     return output
 
 
-def run_deck(deck: str, folder: Path, finished: str = "proof finished", seconds: int = HANG_SECONDS) -> Run:
+def run_deck(deck: str, folder: Path, finished: str = "proof finished") -> Run:
     """A linear deck of the proof, where any warning, singular matrix or iteration limit fails the run too."""
-    output = run_ngspice(deck, folder, finished, seconds=seconds)
+    output = run_ngspice(deck, folder, finished)
     for pattern in (r"(?i)\berror\b", r"(?i)iteration limit", r"(?i)\bwarning\b", r"(?i)singular", r"(?i)timestep too small"):
         if found := re.search(pattern + r".*", output):
             raise SpiceError(f"ngspice printed '{found.group(0).strip()}' in {folder}")
