@@ -43,7 +43,7 @@ Four findings are serious (DR-1 to DR-4). Each of them keeps its test or run in 
      - Fig. 2 is not the circuit that is sized. In the folded cascode as drawn, the signal current of M2 enters Vx, where Cc lands, and that of M1 reaches V1 through the M3/M4 mirror. At the budget point with CL of 2.2 pF, Fig. 2 has one zero at 2.98 MHz, while the circuit has an LHP zero at 5.1 MHz to 6.1 MHz and an RHP zero at 37 MHz to 38 MHz. Fig. 2 gives a phase margin of 111 to 118 degrees where the circuit gives 91 to 99 degrees, and it puts the stability boundary in the wrong place. Back-annotation also misses gmb. C1 read by device name is wrong on both kits, because BSIM4 on SKY130 reports cgs and cgd as negative matrix terms without overlap while PSP103 on SG13G2 keeps the overlap apart.
      - serious
      - Fig. 2 is kept for the derivation of the reference's table. A second model, the folded cascode as drawn, injects gm1/2 at Vx and gm1/2 at V1 through the mirror and its pole, includes Cx and uses gmB = gm6 + gmb6 + gds6. The sizing loop and the prediction report use this model. Back-annotation reads gmb and converts the capacitance outputs of each kit into physical capacitances with overlap and junctions.
-     - A proof case of the as-drawn model against linear .pz that finds both zeros, the RHP zero included (this exists, ``test_as_drawn_zeros_against_pz``). The prediction report holds the engine's zeros, crossing and phase margin to .pz and .ac of the transistor netlist at tt and ss_hot for CL of 1, 2.2 and 5 pF, within 10 % and 5 degrees. It fails where a zero is missing. On SKY130 ``ensign-poles report`` runs at all five corners, and the model lies within 1.4 % in crossing and 0.90 degree in phase margin of .ac (``doc/prediction.rst``). ngspice .pz of the transistor netlist fails at every point, so the zeros are not yet held to the netlist's.
+     - A proof case of the as-drawn model against linear .pz that finds both zeros, the RHP zero included (this exists, ``test_as_drawn_zeros_against_pz``). The prediction report holds the engine's zeros, crossing and phase margin to .pz and .ac of the transistor netlist at tt and ss_hot for CL of 1, 2.2 and 5 pF, within 10 % and 5 degrees. It fails where a zero is missing. On SKY130 ``ensign-poles report`` runs at all five corners. ngspice .pz of the transistor netlist fails at every point, so the report holds the model to the transistor netlist linearised at its operating point (every device's small-signal values and capacitance matrix stamped into G + sC), which follows .ac within 0.00048 dB and 0.0010 degrees. Against it the model's LHP zero lies up to 19.2 % low and its RHP zero up to 14.6 % high, past 10 %, and its phase margin up to 4.25 degrees high (Prediction report of the hold amplifier, Results of 2026-12-25).
      - The engine's proof against ngspice (proof case) and sizing (prediction report)
    * - DR-3
 

@@ -7,9 +7,12 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from ensign_poles.sizing.report import (PM_TOLERANCE, PZ_FINISHED, REBUILD_DB, REBUILD_DEG, Engine, PointResult,
-                                        ReportError, exit_code, judge, match_roots, model_lines, pair_of, parse_roots,
-                                        pm_rule, read_open_loop, read_setup, rebuild_mismatch, run_points, worst)
+from ensign_poles.sizing.report import (CROSSING_TOLERANCE, LINEAR_DB, LINEAR_DEG, PM_TOLERANCE, PZ_FINISHED,
+                                        REBUILD_DB, REBUILD_DEG, Engine, PointResult, ReportError, exit_code, judge,
+                                        model_lines, parse_roots, pm_rule, read_open_loop, read_setup,
+                                        rebuild_mismatch, run_points)
+from ensign_poles.sizing.report_match import Match, match_roots, pair_of
+from ensign_poles.sizing.report_table import root_errors, worst
 from ensign_poles.spice.runner import SpiceError, run_deck
 
 from conftest import CASES
@@ -89,8 +92,9 @@ def test_lost_search_fails_its_point():
     result = PointResult("tt", LOAD)
     judge(result, poles, zeros, read_open_loop(CASES / "report_ac_tt.txt"))
     print(f"{len(poles)} poles, {len(zeros)} zeros: {result.pz_failure}")
-    assert "rebuilt" in result.pz_failure
-    assert not result.passed and not result.matches
+    assert "rebuilt" in result.pz_failure and not result.matches
+    # .pz is written down as failed; the point is judged by the margin, fit and root rules, not by .pz
+    assert result.failures == []
 
 
 def synthetic_run():
@@ -132,7 +136,7 @@ def test_matching_takes_the_nearest_root_of_each_kind_in_both_orders():
     zeros = [0.0, 0.8 * LHP, 1.1 * LHP, -RHP, 0.97 * RHP, 1.05 * RHP, 5e9 + 1e9j, 5e9 - 1e9j]
     found = []
     for order in (1, -1):
-        matches = match_roots(engine(), np.array(poles[::order]), np.array(zeros[::order]))
+        matches = match_roots(engine().picked, np.array(poles[::order]), np.array(zeros[::order]))
         found.append({m.name: m.found for m in matches})
         print({m.name: f"{m.found:.4g} ({100 * m.error:+.1f} %)" for m in matches})
     assert found[0] == found[1]
@@ -149,7 +153,8 @@ def test_matching_of_a_real_pair_uses_each_root_once():
     poles = [DOMINANT, -1.0e8, -1.3e8, -2e10]
     found = []
     for order in (1, -1):
-        matches = match_roots(engine(pair=pair), np.array(poles[::order]), np.array([LHP, RHP]))
+        matches = match_roots(engine(pair=pair, zeros=(-5e8, RHP)).picked, np.array(poles[::order]),
+                              np.array([LHP, RHP]))
         found.append({m.name: m.found for m in matches})
         print(found[-1])
     assert found[0] == found[1]
@@ -165,7 +170,7 @@ def test_matching_of_a_real_pair_uses_each_root_once():
 ])
 def test_matching_fails_where_a_root_is_missing(poles, zeros, message):
     with pytest.raises(SpiceError, match=message):
-        match_roots(engine(), np.array(poles), np.array(zeros))
+        match_roots(engine().picked, np.array(poles), np.array(zeros))
 
 
 # the phase-margin rule
@@ -176,6 +181,33 @@ def test_margin_rule_just_inside_and_past():
         problems = pm_rule([(4e6, 80.0 + sign * (PM_TOLERANCE + 0.01))], reference)
         print(problems)
         assert problems and "more than 3 deg apart" in problems[0]
+
+
+@pytest.mark.parametrize("share, holds", [(0.09, True), (-0.09, True), (0.11, False), (-0.11, False)])
+def test_margin_rule_holds_the_crossing(share, holds):
+    problems = pm_rule([(4e6 * (1 + share), 80.0)], [(4e6, 80.0)])
+    print(f"model crossing {100 * share:+.0f} % from .ac: {problems or 'held'}")
+    assert CROSSING_TOLERANCE == 0.10
+    assert (problems == []) == holds
+    if not holds:
+        assert "more than 10 % apart" in problems[0]
+
+
+def test_pz_root_errors_against_a_hand_calculation():
+    # model: wp1 = 100, pair -3e6 +- 4e6j (w0 5e6, Q 5/6), zeros -2e7 and 5e7; .pz 80, -3.2e6 +- 2.4e6j
+    # (w0 4e6, Q 4/6.4), -2.5e7 and 4e7
+    model = Engine(90.0, np.array([-100, -3e6 + 4e6j, -3e6 - 4e6j, -1e9], dtype=complex),
+                   np.array([-2e7, 5e7], dtype=complex), [(1e6, 70.0)], [(1e6, 80.0)])
+    result = PointResult("tt", LOAD, engine=model)
+    result.matches = [Match("dominant", -100, -80), Match("pair", -3e6 + 4e6j, -3.2e6 + 2.4e6j),
+                      Match("LHP", -2e7, -2.5e7), Match("RHP", 5e7, 4e7)]
+    errors = root_errors(result)
+    print(errors)
+    assert errors["wp1"] == pytest.approx(100 / 80 - 1)
+    assert errors["w0"] == pytest.approx(5 / 4 - 1)
+    assert errors["Q"] == pytest.approx((5 / 6) / (4 / 6.4) - 1)
+    assert errors["LHP zero"] == pytest.approx(2 / 2.5 - 1)
+    assert errors["RHP zero"] == pytest.approx(5 / 4 - 1)
 
 
 def test_margin_rule_counts_crossings_in_both_orders():
@@ -271,9 +303,18 @@ def test_point_meets_the_margin_rule(point):
 
 
 def test_point_writes_down_its_pz_state(point):
+    # .pz of the transistor netlist fails at this point (Prediction report of the hold amplifier), and the
+    # failure is written down as such, beside the linearised roots
     result, _ = point
     print(f".pz: {result.pz_failure or [f'{m.name} {m.found:.4g}' for m in result.matches]}")
-    if result.pz_failure:
-        assert not result.passed and any(failure.startswith(".pz: ") for failure in result.failures)
-    else:
-        assert {m.name for m in result.matches} >= {"dominant", "LHP", "RHP"}
+    assert result.pz_failure and not result.matches
+
+
+def test_point_linearisation_follows_ac(point):
+    result, _ = point
+    print(f"linearised loop {result.linear.fit} from .ac; crossings {result.linear.crossings} against {result.ac}")
+    assert result.linear_failure == ""
+    assert result.linear.fit[0] <= LINEAR_DB and result.linear.fit[1] <= LINEAR_DEG
+    (mine, _), (theirs, _) = result.linear.crossings[0], result.ac[0]
+    assert abs(mine / theirs - 1) <= 1e-3
+    assert set(result.linear.pairs) >= {"wp1", "w0", "Q", "LHP zero", "RHP zero"}

@@ -307,7 +307,8 @@ def run_size(args) -> int:
 def run_report(args) -> int:
     import time
 
-    from .sizing.report import exit_code, point_lines, report, rst_tables, summary_lines, worst_lines
+    from .sizing.report import exit_code, report
+    from .sizing.report_table import point_lines, rst_tables, summary_lines, worst_lines
 
     out = check_output(args.out or f"build/report/{args.kit}")
     jobs = args.jobs or core_count()

@@ -17,7 +17,8 @@ from ..spice.runner import run_ngspice
 from .budget_output import OwnNoise, expected_generators, parse_device_noise, parse_noise, parse_op, parse_sensitivities
 from .budget_spice import (BAND, FINISHED, BudgetError, Finger, Setup, device_deck, noise_deck, op_deck, read_setup,
                            sensitivity_deck, spice_number, subcircuit_lines, printed_number, STEP)
-from .report import ReportError, list_table, model_lines
+from .report import ReportError, model_lines
+from .report_table import list_table
 from .topology import ROLE, ROLES
 
 

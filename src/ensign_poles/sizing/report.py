@@ -1,4 +1,4 @@
-"""Prediction report against ngspice"""
+"""Prediction report against ngspice: the inputs, the runs and the rules"""
 
 from __future__ import annotations
 
@@ -15,33 +15,38 @@ from ..kit import Kit, load_kit
 from ..smallsignal.margin import crossings as model_crossings
 from ..smallsignal.models import two_stage
 from ..smallsignal.network import ModelError
-from ..smallsignal.poles import by_magnitude, exact_pair, is_real
+from ..smallsignal.poles import by_magnitude
 from ..smallsignal.study import fig2_values
 from ..smallsignal.transfer import solve
-from ..spice.runner import ROOT, SpiceError, run_ngspice
+from ..spice.runner import SpiceError, run_ngspice
 from ..tomlfile import read_toml
 from . import annotate
+from . import linearise
 from .design import Corner, SizingError, mim_capacitance, read_design, read_limits
+from .linearise import LineariseError
 from .predict import as_drawn, model_values, predict
+from .report_match import Picked, RootPair, compare, match_roots, pick
+from .report_pz import PZ_FINISHED, REBUILD_DB, REBUILD_DEG, parse_roots, rebuild_mismatch
 
 LOADS = (1e-12, 2.2e-12, 5e-12)
-PM_TOLERANCE = 3.0          # deg, the as-drawn model's margin against .ac
+PM_TOLERANCE = 3.0          # deg, the as-drawn model's margin against .ac and against the linearised netlist
+CROSSING_TOLERANCE = 0.10   # the model's crossing against .ac, relative
+
+# the model's roots against the linearised netlist's, relative
+ROOT_TOLERANCE = {"wp1": 0.10, "w0": 0.10, "Q": 0.20, "LHP zero": 0.10, "RHP zero": 0.10}
+
+# the linearised loop must follow .ac this closely over this band, Hz
+LINEAR_DB, LINEAR_DEG = 0.5, 3.0
+LINEAR_BAND = (1.0, 1e8)
 
 # the open loop: the inductor holds the follower's DC point and the capacitor drives inn
 HOLD_HENRY = 1e12
 DRIVE_FARAD = 1.0
 AC_PER_DECADE, AC_START, AC_STOP = 200, 1.0, 1e9
 
-# the transfer rebuilt from the .pz roots must follow .ac this closely over the whole sweep
-REBUILD_DB = 0.5
-REBUILD_DEG = 3.0
-
-REAL_SLACK = 1e-6           # imaginary part, relative to the magnitude, below which a printed root is real
-
 # a hung ngspice fails its point; a .pz run of the amplifier takes seconds
 PZ_HANG_SECONDS = 900
 
-PZ_FINISHED = "pz finished"
 AC_FINISHED = "ac finished"
 
 
@@ -131,13 +136,24 @@ def model_lines(kit: Kit, process: str, res: str, cap: str) -> list[str]:
 
 
 # write the decks
-def open_loop_lines(setup: Setup, corner: Corner, load: float) -> list[str]:
+def open_loop_lines(setup: Setup, corner: Corner, load: float, ac: bool = True) -> list[str]:
+    """The open loop at the follower's DC point; without ac, vdrive carries no AC."""
     res, cap = setup.passives[corner.name]
     return [*model_lines(setup.kit, corner.process, res, cap), f".temp {corner.temp:g}",
             f".include {Path(setup.netlist).resolve()}", f"vdd vdd 0 {corner.vdd:g}", "vss vss 0 0",
             f"vin inp 0 {setup.vcm:g}", f"iref vdd ibias {setup.ibias:.6g}", "xdut vdd vss inp inn out ibias holdamp",
             f"cl out 0 {load:.6g}", f"lbreak out inn {HOLD_HENRY:g}", f"cdrive inn drive {DRIVE_FARAD:g}",
-            "vdrive drive 0 dc 0 ac 1"]
+            "vdrive drive 0 dc 0" + (" ac 1" if ac else "")]
+
+
+def linear_deck(setup: Setup, corner: Corner) -> str:
+    """One operating point of the open loop with every device's small-signal values, and the passives' probes.
+
+    CL does not move the operating point, so one deck serves every load of a corner.
+    """
+    ports, instances = linearise.read_instances(setup.netlist)
+    return linearise.linearise_deck(open_loop_lines(setup, corner, LOADS[0], ac=False), instances, ports, setup.kit,
+                                    f"the open loop at {corner.name}")
 
 
 def pz_deck(setup: Setup, corner: Corner, load: float) -> str:
@@ -158,42 +174,6 @@ def ac_deck(setup: Setup, corner: Corner, load: float) -> str:
 
 
 # read ngspice output
-def parse_roots(output: str) -> tuple[np.ndarray, np.ndarray]:
-    """Every pole and zero that a .pz run printed, in rad/s.
-
-    An iteration limit, a warning of the pole-zero analysis, a singular matrix, an unreadable or repeated
-    root line, a gap in the numbering, no pole, no zero or an output that stops before the end of the deck
-    raises SpiceError. Warnings of the device models (such as a negative Eta0 at 125 C) are left to the op.
-    """
-    found = {"pole": {}, "zero": {}}
-    for line in output.splitlines():
-        text = line.strip()
-        if re.search(r"(?i)iteration limit", text):
-            raise SpiceError(f".pz stopped at its iteration limit: '{text}'")
-        if re.match(r"(?i)warning.*(pole|zero|\bpz\b)", text) or re.search(r"(?i)singular", text):
-            raise SpiceError(f".pz printed '{text}'")
-        if text.startswith(("pole(", "zero(")):
-            match = ROOT.match(text)
-            if not match:
-                raise SpiceError(f"unreadable .pz line: '{text}'")
-            kind, index, real, imag = match.groups()
-            value = complex(float(real), float(imag))
-            if not (math.isfinite(value.real) and math.isfinite(value.imag)):
-                raise SpiceError(f"unreadable .pz line: '{text}'")
-            if int(index) in found[kind]:
-                raise SpiceError(f".pz printed {kind}({index}) twice")
-            found[kind][int(index)] = value
-    if PZ_FINISHED not in output:
-        raise SpiceError("the .pz output stops before the end of the deck")
-    for kind in ("pole", "zero"):
-        indices = sorted(found[kind])
-        if not indices:
-            raise SpiceError(f".pz printed no {kind}s")
-        if indices != list(range(1, len(indices) + 1)):
-            raise SpiceError(f".pz printed {kind}s {indices[0]} to {indices[-1]} with gaps")
-    return tuple(np.array([found[kind][k] for k in sorted(found[kind])]) for kind in ("pole", "zero"))
-
-
 def read_open_loop(path: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """Frequency, h and t from the wrdata file of the .ac deck."""
     path = Path(path)
@@ -224,36 +204,6 @@ def ac_crossings(frequency: np.ndarray, loop: np.ndarray) -> list[tuple[float, f
     return found
 
 
-def log_rebuilt(poles: np.ndarray, zeros: np.ndarray, frequency: np.ndarray) -> np.ndarray:
-    """The natural log of the transfer of the given roots at j 2 pi f, up to a constant.
-
-    A root at s = 0 is a bare factor of s. The sum of logs stays finite where the product of several
-    hundred factors would not.
-    """
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    total = np.zeros_like(s)
-    for roots, sign in ((zeros, 1), (poles, -1)):
-        for root in roots:
-            total += sign * (np.log(s) if root == 0 else np.log(1 - s / root))
-    return total
-
-
-def rebuild_mismatch(poles: np.ndarray, zeros: np.ndarray, frequency: np.ndarray, h: np.ndarray) -> tuple[float, float]:
-    """The largest magnitude (dB) and phase (deg) distance of the transfer rebuilt from the roots from .ac.
-
-    The constant is fitted at the first frequency. It must be real, so its angle from the nearer of 0 and
-    180 degrees counts as a phase distance everywhere.
-    """
-    difference = log_rebuilt(poles, zeros, frequency) - np.log(np.asarray(h, dtype=complex))
-    constant = math.pi * round(-difference[0].imag / math.pi)
-    phase = np.angle(np.exp(1j * (difference.imag + constant)))
-    decibels = float(np.max(np.abs(20 / math.log(10) * (difference.real - difference[0].real))))
-    degrees = float(np.degrees(np.max(np.abs(phase))))
-    if not (math.isfinite(decibels) and math.isfinite(degrees)):
-        return math.inf, math.inf
-    return decibels, degrees
-
-
 # model one point
 @dataclass
 class Engine:
@@ -264,30 +214,23 @@ class Engine:
     zeros: np.ndarray
     crossings: list
     fig2_crossings: list
+    picked: Picked = None
+
+    def __post_init__(self):
+        if self.picked is None:
+            self.picked = pick(self.poles, self.zeros)
 
     @property
     def dominant(self) -> complex:
-        return complex(self.poles[0])
-
-    @property
-    def pair(self) -> list[complex]:
-        return [complex(p) for p in self.poles[1:3]]
-
-    @property
-    def pair_complex(self) -> bool:
-        return not is_real(self.poles[1])
+        return self.picked.dominant
 
     @property
     def pair_w0_q(self) -> tuple[float, float]:
-        pair = exact_pair(*self.pair)
-        return pair.w0, pair.q
+        return self.picked.w0_q
 
     def real_zero(self, side: str) -> complex | None:
-        """The lowest real zero in the left (LHP) or right (RHP) half-plane."""
-        for zero in self.zeros:
-            if is_real(zero) and (zero.real < 0 if side == "LHP" else zero.real > 0):
-                return complex(zero.real, 0.0)
-        return None
+        """The model's zero on one side (LHP or RHP) by the rule of the report, or None."""
+        return self.picked.zeros.get(side)
 
 
 _FIG2 = {}
@@ -306,118 +249,84 @@ def engine_at(values: dict, load: float) -> Engine:
     prediction = predict(values, "", load)
     fig2 = fig2_model()(fig2_values(values) | {"COUT": values["COUT_own"] + load})
     poles = by_magnitude(transfer.poles())
-    if len(poles) < 3:
-        raise ReportError(f"the as-drawn model has {len(poles)} poles, fewer than a dominant pole and a pair")
-    return Engine(prediction.gain_db, poles, by_magnitude(transfer.zeros()), prediction.crossings,
-                  [(c.w / (2 * math.pi), c.pm_deg) for c in model_crossings(fig2)])
+    try:
+        return Engine(prediction.gain_db, poles, by_magnitude(transfer.zeros()), prediction.crossings,
+                      [(c.w / (2 * math.pi), c.pm_deg) for c in model_crossings(fig2)])
+    except SpiceError as problem:
+        raise ReportError(f"the as-drawn model's roots: {problem}") from None
 
 
-# match the roots
+# the linearised netlist at one point
 @dataclass
-class Match:
-    """One model root and the .pz root matched to it, in rad/s."""
+class LinearPoint:
+    """The linearised open loop at one corner and load: roots (rad/s), fit to .ac and crossings (Hz, deg)."""
 
-    name: str
-    model: complex
-    found: complex
-
-    @property
-    def error(self) -> float:
-        """The model's magnitude against the .pz root's, relative."""
-        return abs(self.model) / abs(self.found) - 1
-
-
-def is_real_root(root: complex) -> bool:
-    return abs(root.imag) <= REAL_SLACK * abs(root)
+    poles: np.ndarray
+    zeros: np.ndarray
+    fit: tuple                  # (dB, deg), the largest distance from .ac over LINEAR_BAND
+    crossings: list
+    picked: Picked
+    pairs: dict = field(default_factory=dict)       # figure -> RootPair, the model against these roots
+    missing: list = field(default_factory=list)
 
 
-def candidates(roots, real: bool, left: bool) -> list[complex]:
-    """The printed roots of one kind (real, or complex with a positive imaginary part) in one half-plane.
+def linear_point(output: str, setup: Setup, load: float, frequency: np.ndarray, loop: np.ndarray) -> LinearPoint:
+    """Stamp, solve and hold to .ac the linearised open loop of one corner's output at one load."""
+    ports, instances = linearise.read_instances(setup.netlist)
+    network = linearise.network_from_output(output, setup.kit, ports, instances, load)
+    system = linearise.pencil(network)
+    poles, zeros = system.poles(), system.zeros()
+    fit = linearise.fit(system, frequency, loop, *LINEAR_BAND)
+    crossings = ac_crossings(frequency, -system.transfer(frequency))
+    try:
+        picked = pick(poles, zeros)
+    except SpiceError as problem:
+        raise LineariseError(f"the linearised roots: {problem}") from None
+    return LinearPoint(poles, zeros, fit, crossings, picked)
 
-    A root at s = 0, such as the zero of the drive capacitor, lies in neither half-plane.
+
+# apply the rules
+def pm_rule(engine: list, spice: list, tolerance: float = PM_TOLERANCE, crossing: float = CROSSING_TOLERANCE,
+            against: str = ".ac") -> list[str]:
+    """Where the model's crossings break the rule, as sentences; empty when every crossing and margin holds.
+
+    The counts of unity crossings must agree, and each crossing must lie within `crossing` (relative) and its
+    margin within `tolerance` (deg) of the other's.
     """
-    chosen = []
-    for root in roots:
-        root = complex(root)
-        if root == 0 or (root.real < 0) != left:
-            continue
-        if real and is_real_root(root):
-            chosen.append(complex(root.real, 0.0))
-        elif not real and not is_real_root(root) and root.imag > 0:
-            chosen.append(root)
-    return chosen
-
-
-def assign(wanted: list[tuple[str, complex]], pool: list[complex], what: str) -> dict[str, complex]:
-    """Each wanted root to its nearest pool root, nearest pairs first, no pool root used twice.
-
-    Ties go to the smaller name and then the smaller root, so the result does not depend on the order of
-    the pool. Fewer pool roots than wanted ones raises SpiceError.
-    """
-    if len(pool) < len(wanted):
-        raise SpiceError(f".pz printed {len(pool)} {what} where the comparison needs {len(wanted)}")
-    distances = sorted((abs(root - model) / abs(model), name, root.real, root.imag)
-                       for name, model in wanted for root in pool)
-    chosen, used = {}, set()
-    for _, name, real, imag in distances:
-        if name in chosen or (real, imag) in used:
-            continue
-        chosen[name] = complex(real, imag)
-        used.add((real, imag))
-    return chosen
-
-
-def match_roots(engine: Engine, poles: np.ndarray, zeros: np.ndarray) -> list[Match]:
-    """The .pz roots nearest to the model's dominant pole, pair and two real zeros.
-
-    Each model root is matched only to printed roots of its own kind and half-plane: the dominant pole to
-    real poles in the left half-plane, a complex pair by its upper root to complex poles above the real
-    axis, a pair of real poles together with the dominant pole, and each real zero to real zeros on its own
-    side. Where the model predicts no real zero on a side, that zero is left out.
-    """
-    matches = []
-    real_poles = candidates(poles, real=True, left=True)
-    if engine.pair_complex:
-        upper = max(engine.pair, key=lambda root: root.imag)
-        found = assign([("dominant", engine.dominant)], real_poles, "real poles in the left half-plane")
-        pair = assign([("pair", upper)], candidates(poles, real=False, left=upper.real < 0), "complex pole pairs")
-        matches += [Match("dominant", engine.dominant, found["dominant"]), Match("pair", upper, pair["pair"])]
-    else:
-        low, high = sorted(engine.pair, key=abs)
-        wanted = [("dominant", engine.dominant), ("pair_low", low), ("pair_high", high)]
-        found = assign(wanted, real_poles, "real poles in the left half-plane")
-        matches += [Match(name, model, found[name]) for name, model in wanted]
-    for side in ("LHP", "RHP"):
-        model = engine.real_zero(side)
-        if model is not None:
-            found = assign([(side, model)], candidates(zeros, real=True, left=side == "LHP"), f"real {side} zeros")
-            matches.append(Match(side, model, found[side]))
-    return matches
-
-
-def pair_of(matches: list[Match]) -> tuple[float, float]:
-    """w0 (rad/s) and Q of the .pz roots matched to the model's pair."""
-    by_name = {m.name: m.found for m in matches}
-    if "pair" in by_name:
-        pair = exact_pair(by_name["pair"], by_name["pair"].conjugate())
-    else:
-        pair = exact_pair(by_name["pair_low"], by_name["pair_high"])
-    return pair.w0, pair.q
-
-
-# apply the rule
-def pm_rule(engine: list, spice: list, tolerance: float = PM_TOLERANCE) -> list[str]:
-    """Where the model's crossings break the rule against .ac, as sentences; empty when every margin holds."""
     if not spice:
-        return [".ac shows no unity crossing"]
+        return [f"{against} shows no unity crossing"]
     if len(engine) != len(spice):
-        return [f"the model has {len(engine)} unity crossings and .ac {len(spice)}"]
+        return [f"the model has {len(engine)} unity crossings and {against} {len(spice)}"]
     problems = []
-    for index, ((_, margin), (_, wanted)) in enumerate(zip(engine, spice), 1):
+    for index, ((frequency, margin), (wanted_frequency, wanted)) in enumerate(zip(engine, spice), 1):
+        if not abs(frequency / wanted_frequency - 1) <= crossing:
+            problems.append(f"crossing {index} at {frequency / 1e6:.4g} MHz against {against} "
+                            f"{wanted_frequency / 1e6:.4g} MHz, more than {100 * crossing:g} % apart")
         if not abs(margin - wanted) <= tolerance:
-            problems.append(f"phase margin {index} of {margin:.2f} deg against .ac {wanted:.2f} deg, "
+            problems.append(f"phase margin {index} of {margin:.2f} deg against {against} {wanted:.2f} deg, "
                             f"more than {tolerance:g} deg apart")
     return problems
+
+
+def root_rule(pairs: dict[str, RootPair], missing: list[str], tolerance: dict = ROOT_TOLERANCE) -> list[str]:
+    """Where the model's roots miss the linearised netlist's, as sentences; the third pole is not held."""
+    problems = list(missing)
+    for name, limit in tolerance.items():
+        pair = pairs.get(name)
+        if pair is None:
+            continue
+        if not abs(pair.error) <= limit:
+            problems.append(f"{name} of the model {100 * pair.error:+.1f} % from the linearised netlist, "
+                            f"more than {100 * limit:g} %")
+    return problems
+
+
+def fit_rule(fit: tuple, decibels: float = LINEAR_DB, degrees: float = LINEAR_DEG) -> list[str]:
+    """The linearised loop against .ac over the band."""
+    if fit[0] <= decibels and fit[1] <= degrees:
+        return []
+    return [f"the linearised loop lies {fit[0]:.3g} dB and {fit[1]:.3g} deg from .ac between "
+            f"{LINEAR_BAND[0]:g} Hz and {LINEAR_BAND[1]:g} Hz, more than {decibels:g} dB or {degrees:g} deg"]
 
 
 # judge one point
@@ -434,9 +343,13 @@ class PointResult:
     failures: list = field(default_factory=list)
     pz_failure: str = ""
     pm_problems: list = field(default_factory=list)
+    linear: LinearPoint | None = None
+    linear_failure: str = ""
+    root_problems: list = field(default_factory=list)
 
     @property
     def passed(self) -> bool:
+        """The margin rule against .ac, the linearised fit and the root rule held, and every run but .pz read."""
         return not self.failures
 
     @property
@@ -445,7 +358,12 @@ class PointResult:
 
 
 def judge(result: PointResult, poles, zeros, ac_data) -> None:
-    """Fill the comparison of one point from its runs; every problem becomes a failure of the point."""
+    """Fill the .ac and .pz comparison of one point from its runs.
+
+    A problem of the margin rule is a failure of the point. A .pz run that failed or got lost is written
+    down in pz_failure and printed as such, but it does not fail the point, because the linearised netlist
+    holds the roots in its place.
+    """
     if ac_data is not None and result.engine is not None:
         result.pm_problems = pm_rule(result.engine.crossings, result.ac)
         result.failures += result.pm_problems
@@ -462,15 +380,32 @@ def judge(result: PointResult, poles, zeros, ac_data) -> None:
             raise SpiceError(f"the transfer rebuilt from the {len(poles)} poles and {len(zeros)} zeros misses .ac "
                              f"by {decibels:.3g} dB and {degrees:.3g} deg, so the roots are not the circuit's")
         if result.engine is not None:
-            result.matches = match_roots(result.engine, poles, zeros)
+            result.matches = match_roots(result.engine.picked, poles, zeros)
     except SpiceError as problem:
         result.pz_failure = str(problem)
-        result.failures.append(f".pz: {problem}")
+
+
+def judge_linear(result: PointResult, linear: LinearPoint | None) -> None:
+    """Hold the linearised loop to .ac, and the model's roots and margins to the linearised netlist."""
+    result.linear = linear
+    if linear is None:
+        return
+    result.failures += fit_rule(linear.fit)
+    if result.engine is None:
+        return
+    linear.pairs, linear.missing = compare(result.engine.picked, linear.picked, linear.zeros)
+    result.root_problems = root_rule(linear.pairs, linear.missing)
+    result.root_problems += pm_rule(result.engine.crossings, linear.crossings, against="the linearised netlist",
+                                    crossing=math.inf)
+    result.failures += result.root_problems
 
 
 def run_points(setup: Setup, points: list[tuple[Corner, float]], folder: Path, jobs: int,
-               progress=print) -> list[PointResult]:
-    """The op, .pz and .ac runs of every point, each in its own folder, and their comparison."""
+               progress=print, pz: bool = True) -> list[PointResult]:
+    """The op and linearisation of every corner, the .pz and .ac of every point, and their comparison.
+
+    Every run has a folder of its own. Without pz, no .pz runs and its column reads 'not run'.
+    """
     folder = Path(folder)
     corners = {corner.name: corner for corner, _ in points}
 
@@ -478,6 +413,10 @@ def run_points(setup: Setup, points: list[tuple[Corner, float]], folder: Path, j
         deck = annotate.op_deck(setup.kit, corner, setup.netlist, setup.vcm, setup.ibias)
         output = run_ngspice(deck, folder / "op" / corner.name, annotate.FINISHED, name="op.spice")
         return annotate.parse_op(output, setup.fingers)
+
+    def linear_work(corner: Corner):
+        return run_ngspice(linear_deck(setup, corner), folder / "linear" / corner.name, linearise.FINISHED,
+                           name="linear.spice")
 
     def pz_work(corner: Corner, load: float):
         output = run_ngspice(pz_deck(setup, corner, load), folder / "pz" / f"{corner.name}_{load * 1e12:g}pF",
@@ -491,16 +430,20 @@ def run_points(setup: Setup, points: list[tuple[Corner, float]], folder: Path, j
 
     done = {}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {pool.submit(op_work, corner): ("op", name, None) for name, corner in corners.items()}
+        futures = {}
+        for name, corner in corners.items():
+            futures[pool.submit(op_work, corner)] = ("op", name, None)
+            futures[pool.submit(linear_work, corner)] = ("linear", name, None)
         for corner, load in points:
-            futures[pool.submit(pz_work, corner, load)] = ("pz", corner.name, load)
+            if pz:
+                futures[pool.submit(pz_work, corner, load)] = ("pz", corner.name, load)
             futures[pool.submit(ac_work, corner, load)] = ("ac", corner.name, load)
         for future in as_completed(futures):
             key = futures[future]
             try:
                 done[key] = future.result()
                 state = "done"
-            except (SpiceError, ReportError, OSError) as problem:
+            except (SpiceError, ReportError, LineariseError, OSError) as problem:
                 done[key] = problem
                 state = f"FAILED: {problem}"
             where = key[1] if key[2] is None else f"{key[1]} at CL {key[2] * 1e12:g} pF"
@@ -509,7 +452,9 @@ def run_points(setup: Setup, points: list[tuple[Corner, float]], folder: Path, j
     results = []
     for corner, load in points:
         result = PointResult(corner.name, load)
-        op, pz, ac = done[("op", corner.name, None)], done[("pz", corner.name, load)], done[("ac", corner.name, load)]
+        op, ac = done[("op", corner.name, None)], done[("ac", corner.name, load)]
+        linear_output = done[("linear", corner.name, None)]
+        pz_roots = done[("pz", corner.name, load)] if pz else SpiceError("not run")
         if isinstance(op, Exception):
             result.failures.append(f"operating point: {op}")
         else:
@@ -525,247 +470,34 @@ def run_points(setup: Setup, points: list[tuple[Corner, float]], folder: Path, j
             frequency, _, loop = ac
             result.ac_gain_db = float(20 * math.log10(abs(loop[0])))
             result.ac = ac_crossings(frequency, loop)
-        if isinstance(pz, Exception):
-            result.pz_failure = str(pz)
-            result.failures.append(f".pz: {pz}")
-            pz = (None, None)
-        judge(result, *pz, ac)
+        if isinstance(pz_roots, Exception):
+            result.pz_failure = str(pz_roots)
+            pz_roots = (None, None)
+        judge(result, *pz_roots, ac)
+        linear = None
+        try:
+            if isinstance(linear_output, Exception):
+                raise linear_output
+            if ac is None:
+                raise LineariseError("the linearised loop cannot be held to .ac, which did not run")
+            linear = linear_point(linear_output, setup, load, ac[0], ac[2])
+        except (SpiceError, LineariseError) as problem:
+            result.linear_failure = str(problem)
+            result.failures.append(f"linearisation: {problem}")
+        judge_linear(result, linear)
         results.append(result)
     return results
 
 
-def report(kit_name: str, out: Path | str, jobs: int, progress=print) -> list[PointResult]:
+def report(kit_name: str, out: Path | str, jobs: int, progress=print, pz: bool = True) -> list[PointResult]:
     """Every corner of the limits file at CL 1, 2.2 and 5 pF."""
     setup = read_setup(kit_name)
     points = [(corner, load) for corner in setup.corners for load in LOADS]
-    progress(f"{len(points)} points of {setup.netlist}: an operating point a corner, .pz and .ac a point, "
-             f"{jobs} ngspice runs at once")
-    return run_points(setup, points, Path(out) / "runs", jobs, progress)
-
-
-# pick the worst errors
-def worst(pairs: list[tuple[str, float]]) -> tuple[str, float] | None:
-    """The (label, error) of largest magnitude; a tie goes to the first, a NaN counts as the worst."""
-    chosen = None
-    for label, error in pairs:
-        if chosen is None or (math.isnan(error) and not math.isnan(chosen[1])) or abs(error) > abs(chosen[1]):
-            chosen = (label, error)
-    return chosen
-
-
-def crossing_errors(result: PointResult, fig2: bool = False) -> list[tuple[float, float]]:
-    """(relative crossing error, margin error in deg) of each crossing against .ac, where the counts agree."""
-    crossings = result.engine.fig2_crossings if fig2 else result.engine.crossings
-    if not result.ac or len(crossings) != len(result.ac):
-        return []
-    return [(f / wanted - 1, pm - wanted_pm) for (f, pm), (wanted, wanted_pm) in zip(crossings, result.ac)]
-
-
-def root_errors(result: PointResult) -> dict[str, float]:
-    """Relative errors of the model's wp1, w0, Q and real zeros against the matched .pz roots."""
-    if not result.matches:
-        return {}
-    found = {m.name: m for m in result.matches}
-    w0, q = result.engine.pair_w0_q
-    found_w0, found_q = pair_of(result.matches)
-    errors = {"wp1": found["dominant"].error, "w0": w0 / found_w0 - 1, "Q": q / found_q - 1}
-    for side in ("LHP", "RHP"):
-        if side in found:
-            errors[f"{side} zero"] = found[side].error
-    return errors
-
-
-def worst_errors(results: list[PointResult]) -> dict[str, tuple[str, float]]:
-    """The worst error of each figure over the points that have it."""
-    figures = {"crossing": [], "phase margin": [], "Fig. 2 crossing": [], "Fig. 2 phase margin": []}
-    for result in results:
-        if result.engine is None:
-            continue
-        for prefix, fig2 in (("", False), ("Fig. 2 ", True)):
-            for frequency, margin in crossing_errors(result, fig2):
-                figures[f"{prefix}crossing"].append((result.label, frequency))
-                figures[f"{prefix}phase margin"].append((result.label, margin))
-        for name, error in root_errors(result).items():
-            figures.setdefault(name, []).append((result.label, error))
-    return {name: worst(pairs) for name, pairs in figures.items() if pairs}
-
-
-# write the text
-def hertz(w: float) -> str:
-    """An angular frequency as Hz with a prefix."""
-    f = abs(w) / (2 * math.pi)
-    for scale, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1, "")):
-        if f >= scale:
-            return f"{f / scale:.4g} {prefix}Hz"
-    return f"{f:.4g} Hz"
-
-
-def percent(value: float) -> str:
-    return f"{100 * value:+.1f} %"
-
-
-def rule_text(result: PointResult) -> str:
-    """The state of the phase-margin rule at one point."""
-    if result.engine is None or not math.isfinite(result.ac_gain_db):
-        return "not run"
-    return "fail" if result.pm_problems else "pass"
-
-
-def crossing_text(crossings: list) -> str:
-    return ", ".join(f"{f / 1e6:.3f} MHz" for f, _ in crossings) or "none"
-
-
-def margin_text(crossings: list) -> str:
-    return ", ".join(f"{pm:.1f} deg" for _, pm in crossings) or "none"
-
-
-def root_rows(result: PointResult) -> list[tuple[str, str, str, str]]:
-    """(figure, model, .pz, error) for the dominant pole, the pair's w0 and Q and the two real zeros."""
-    engine = result.engine
-    found = {m.name: m for m in result.matches}
-    missing = "failed" if result.pz_failure else "none"
-    w0, q = engine.pair_w0_q
-    rows = [("wp1", hertz(engine.dominant), *((hertz(found["dominant"].found), percent(found["dominant"].error))
-                                              if "dominant" in found else (missing, "")))]
-    if result.matches:
-        found_w0, found_q = pair_of(result.matches)
-        rows += [("w0", hertz(w0), hertz(found_w0), percent(w0 / found_w0 - 1)),
-                 ("Q", f"{q:.3f}", f"{found_q:.3f}", percent(q / found_q - 1))]
-    else:
-        rows += [("w0", hertz(w0), missing, ""), ("Q", f"{q:.3f}", missing, "")]
-    for side in ("LHP", "RHP"):
-        model = engine.real_zero(side)
-        if model is None:
-            rows.append((f"{side} zero", "none", "", ""))
-        elif side in found:
-            rows.append((f"{side} zero", hertz(model), hertz(found[side].found), percent(found[side].error)))
-        else:
-            rows.append((f"{side} zero", hertz(model), missing, ""))
-    return rows
-
-
-def loop_rows(result: PointResult) -> list[tuple[str, str, str, str]]:
-    """(figure, model, .ac, error) for the gain and every crossing of both models."""
-    engine = result.engine
-    measured = math.isfinite(result.ac_gain_db)
-    rows = [("gain at 1 Hz", f"{engine.gain_db:.2f} dB", f"{result.ac_gain_db:.2f} dB" if measured else "none",
-             f"{engine.gain_db - result.ac_gain_db:+.2f} dB" if measured else "")]
-    for prefix, crossings in (("", engine.crossings), ("Fig. 2 ", engine.fig2_crossings)):
-        errors = crossing_errors(result, fig2=bool(prefix))
-        for index in range(max(len(crossings), len(result.ac))):
-            mine = crossings[index] if index < len(crossings) else None
-            theirs = result.ac[index] if index < len(result.ac) else None
-            error = errors[index] if errors else None
-            rows.append((f"{prefix}crossing {index + 1}", f"{mine[0] / 1e6:.4g} MHz" if mine else "none",
-                         f"{theirs[0] / 1e6:.4g} MHz" if theirs else "none", percent(error[0]) if error else ""))
-            rows.append((f"{prefix}phase margin {index + 1}", f"{mine[1]:.2f} deg" if mine else "none",
-                         f"{theirs[1]:.2f} deg" if theirs else "none", f"{error[1]:+.2f} deg" if error else ""))
-    return rows
-
-
-def point_lines(result: PointResult) -> list[str]:
-    """The comparison at one point, one figure a line."""
-    lines = [f"{result.label}: {'pass' if result.passed else 'FAIL'}"]
-    if result.engine is not None:
-        row = "  {:22s} {:>16s} {:>16s} {:>10s}"
-        lines.append(row.format("", "model", ".pz", "error"))
-        lines += [row.format(*cells) for cells in root_rows(result)]
-        if result.pz_counts != (0, 0):
-            rebuild = ("" if math.isnan(result.rebuild[0]) else
-                       f", the rebuilt transfer {result.rebuild[0]:.3g} dB and {result.rebuild[1]:.3g} deg from .ac")
-            lines.append(f"  .pz printed {result.pz_counts[0]} poles and {result.pz_counts[1]} zeros{rebuild}")
-        lines.append(row.format("", "model", ".ac", "error"))
-        lines += [row.format(*cells) for cells in loop_rows(result)]
-    lines += [f"  {failure}" for failure in result.failures]
-    return lines
-
-
-def summary_lines(results: list[PointResult]) -> list[str]:
-    """One line a point: the loop of both models against .ac and the state of .pz."""
-    row = "{:8s} {:>6s} {:>12s} {:>12s} {:>8s} {:>10s} {:>10s} {:>8s} {:>12s} {:>10s}  {:8s} {:7s} {}"
-    lines = [row.format("corner", "CL", "crossing", ".ac", "error", "PM", ".ac PM", "error", "Fig.2 cross", "Fig.2 PM",
-                        "PM rule", ".pz", "point")]
-    for result in results:
-        engine = result.engine
-        errors = crossing_errors(result) if engine else []
-        lines.append(row.format(
-            result.corner, f"{result.load * 1e12:g}pF", crossing_text(engine.crossings) if engine else "-",
-            crossing_text(result.ac), ", ".join(percent(e[0]) for e in errors) or "-",
-            margin_text(engine.crossings) if engine else "-", margin_text(result.ac),
-            ", ".join(f"{e[1]:+.2f}" for e in errors) or "-", crossing_text(engine.fig2_crossings) if engine else "-",
-            margin_text(engine.fig2_crossings) if engine else "-", rule_text(result),
-            "FAILED" if result.pz_failure else "ok", "pass" if result.passed else "FAIL"))
-    return lines
-
-
-def worst_lines(results: list[PointResult]) -> list[str]:
-    lines = []
-    for name, (label, error) in worst_errors(results).items():
-        shown = f"{error:+.2f} deg" if "margin" in name else percent(error)
-        lines.append(f"worst {name} error: {shown} at {label}")
-    failed = [result.label for result in results if result.pz_failure]
-    lines.append(f".pz failed at {len(failed)} of {len(results)} points" + (f": {', '.join(failed)}" if failed else ""))
-    return lines
-
-
-def pz_text(result: PointResult) -> str:
-    """The state of .pz at one point in a few words."""
-    if not result.pz_failure:
-        return "matched" if result.matches else "not compared"
-    if "iteration limit" in result.pz_failure:
-        return "failed at the iteration limit"
-    if "rebuilt" in result.pz_failure:
-        return (f"failed, {result.pz_counts[0]} poles and {result.pz_counts[1]} zeros whose transfer misses .ac "
-                f"by {result.rebuild[0]:.2g} dB")
-    return f"failed: {result.pz_failure}"
-
-
-def fig2_text(result: PointResult) -> str:
-    """The Fig. 2 crossings and margins with their errors against .ac."""
-    crossings = result.engine.fig2_crossings
-    errors = crossing_errors(result, fig2=True)
-    if not errors:
-        return f"{crossing_text(crossings)}, {margin_text(crossings)}"
-    return "; ".join(f"{f / 1e6:.3f} MHz ({percent(e[0])}), {pm:.1f} deg ({e[1]:+.2f} deg)"
-                     for (f, pm), e in zip(crossings, errors))
-
-
-def list_table(title: str, heads: list[str], rows: list[list[str]]) -> list[str]:
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for cells in [heads, *rows]:
-        lines += ["   * - " + cells[0], *(f"     - {cell}" for cell in cells[1:])]
-    return lines + [""]
-
-
-def rst_tables(results: list[PointResult], command: str) -> str:
-    """The loop table and the pole-zero table as reStructuredText list-tables."""
-    loop, roots = [], []
-    for result in results:
-        where = [result.corner, f"{result.load * 1e12:g} pF"]
-        engine = result.engine
-        if engine is None:
-            loop.append(where + ["none"] * 7 + [rule_text(result)])
-            roots.append(where + ["none"] * 5 + [pz_text(result)])
-            continue
-        errors = crossing_errors(result)
-        loop.append(where + [crossing_text(engine.crossings), crossing_text(result.ac),
-                             ", ".join(percent(e[0]) for e in errors) or "none", margin_text(engine.crossings),
-                             margin_text(result.ac), ", ".join(f"{e[1]:+.2f} deg" for e in errors) or "none",
-                             fig2_text(result), rule_text(result)])
-        if result.matches:
-            roots.append(where + [f"{model} / {found} ({error})" if error else model
-                                  for _, model, found, error in root_rows(result)] + ["matched"])
-        else:
-            roots.append(where + [model for _, model, _, _ in root_rows(result)] + [pz_text(result)])
-    text = [f".. Generated by `{command}`; do not edit.", ""]
-    text += list_table("Loop of the as-drawn model and of Fig. 2 against .ac of the transistor netlist",
-                       ["Corner", "CL", "Crossing, model", "Crossing, .ac", "Error", "PM, model", "PM, .ac", "Error",
-                        "Fig. 2 crossing and PM (error)", "PM rule"], loop)
-    text += list_table("Poles and zeros of the as-drawn model, and against .pz of the transistor netlist where it "
-                       "matched (model / .pz)", ["Corner", "CL", "wp1", "w0", "Q", "LHP zero", "RHP zero", ".pz"], roots)
-    return "\n".join(text)
+    progress(f"{len(points)} points of {setup.netlist}: an operating point and a linearisation a corner, "
+             f"{'.pz and ' if pz else ''}.ac a point, {jobs} ngspice runs at once")
+    return run_points(setup, points, Path(out) / "runs", jobs, progress, pz)
 
 
 def exit_code(results: list[PointResult]) -> int:
-    """1 when any point failed the rule or failed to run, else 0."""
+    """1 when any point failed a rule or failed to run, else 0."""
     return 0 if results and all(result.passed for result in results) else 1

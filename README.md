@@ -75,7 +75,7 @@ The commands that start ngspice runs side by side (`gmid`, `size`, `report`, `sw
 | `ensign-poles budget --kit sky130 [--netlist FILE] [--out DIR]` | Splits the follower's output noise and its offset sigma by device group, ngspice beside a hand estimate, into `budget.rst` (the sizing run writes the same file for the sized netlist) |
 | `ensign-poles area --kit sky130 [--sizes FILE]` | Estimates the amplifier's area as the sum of the bounding boxes of the cells that the generators draw for every device, Cc and Rc of a `sizes.toml`, before routing, beside the area row |
 | `ensign-poles bodies --kit sky130 [--values FILE]` | Adds the thermal noise of the res_xhigh_po bodies, which ngspice .noise leaves out, to the noise figures of a sign-off report, counted by hand as 4kTR |
-| `ensign-poles report --kit sky130 [--out DIR]` | Holds the engine's prediction to ngspice .pz and .ac of the transistor netlist at every corner and CL 1, 2.2 and 5 pF, beside the reference's Fig. 2 model (`doc/prediction.rst`) |
+| `ensign-poles report --kit sky130 [--out DIR]` | Holds the engine's prediction to the linearised transistor netlist and to ngspice .ac at every corner and CL 1, 2.2 and 5 pF, with .pz as a column and the reference's Fig. 2 model beside it (`doc/prediction.rst`) |
 | `ensign-poles sweep --kit sky130` | Runs the loop and step benches through `signoff sim` over CL from 1 pF to 5 pF in nine steps at every corner, and writes a table and a plot to `build/sweep/sky130/` (436 s with 6 ngspice runs at once, the run of 2026-12-25 with `--jobs 6` on 6 of the machine's 8 cores) |
 | `ensign-poles layout --cells LIST --out DIR` | Draws the cells of a cell list |
 | `ensign-poles netlist --cells LIST --out DIR` | Writes their schematic netlists |
