@@ -5,8 +5,10 @@ PYTHON ?= .venv/bin/python
 export PYTHONPATH := $(CURDIR)/src
 KITS := sky130
 CELLS_sky130 := designs/cells/sky130/cells.toml
+# the cells of the list drawn by the guard_ring generator, which the project's guard-ring rule checks
+RINGS_sky130 := guard_ring nwell_ring
 
-.PHONY: all setup layout netlist holdamp schematics test check-engine proof gmid signoff clean
+.PHONY: all setup layout netlist holdamp schematics test check-engine check-rules proof gmid signoff clean
 
 all: layout netlist holdamp
 
@@ -32,6 +34,12 @@ schematics: netlist holdamp
 
 test:
 	$(PYTHON) -m pytest -q
+
+# the project's guard-ring rule on every built layout that holds a ring; a missing or unreadable GDS fails
+check-rules:
+	@status=0; for cell in $(RINGS_sky130); do \
+	  $(PYTHON) -m ensign_poles.rules.guard_ring build/gds/sky130/$$cell.gds || status=1; \
+	done; exit $$status
 
 # the engine's tables against the reference and against ngspice .pz, for the q_swap fault
 check-engine:

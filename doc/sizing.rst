@@ -359,7 +359,7 @@ Attempt 2
 
 Change: the devices, on the currents of Attempt 1. The sinks, the mirror, the tail source and the bias devices went from L = 2 um to 8 um, the pair to 45 fingers of 2.5/2 a side at a gm/ID of 20, the mirror to a gm/ID of 8 and MB1 to 14, which sets the sinks at 16.3. The n-well of the pair stays on vdd. Three intermediate steps on the way to this sizing gave, in sign-off runs of 2026-12-25 with ``--only spec``: 276.6 uV and 5.27 mV (1st), 251.9 uV and 2.16 mV (2nd) and 239.6 uV and 2.11 mV (3rd), with the sum of the cells' boxes growing from 3649 to 4869 um2 by the estimate of that day. Their design files and run folders were lost when the machine was shut down, so their changes are not restated here. The fourth step is the committed design (``designs/holdamp/sky130/design.toml``). It was kept over the third for its lower noise (229.2 uV against 239.6 uV), with an offset sigma within the spread of 30 samples of the third's.
 
-Figures of the committed design, from the sign-off run of 2026-12-25 (``signoff run signoff/holdamp_sky130.toml``): supply current 9.64 uA or less, gain 102.84 dB or more (ff_hot, 5 pF), crossing 1.474 MHz or more (ss_hot, 1 pF), phase margin 65.31 degrees or more (ff_hot, 5 pF), settling 0.703 us rising and 2.392 us falling or less (both at ss_hot, the fall with 5 pF), phase margin in mismatch 69.72 degrees or more, gain margin 13.82 dB or more (ff_hot, 5 pF) and input range 91.03 dB or more (ss_hot, 5 pF, 0.2 V). PSRR was 74.80 dB or more. Its spec check took 679 s on six cores. The noise was 160.7 uV to 229.2 uV (ss_hot, 5 pF) and the offset sigma 2.41 mV. The sizing run's objectives give 229.4 uV and 2.569 mV, with the folding sinks the largest group of both (67 % of the noise and 47.8 % of the offset). ``ensign-poles area`` gives 5366 um2, with M7 and M8 at 782 um2 each the largest parts.
+Figures of the committed design, from the sign-off run of 2026-12-25 (``signoff run signoff/holdamp_sky130.toml``): supply current 9.64 uA or less, gain 102.84 dB or more (ff_hot, 5 pF), crossing 1.474 MHz or more (ss_hot, 1 pF), phase margin 65.31 degrees or more (ff_hot, 5 pF), settling 0.703 us rising and 2.392 us falling or less (both at ss_hot, the fall with 5 pF), phase margin in mismatch 69.72 degrees or more, gain margin 13.82 dB or more (ff_hot, 5 pF) and input range 91.03 dB or more (ss_hot, 5 pF, 0.2 V). PSRR was 74.80 dB or more. Its spec check took 679 s on six cores. The noise was 160.7 uV to 229.2 uV (ss_hot, 5 pF) and the offset sigma 2.41 mV. The sizing run's objectives give 229.4 uV and 2.569 mV, with the folding sinks the largest group of both (67 % of the noise and 47.8 % of the offset). ``ensign-poles area`` gave 5366 um2 while the MOS generator drew an odd finger count as the next even one, and gives 5136 um2 now that it draws every count as it is (``ensign-poles area --kit sky130``, run on 2026-12-25), with M7 and M8 at 782 um2 each the largest parts.
 
 A step that lowered MB1 to a gm/ID of 12, and the sinks and M10 with it, was refused by the loop: "M10 has 34.4 mV of saturation margin at ff_hot, input 0.2 V, by tables, under 50 mV".
 

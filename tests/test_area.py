@@ -47,15 +47,15 @@ def test_cc_against_the_plates_by_hand(sky130):
     assert plates < cc < 1.3 * plates
 
 
-def test_odd_fingers_are_drawn_as_the_next_even(sky130, tmp_path):
+def test_odd_fingers_are_drawn_as_they_are(sky130, tmp_path):
     areas = {}
     for fingers in (2, 3, 4):
         case = tmp_path / f"f{fingers}.toml"
         case.write_text(CASE.read_text().replace("fingers = 4", f"fingers = {fingers}"))
         areas[fingers] = {part.name: part for part in estimate(sky130, case)}["M7"]
     print({fingers: round(part.area_um2, 3) for fingers, part in areas.items()})
-    assert areas[3].area_um2 == areas[4].area_um2 > areas[2].area_um2
-    assert "4 fingers" in areas[3].drawn
+    assert areas[4].area_um2 > areas[3].area_um2 > areas[2].area_um2
+    assert "3 fingers" in areas[3].drawn
 
 
 def test_total_is_the_sum_of_the_parts(sky130, capsys):

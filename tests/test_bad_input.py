@@ -221,8 +221,8 @@ def test_cell_names_that_are_no_file_or_subcircuit_name(tmp_path):
 
 
 def test_schematic_refuses_what_the_layout_refuses(sky130):
-    for fingers in (0, 3, 2.0):
-        with pytest.raises(LayoutError, match="fingers must be even"):
+    for fingers in (0, -1, 2.0):
+        with pytest.raises(LayoutError, match="fingers must be a whole number of at least 1"):
             mos_schematic(sky130, "nfet", 1.0, 1.0, fingers)
     with pytest.raises(LayoutError, match="below the kit's minimum"):
         mos_schematic(sky130, "nfet", 0.1, 1.0, 2)

@@ -59,16 +59,17 @@ def chosen_cells(args, kit) -> list:
 
 
 def build_layouts(args) -> int:
-    from .cells import draw_cell
+    from .cells import draw_cell, read_cells
 
     kit = load_kit(args.kit)
     check_output(args.out)
 
     # draw every cell before writing any
     drawings = []
+    every = read_cells(args.cells, kit)
     for entry in chosen_cells(args, kit):
         print(f"drawing {entry.name} ({entry.generator})", flush=True)
-        drawings.append((entry, draw_cell(kit, entry)))
+        drawings.append((entry, draw_cell(kit, entry, every)))
     out = make_output(args.out)
     for entry, drawing in drawings:
         drawing.write(out / f"{entry.name}.gds")

@@ -263,8 +263,8 @@ def check_size(kit: Kit, kind: str, w: float, l: float, fingers: int) -> None:
     """Refuse a kind, finger count or size that draw_mos cannot draw, so that its schematic refuses it too."""
     if kind not in KINDS:
         raise LayoutError(f"unknown device kind '{kind}'; the kinds are {', '.join(KINDS)}")
-    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 2 or fingers % 2:
-        raise LayoutError(f"fingers must be even and at least 2, not {fingers!r}")
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise LayoutError(f"fingers must be a whole number of at least 1, not {fingers!r}")
     if w < kit.rule("diff", "width") or l < kit.rule("poly", "width"):
         raise LayoutError(f"W = {w} um and L = {l} um are below the kit's minimum")
 
@@ -273,7 +273,8 @@ def draw_mos(kit: Kit, kind: str, w: float, l: float, fingers: int, name: str | 
              nets: dict | None = None) -> Drawing:
     """A transistor of `fingers` gates of width w and length l, a dummy gate at each end and a body tap row below.
 
-    The dummies and the diffusion beyond them are tied to the source. Ports: d and s on met2, g and b on met1.
+    Each dummy and the diffusion beyond it are tied to the region beside it: the source on the left, and on the
+    right the source for an even count or the drain for an odd one. Ports: d and s on met2, g and b on met1.
     """
     check_size(kit, kind, w, l, fingers)
     nets = {"d": "d", "g": "g", "s": "s", "b": "b"} | (nets or {})
@@ -287,8 +288,12 @@ def draw_mos(kit: Kit, kind: str, w: float, l: float, fingers: int, name: str | 
 
     # sources on the lower strap, drains on the upper
     low, high = strap_heights(d, row)
-    sources = [row.regions[i] for i in range(0, last + 2) if i in (0, last + 1) or i % 2 == 1]
-    drains = [row.regions[i] for i in range(2, last, 2)]
+    if fingers % 2 == 0:
+        sources = [row.regions[i] for i in range(0, last + 2) if i in (0, last + 1) or i % 2 == 1]
+        drains = [row.regions[i] for i in range(2, last, 2)]
+    else:
+        sources = [row.regions[i] for i in range(0, last) if i == 0 or i % 2 == 1]
+        drains = [row.regions[i] for i in range(2, last + 2) if i % 2 == 0 or i == last + 1]
     strap(d, row, sources, low, nets["s"])
     strap(d, row, drains, high, nets["d"])
 

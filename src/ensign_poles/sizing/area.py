@@ -39,8 +39,8 @@ def estimate(kit: Kit, sizes_path: Path | str) -> list[Part]:
     """Each device as one row of its fingers drawn by the MOS generator, Cc by the MiM generator and Rc by the
     poly resistor generator; the area of each is its bounding box.
 
-    The MOS generator draws fingers in pairs that share a drain, so an odd count is drawn as the next even one. A
-    chain of fingers in series is drawn as one row of its fingers. The sum of the boxes leaves out the routing
+    Every device is drawn at its own finger count. A chain of fingers in series is drawn as one row of its
+    fingers, as if they were in parallel. The sum of the boxes leaves out the routing
     and the space between cells.
     """
     path = Path(sizes_path)
@@ -54,7 +54,7 @@ def estimate(kit: Kit, sizes_path: Path | str) -> list[Part]:
         fingers = table["fingers"]
         if not isinstance(fingers, int):
             raise ValueError(f"{path}: [device.{name}] fingers must be a whole number, not {fingers!r}")
-        drawn = max(2, fingers + fingers % 2)
+        drawn = fingers
         area = box_area(draw_mos(kit, table.get("kind"), table["w"], table["l"], drawn))
         parts.append(Part(name, f"{table.get('kind')} {drawn} fingers of {table['w']:g}/{table['l']:g}", area))
     cc = entry(sizes.get("cc"), str(path), "cc", ("units", "w", "l"))

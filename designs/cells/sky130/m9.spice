@@ -1,0 +1,7 @@
+* m9: schematic of the drawn cell
+* Written by `ensign-poles netlist` from designs/cells/sky130/cells.toml and the template cell.spice.j2; do not edit.
+.subckt m9 d g s b
+XM1 d g s b sky130_fd_pr__pfet_01v8 W=2 L=1
+XM2 d g s b sky130_fd_pr__pfet_01v8 W=2 L=1
+XM3 d g s b sky130_fd_pr__pfet_01v8 W=2 L=1
+.ends m9

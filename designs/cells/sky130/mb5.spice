@@ -1,0 +1,5 @@
+* mb5: schematic of the drawn cell
+* Written by `ensign-poles netlist` from designs/cells/sky130/cells.toml and the template cell.spice.j2; do not edit.
+.subckt mb5 d g s b
+XM1 d g s b sky130_fd_pr__nfet_01v8 W=1 L=1
+.ends mb5

@@ -25,7 +25,7 @@ You need a machine of the project's kind (Debian with the open PDKs under `$PDK_
 
 The generators draw every cell from the kit data in `src/ensign_poles/kits/sky130.toml`, which holds the layer numbers, device names and design rules. The sizes are in `designs/cells/sky130/cells.toml`.
 
-Note that these cells are drawn at the budget sizes of the plan, not at the sizes of the sized amplifier. They prove the generators in sign-off. The sized amplifier in `designs/holdamp/sky130/sizes.toml` uses other values (for example M1 and M2 of 45 fingers of 2.5/2 each, and Cc of 1.05 pF in two units of 16.05 by 16.05 um), and its own cells are not drawn yet.
+The first five cells below are drawn at the budget sizes of the plan. Beside them, the list draws the cells of 15 device groups of the sized amplifier (`m3` to `m11`, `mb1` to `mb6`) and `cc` and `rc`, each reading its sizes from `designs/holdamp/sky130/sizes.toml`, and two guard rings, `guard_ring` (p+ taps on vss) and `nwell_ring` (n+ taps on the input pair's well net). The input pair at its sized 45 fingers of 2.5/2 um a side is not drawn yet. `doc/layout.rst` describes these cells, the rings and the project's guard-ring rule.
 
 | Cell | Device | Ports |
 |---|---|---|
@@ -35,7 +35,7 @@ Note that these cells are drawn at the budget sizes of the plan, not at the size
 | `mim` | cap_mim_m3_1, Cc of 2.0 pF (budget size) in two units of 22.2 by 22.2 um | `top` on met4, `bot` on met3 |
 | `rpoly` | res_xhigh_po_0p35, 36.7 kOhm by the kit model's equations (budget size) in one body of 0.35 by 5 um | `a`, `b` on met1 |
 
-Every MOS cell has a dummy gate at each end and a body tap row below the devices. The dummy gates and the diffusion beyond them are tied to the source, so LVS drops them. The input pair's n-well tap is a port of its own, so that the amplifier can tie it to vdd or to the common source. The schematic netlist of each cell is written from a Jinja2 template with the same sizes and committed in `designs/cells/sky130/`. `signoff`'s rebuilt check holds the committed netlists to the ones just written.
+Every MOS cell has a dummy gate at each end and a body tap row below the devices. Each dummy gate and the diffusion beyond it are tied to the region beside it (the source, or the drain at the end of an odd finger count), so LVS drops them. The input pair's n-well tap is a port of its own, so that the amplifier can tie it to vdd or to the common source. The schematic netlist of each cell is written from a Jinja2 template with the same sizes and committed in `designs/cells/sky130/`. `signoff`'s rebuilt check holds the committed netlists to the ones just written.
 
 ## The hold amplifier
 
@@ -60,6 +60,7 @@ The commands that start ngspice runs side by side (`gmid`, `size`, `report`, `sw
 |---|---|
 | `make` or `make all` | Draws `build/gds/sky130/*.gds`, writes `build/cells/sky130/*.spice` and runs `make holdamp` |
 | `make test` | Runs pytest |
+| `make check-rules` | Runs the project's guard-ring rule on every built ring cell (`doc/layout.rst`) |
 | `make gmid` | Sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at the five corners into `build/gmid/sky130/*.npz` with their plots (115 s on two cores, `JOBS=2 taskset -c 6,7 make gmid` of 2026-12-25, while other jobs ran on the machine's other cores) |
 | `make holdamp` | Builds the tables and sizes the amplifier into `build/holdamp/sky130/` (`ensign-poles size` took 659 s with `--jobs 4` under `taskset -c 2-5` on 2026-12-25, while a CI run used two other cores; in CI on two cores `make all`, which includes it, took 15 min 44 s) |
 | `make schematics` | Copies the written cell netlists and the sized amplifier into `designs/` for a commit |
