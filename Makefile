@@ -8,9 +8,9 @@ CELLS_sky130 := designs/cells/sky130/cells.toml
 # the cells of the list drawn by the guard_ring generator, which the project's guard-ring rule checks
 RINGS_sky130 := guard_ring nwell_ring
 
-.PHONY: all setup layout netlist holdamp schematics test check-engine check-rules proof gmid signoff clean
+.PHONY: all setup layout netlist holdamp views schematics test check-engine check-rules proof gmid signoff clean
 
-all: layout netlist holdamp
+all: layout netlist holdamp views
 
 # virtual environment with the package and its test tools
 setup:
@@ -26,6 +26,10 @@ netlist:
 # sizes, netlist and bench parameters of the hold amplifier from the gm/ID tables
 holdamp: gmid
 	$(PYTHON) -m ensign_poles.cli size --kit sky130 --out build/holdamp/sky130
+
+# the hand-over views of the committed amplifier
+views:
+	$(PYTHON) -m ensign_poles.cli verilog-a --kit sky130 --out build/holdamp/sky130/holdamp.va
 
 # refresh the committed schematics from the generators
 schematics: netlist holdamp

@@ -20,7 +20,7 @@ How a set is judged
    * - Every approximation that the engine reports (real or complex-pair form)
      - within 10 % of its exact root
 
-A run fails when ngspice exits with an error, prints an error, a warning or ``iteration limit``, stops before the end of the deck, prints a line that cannot be read, or prints a number of poles or zeros that differs from the model's order. A set whose ngspice run fails is reported as a failure of the proof and is never dropped. A series Rc of zero is left out of the netlist, so that Cc joins the output to Vx directly, because ngspice clamps a zero resistor to 1e-12 Ohm and then reports false poles (DR-5).
+A run fails when ngspice exits with an error, prints an error, a warning or ``iteration limit``, stops before the end of the deck, prints a line that cannot be read, or prints a number of poles or zeros that differs from the model's order. A set whose ngspice run fails is reported as a failure of the proof and is never dropped. The summary gives the worst pole, zero, gain and phase error over the sets. A figure that no set gives as a finite number reads missing, and the command then exits with 1 as for a failed set. A series Rc of zero is left out of the netlist, so that Cc joins the output to Vx directly, because ngspice clamps a zero resistor to 1e-12 Ohm and then reports false poles (DR-5).
 
 Run it
 ------

@@ -75,6 +75,20 @@ def test_right_half_plane_pole_is_exact_only():
     assert form == "exact" and "right" in reason
 
 
+@pytest.mark.parametrize("roots, where", [
+    ([-1e3, 2e6j, -2e6j], "a pair at plus and minus j w0"),
+    ([0.0, -1e6, -1e9], "a pole at the origin"),
+])
+def test_pole_on_the_imaginary_axis_keeps_the_exact_form(roots, where):
+    # a pair on the axis has Q infinite and would pass the complex-pair bound, and a pole at the origin would
+    # pass the spacing of the real form; neither approximation holds there
+    for order in (1, -1):
+        form, reason = choose_form(np.array(roots[::order], dtype=complex))
+        print(f"{where}: {form}, {reason}")
+        assert form == "exact"
+        assert "imaginary axis" in reason
+
+
 def test_real_form_values_at_spacing_12():
     result = report(transfer_of([-1.0, -12.0, -144.0]))
     # by hand: b1 = 1 + 1/12 + 1/144 = 1.090278, b2 = 1/12 + 1/144 + 1/1728 = 0.090856, b3 = 1/1728

@@ -56,9 +56,10 @@ def test_wells_and_implants(sky130, tmp_path):
     assert (channels - region(sky130, layout, top, "lvtn")).is_empty()
 
 
-@pytest.mark.parametrize("fingers", [0, 1, 3])
-def test_odd_or_too_few_fingers_are_refused(sky130, fingers):
-    with pytest.raises(LayoutError, match="fingers"):
+@pytest.mark.parametrize("fingers", [0, -2, 2.5])
+def test_too_few_or_fractional_fingers_are_refused(sky130, fingers):
+    # an odd count is drawn since the cells follow the sizing (tests/test_guard_ring.py draws 1 and 3)
+    with pytest.raises(LayoutError, match="fingers must be a whole number of at least 1"):
         draw_mos(sky130, "nfet", 1.0, 1.0, fingers)
 
 

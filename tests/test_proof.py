@@ -387,3 +387,33 @@ def test_budget_points_refuse_a_garbled_file():
         budget_points({key: value for key, value in BUDGET.items() if key != "wiring"})
     with pytest.raises(ValueError, match="none of the models"):
         budget_points({"loads": [1e-12], "wiring": 0.0, "resistances": [0.0]})
+
+
+# figures that no set gives
+def test_summary_prints_a_figure_no_set_gives_as_missing():
+    from ensign_poles.proof import SetResult, missing_figures, worst_figures
+
+    nan = float("nan")
+    results = [SetResult("two_stage", index, {}, "real", nan, 0.01 * index, 0.02, 0.5) for index in (1, 2)]
+    text = summary(results)
+    print(text)
+    assert "pole missing" in text and "FAILED: no set gave a finite pole error" in text
+    assert missing_figures(results) == ["pole"]
+    results[1].pole_error = 0.03
+    assert missing_figures(results) == [] and "missing" not in summary(results)
+    assert worst_figures(results)["pole"] == pytest.approx(3.0)
+    assert worst_figures(results)["zero"] == worst_figures(results[::-1])["zero"] == pytest.approx(2.0)
+
+
+def test_proof_command_fails_on_a_missing_figure(tmp_path, monkeypatch, capsys):
+    from ensign_poles import proof
+    from ensign_poles.cli import main
+    from ensign_poles.proof import SetResult
+
+    nan = float("nan")
+    for gain, code in ((nan, 1), (0.02, 0)):
+        fake = [SetResult("two_stage", 0, {}, "real", 0.001, 0.002, gain, 0.1)]
+        monkeypatch.setattr(proof, "prove", lambda *args, **kwargs: fake)
+        found = main(["proof", "--model", "two_stage", "--count", "1", "--out", str(tmp_path / f"run{code}")])
+        print(capsys.readouterr().out)
+        assert found == code

@@ -314,3 +314,14 @@ def test_unknown_kit_fails(capsys):
     print("a kit that does not exist")
     assert main(["sweep", "--kit", "nokit"]) == 2
     assert "nokit" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("step, status", [(-0.01, "missed"), (0.01, "met")])
+def test_worst_point_status_just_past_and_inside(setup, step, status):
+    print(f"the worst phase margin {step:+g} deg from its row's bound reads {status}")
+    bound = setup.limits["loop.pm_deg"].least
+    points = sweep_points([("tt", "1p", bound + 10.0), ("ss_hot", "5p", bound + step)])
+    text = "\n".join(text_tables(points, setup, ["loop"], ["tt", "ss_hot"], ["1p", "5p"]))
+    line = next(line for line in text.splitlines() if re.match(r"^loop\.pm_deg +at least", line))
+    print(line)
+    assert line.split()[-1] == status and " ss_hot " in line

@@ -14,7 +14,7 @@ from .spice.runner import SpiceError
 from .cores import CoresError
 from .commands import (OutputError, build_gmid, build_layouts, build_netlists, print_area, print_tables, run_bodies, run_lookup,
                        run_proof, run_report, run_size, run_study, run_sweep, solve_model, write_budget,
-                       write_gmid_slices)
+                       write_gmid_slices, write_verilog_a)
 
 
 def positive_count(text: str) -> int:
@@ -118,6 +118,10 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--kit", default="sky130")
     command.add_argument("--sizes", help="sizes.toml of a sizing run (default: designs/holdamp/KIT/sizes.toml)")
     command.set_defaults(action=print_area)
+    command = commands.add_parser("verilog-a", help="the Verilog-A view of the as-drawn model at tt")
+    command.add_argument("--kit", default="sky130")
+    command.add_argument("--out", help="the .va file (default: build/holdamp/KIT/holdamp.va)")
+    command.set_defaults(action=write_verilog_a)
     command = commands.add_parser("budget", help="noise and offset budgets of the sized amplifier by device group")
     command.add_argument("--kit", default="sky130")
     command.add_argument("--netlist", help="sized netlist with bias.spice beside it (default: designs/holdamp/KIT/holdamp.spice)")

@@ -220,7 +220,7 @@ def read_budget(path: str) -> list:
 
 
 def run_proof(args) -> int:
-    from .proof import prove, prove_set, scaled_note, summary
+    from .proof import missing_figures, prove, prove_set, scaled_note, summary
 
     # every input and the run folder before the first run
     if args.count < 0:
@@ -238,7 +238,7 @@ def run_proof(args) -> int:
         results = prove(name, args.count, args.seed, Path(args.out), progress=progress, scale_to=args.scale_to,
                         jobs=jobs)
         print(summary(results))
-        failed += sum(not result.passed for result in results)
+        failed += sum(not result.passed for result in results) + len(missing_figures(results))
 
     # the fixed cases
     if points:
@@ -384,6 +384,20 @@ def print_area(args) -> int:
     sizes = args.sizes or f"designs/holdamp/{kit.name}/sizes.toml"
     parts = estimate(kit, sizes)
     print("\n".join(area_lines(parts, area_limit(f"signoff/holdamp_{kit.name}.limits.toml"))))
+    return 0
+
+
+def write_verilog_a(args) -> int:
+    from .views.verilog_a import ViewError, write_va
+
+    kit = load_kit(args.kit)
+    out = Path(args.out or f"build/holdamp/{kit.name}/holdamp.va")
+    check_output(out.parent)
+    try:
+        path = write_va(kit.name, out, Path("build/views") / kit.name)
+    except ViewError as problem:
+        raise ValueError(str(problem)) from None
+    print(f"wrote {path.as_posix()}")
     return 0
 
 

@@ -274,20 +274,42 @@ def prove(name: str, count: int, seed: int, folder: Path, progress=None, scale_t
     return results
 
 
+# figure of the summary: (label, attribute, scale, unit)
+FIGURES = (("pole", "pole_error", 100, "%"), ("zero", "zero_error", 100, "%"),
+           ("gain", "gain_error_db", 1, "dB"), ("phase", "phase_error_deg", 1, "deg"))
+
+
+def worst_figures(results: list[SetResult]) -> dict[str, float | None]:
+    """The worst of each figure over the sets that give a finite value, None where no set gives one."""
+    found = {}
+    for label, attribute, scale, _ in FIGURES:
+        values = [getattr(result, attribute) for result in results]
+        values = [value for value in values if math.isfinite(value)]
+        found[label] = scale * max(values) if values else None
+    return found
+
+
+def missing_figures(results: list[SetResult]) -> list[str]:
+    """The figures that no set gave a finite value for; a run with any of them fails."""
+    return [label for label, value in worst_figures(results).items() if value is None] if results else []
+
+
 def summary(results: list[SetResult]) -> str:
-    """Worst errors and failures of a proof run, one line each."""
+    """Worst errors and failures of a proof run, one line each; a figure that no set gave reads missing."""
     if not results:
         return "no sets were run"
-    finite = lambda values: [value for value in values if not math.isnan(value)]
     failed = [result for result in results if not result.passed]
     forms = {}
     for result in results:
         forms[result.form] = forms.get(result.form, 0) + 1
-    lines = [f"{results[0].model}: {len(results)} sets, {len(failed)} failed, forms {forms}",
-             f"  worst pole {100 * max(finite([r.pole_error for r in results]), default=0):.3g} %, "
-             f"zero {100 * max(finite([r.zero_error for r in results]), default=0):.3g} %, "
-             f"gain {max(finite([r.gain_error_db for r in results]), default=0):.3g} dB, "
-             f"phase {max(finite([r.phase_error_deg for r in results]), default=0):.3g} deg"]
+    worst = worst_figures(results)
+    units = {label: unit for label, _, _, unit in FIGURES}
+    shown = ", ".join(f"{label} {'missing' if value is None else f'{value:.3g} {units[label]}'}"
+                      for label, value in worst.items())
+    lines = [f"{results[0].model}: {len(results)} sets, {len(failed)} failed, forms {forms}", f"  worst {shown}"]
+    missing = missing_figures(results)
+    if missing:
+        lines.append(f"  FAILED: no set gave a finite {', '.join(missing)} error")
     if any(result.scaling for result in results):
         after = [result.index for result in results if result.only_after_scaling]
         broken = [result.index for result in results if result.broken_by_scaling]

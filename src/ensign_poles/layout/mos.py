@@ -301,12 +301,20 @@ def draw_mos(kit: Kit, kind: str, w: float, l: float, fingers: int, name: str | 
     gx0, gy0, gx1, gy1 = gate_bar(d, row, 1, fingers, above=True)
     d.port(nets["g"], "met1", gx0, gy0, gx1, gy1)
 
+    body_and_well(d, kind, row, nets["b"])
+    return d
+
+
+def body_and_well(d: Drawing, kind: str, row: Row, net: str) -> None:
+    """A body tap row below a single-row device's dummy contacts, then the well and threshold implant over it."""
+    kit = d.kit
+
     # body taps below the dummy contacts
     licon = kit.rule("licon", "size")
     pad_bottom = row.y0 - kit.rule("licon", "poly_licon_diff_space") - licon - kit.rule("licon", "poly_enclosure_end")
     tap_top = pad_bottom - 0.3
     tap_bottom = tap_top - kit.snap_up(licon + 2 * kit.rule("tap", "licon_enclosure"))
-    tap_row(d, kind, row.x0, row.x1, tap_bottom, tap_top, nets["b"])
+    tap_row(d, kind, row.x0, row.x1, tap_bottom, tap_top, net)
 
     # well and threshold implant
     x0, y0, x1, y1 = d.bbox()
@@ -314,7 +322,6 @@ def draw_mos(kit: Kit, kind: str, w: float, l: float, fingers: int, name: str | 
     gate_margin = kit.rule("lvtn", "gate_enclosure")
     well(d, kind, (row.x0 - margin, tap_bottom - margin, row.x1 + margin, y1 + margin),
          (row.x0 - gate_margin, row.y0 - gate_margin, row.x1 + gate_margin, row.y1 + gate_margin))
-    return d
 
 
 def mos_schematic(kit: Kit, kind: str, w: float, l: float, fingers: int) -> tuple[list[str], list]:

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from ..kit import Kit
 from .draw import Drawing
-from .mos import check_size, draw_row, gate_bar, strap, strap_heights, tap_row, tie_dummy, well
+from .mos import body_and_well, check_size, draw_row, gate_bar, strap, strap_heights, tie_dummy
 
 
 def draw_series(kit: Kit, kind: str, w: float, l: float, fingers: int, name: str | None = None) -> Drawing:
@@ -31,19 +31,7 @@ def draw_series(kit: Kit, kind: str, w: float, l: float, fingers: int, name: str
     # gates joined above the diffusion
     d.port("g", "met1", *gate_bar(d, row, 1, fingers, above=True))
 
-    # body taps below the dummy contacts
-    licon = kit.rule("licon", "size")
-    pad_bottom = row.y0 - kit.rule("licon", "poly_licon_diff_space") - licon - kit.rule("licon", "poly_enclosure_end")
-    tap_top = pad_bottom - 0.3
-    tap_bottom = tap_top - kit.snap_up(licon + 2 * kit.rule("tap", "licon_enclosure"))
-    tap_row(d, kind, row.x0, row.x1, tap_bottom, tap_top, "b")
-
-    # well and threshold implant
-    x0, y0, x1, y1 = d.bbox()
-    margin = kit.rule("nwell", "pdiff_enclosure") + 0.02
-    gate_margin = kit.rule("lvtn", "gate_enclosure")
-    well(d, kind, (row.x0 - margin, tap_bottom - margin, row.x1 + margin, y1 + margin),
-         (row.x0 - gate_margin, row.y0 - gate_margin, row.x1 + gate_margin, row.y1 + gate_margin))
+    body_and_well(d, kind, row, "b")
     return d
 
 
