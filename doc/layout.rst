@@ -34,7 +34,7 @@ A MOS cell reads ``kind``, ``w``, ``l`` and ``fingers`` of its ``[device.NAME]``
    * - ``guard_ring``, ``nwell_ring``
      - the two rings below
 
-The input pair M1/M2 at its sized 45 fingers of 2.5/2 um a side is not drawn yet. The common-centroid generator splits each device into units of an even finger count, and an odd count has no exact common centroid in two rows. The cells ``mos_nfet``, ``mos_pfet``, ``input_pair``, ``mim`` and ``rpoly`` keep the sizes of the budget. ``signoff`` runs drc, lvs and pex on every cell of the list. The ``rc`` cell fails Magic's P+poly.1a, because Magic takes the body as the resistor marker less 0.08 um at each end, which leaves 0.34 um of the 0.5 um body against its width rule of 0.35 um, and the two rings cannot pass its lvs, which refuses a schematic that holds no device. Both stay on ``signoff/pending``.
+The input pair M1/M2 at its sized 45 fingers of 2.5/2 um a side is not drawn yet. The common-centroid generator splits each device into units of an even finger count, and an odd count has no exact common centroid in two rows. The cells ``mos_nfet``, ``mos_pfet``, ``input_pair``, ``mim`` and ``rpoly`` keep the sizes of the budget. ``signoff`` runs drc, lvs and pex on every cell of the list but ``rc``. The ``rc`` cell fails Magic's P+poly.1a, because Magic takes the body as the resistor marker less 0.08 um at each end, which leaves 0.34 um of the 0.5 um body against its width rule of 0.35 um. It is built, but it is left out of the sign-off library until a sizing run takes a body of at least 0.51 um. The two rings cannot pass signoff's lvs, which refuses a schematic that holds no device. Both stay on ``signoff/pending``.
 
 Guard rings
 -----------
