@@ -56,6 +56,13 @@ def test_lead_network_zero_and_pole_by_hand():
     assert system.transfer([0.0])[0].real == pytest.approx(r2 / (r + r2), rel=1e-12)
 
 
+def test_load_is_added_to_a_copy():
+    base = ladder()
+    loaded = linearise.with_load(base, 2e-12)
+    assert loaded.c[("out", "out")] == pytest.approx(base.c[("out", "out")] + 2e-12)
+    assert base.c[("out", "out")] == pytest.approx(0.5e-9)
+
+
 def test_pencil_needs_its_nodes():
     with pytest.raises(LineariseError, match="no node nowhere"):
         pencil(ladder(), held=(), output="out", source="nowhere")
@@ -86,7 +93,7 @@ def common_source(tmp_path_factory, sky130):
 
 def fit_of(common_source, sky130, output=None):
     text, ports, instances, frequency, loop = common_source
-    network = linearise.network_from_output(output or text, sky130, ports, instances, 0.0)
+    network = linearise.network_from_output(output or text, sky130, ports, instances)
     return fit(pencil(network, held=("vdd", "vss")), frequency, loop, *LINEAR_BAND)
 
 

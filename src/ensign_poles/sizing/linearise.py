@@ -65,47 +65,30 @@ class Instance:
         return self.name.lower()
 
 
-def joined_lines(text: str) -> list[str]:
-    """Lines with '+' continuations joined and comments dropped."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise LineariseError(f"a continuation line opens the netlist: '{stripped}'")
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
 def read_instances(netlist: Path | str, subckt: str = "holdamp") -> tuple[list[str], list[Instance]]:
     """The ports and the X instances of one subcircuit of a netlist."""
+    from .budget_spice import BudgetError, subcircuit_lines
+
     path = Path(netlist)
     if not path.is_file():
         raise LineariseError(f"the netlist {path} does not exist")
-    ports, instances, inside = None, [], False
-    for line in joined_lines(path.read_text()):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
-            ports, inside = [word for word in words[2:] if "=" not in word], True
-        elif head == ".ends" and inside:
-            inside = False
-        elif inside:
-            if not head.startswith("x"):
-                raise LineariseError(f"{path}: the linearisation reads kit subcircuits only, not '{line}'")
-            params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line))
-            plain = [word for word in re.sub(r"\w+\s*=\s*\S+", "", line).split()]
-            if len(plain) < 3:
-                raise LineariseError(f"{path}: unreadable instance '{line}'")
-            instances.append(Instance(plain[0], tuple(plain[1:-1]), plain[-1], params))
-    if ports is None:
-        raise LineariseError(f"{path} holds no subcircuit {subckt}")
-    if inside:
-        raise LineariseError(f"{path}: subcircuit {subckt} has no .ends")
+    text = path.read_text()
+    try:
+        lines = subcircuit_lines(text, subckt, str(path))
+    except BudgetError as problem:
+        raise LineariseError(str(problem)) from None
+    header = next(words for words in (line.split() for line in text.splitlines())
+                  if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower())
+    ports = [word for word in header[2:] if "=" not in word]
+    instances = []
+    for line in lines:
+        if not line.lower().startswith("x"):
+            raise LineariseError(f"{path}: the linearisation reads kit subcircuits only, not '{line}'")
+        params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line))
+        plain = re.sub(r"\w+\s*=\s*\S+", "", line).split()
+        if len(plain) < 3:
+            raise LineariseError(f"{path}: unreadable instance '{line}'")
+        instances.append(Instance(plain[0], tuple(plain[1:-1]), plain[-1], params))
     if not instances:
         raise LineariseError(f"{path}: subcircuit {subckt} holds no instance")
     return ports, instances
@@ -328,8 +311,8 @@ def stamp_probe(network: Network, probes: dict, number: int, instance: Instance,
             network.add(network.c, nodes[index], nodes[driven], -current.imag / omega)
 
 
-def network_from_output(output: str, kit: Kit, ports: list[str], instances: list[Instance], load: float) -> Network:
-    """G and C of the whole open loop at one corner, with CL from out to ground.
+def network_from_output(output: str, kit: Kit, ports: list[str], instances: list[Instance]) -> Network:
+    """G and C of the whole open loop at one corner, without its load.
 
     MOS instances on the same nodes whose printed values are all equal, the fingers of one device, are
     stamped once with their count.
@@ -347,8 +330,14 @@ def network_from_output(output: str, kit: Kit, ports: list[str], instances: list
             stamp_probe(network, probes, passives, instance, ports)
     for (nodes, values), names in groups.items():
         stamp_mos(network, dict(zip(TERMINALS, nodes)), dict(values), names[0], len(names))
-    network.branch(network.c, OUTPUT, "0", load)
     return network
+
+
+def with_load(network: Network, load: float) -> Network:
+    """A copy of a corner's network with CL from out to ground."""
+    loaded = Network(list(network.nodes), dict(network.g), dict(network.c))
+    loaded.branch(loaded.c, OUTPUT, "0", load)
+    return loaded
 
 
 # solve

@@ -146,12 +146,11 @@ def open_loop_lines(setup: Setup, corner: Corner, load: float, ac: bool = True) 
             "vdrive drive 0 dc 0" + (" ac 1" if ac else "")]
 
 
-def linear_deck(setup: Setup, corner: Corner) -> str:
+def linear_deck(setup: Setup, corner: Corner, ports: list[str], instances: list) -> str:
     """One operating point of the open loop with every device's small-signal values, and the passives' probes.
 
     CL does not move the operating point, so one deck serves every load of a corner.
     """
-    ports, instances = linearise.read_instances(setup.netlist)
     return linearise.linearise_deck(open_loop_lines(setup, corner, LOADS[0], ac=False), instances, ports, setup.kit,
                                     f"the open loop at {corner.name}")
 
@@ -270,11 +269,9 @@ class LinearPoint:
     missing: list = field(default_factory=list)
 
 
-def linear_point(output: str, setup: Setup, load: float, frequency: np.ndarray, loop: np.ndarray) -> LinearPoint:
-    """Stamp, solve and hold to .ac the linearised open loop of one corner's output at one load."""
-    ports, instances = linearise.read_instances(setup.netlist)
-    network = linearise.network_from_output(output, setup.kit, ports, instances, load)
-    system = linearise.pencil(network)
+def linear_point(network: linearise.Network, load: float, frequency: np.ndarray, loop: np.ndarray) -> LinearPoint:
+    """Solve and hold to .ac the linearised open loop of one corner's network at one load."""
+    system = linearise.pencil(linearise.with_load(network, load))
     poles, zeros = system.poles(), system.zeros()
     fit = linearise.fit(system, frequency, loop, *LINEAR_BAND)
     crossings = ac_crossings(frequency, -system.transfer(frequency))
@@ -401,13 +398,14 @@ def judge_linear(result: PointResult, linear: LinearPoint | None) -> None:
 
 
 def run_points(setup: Setup, points: list[tuple[Corner, float]], folder: Path, jobs: int,
-               progress=print, pz: bool = True) -> list[PointResult]:
+               progress=print) -> list[PointResult]:
     """The op and linearisation of every corner, the .pz and .ac of every point, and their comparison.
 
-    Every run has a folder of its own. Without pz, no .pz runs and its column reads 'not run'.
+    Every run has a folder of its own. The linearisation of a corner is stamped once and serves its loads.
     """
     folder = Path(folder)
     corners = {corner.name: corner for corner, _ in points}
+    ports, instances = linearise.read_instances(setup.netlist)
 
     def op_work(corner: Corner):
         deck = annotate.op_deck(setup.kit, corner, setup.netlist, setup.vcm, setup.ibias)
@@ -415,8 +413,9 @@ def run_points(setup: Setup, points: list[tuple[Corner, float]], folder: Path, j
         return annotate.parse_op(output, setup.fingers)
 
     def linear_work(corner: Corner):
-        return run_ngspice(linear_deck(setup, corner), folder / "linear" / corner.name, linearise.FINISHED,
-                           name="linear.spice")
+        output = run_ngspice(linear_deck(setup, corner, ports, instances), folder / "linear" / corner.name,
+                             linearise.FINISHED, name="linear.spice")
+        return linearise.network_from_output(output, setup.kit, ports, instances)
 
     def pz_work(corner: Corner, load: float):
         output = run_ngspice(pz_deck(setup, corner, load), folder / "pz" / f"{corner.name}_{load * 1e12:g}pF",
@@ -435,8 +434,7 @@ def run_points(setup: Setup, points: list[tuple[Corner, float]], folder: Path, j
             futures[pool.submit(op_work, corner)] = ("op", name, None)
             futures[pool.submit(linear_work, corner)] = ("linear", name, None)
         for corner, load in points:
-            if pz:
-                futures[pool.submit(pz_work, corner, load)] = ("pz", corner.name, load)
+            futures[pool.submit(pz_work, corner, load)] = ("pz", corner.name, load)
             futures[pool.submit(ac_work, corner, load)] = ("ac", corner.name, load)
         for future in as_completed(futures):
             key = futures[future]
@@ -453,8 +451,8 @@ def run_points(setup: Setup, points: list[tuple[Corner, float]], folder: Path, j
     for corner, load in points:
         result = PointResult(corner.name, load)
         op, ac = done[("op", corner.name, None)], done[("ac", corner.name, load)]
-        linear_output = done[("linear", corner.name, None)]
-        pz_roots = done[("pz", corner.name, load)] if pz else SpiceError("not run")
+        network = done[("linear", corner.name, None)]
+        pz_roots = done[("pz", corner.name, load)]
         if isinstance(op, Exception):
             result.failures.append(f"operating point: {op}")
         else:
@@ -476,11 +474,11 @@ def run_points(setup: Setup, points: list[tuple[Corner, float]], folder: Path, j
         judge(result, *pz_roots, ac)
         linear = None
         try:
-            if isinstance(linear_output, Exception):
-                raise linear_output
+            if isinstance(network, Exception):
+                raise network
             if ac is None:
                 raise LineariseError("the linearised loop cannot be held to .ac, which did not run")
-            linear = linear_point(linear_output, setup, load, ac[0], ac[2])
+            linear = linear_point(network, load, ac[0], ac[2])
         except (SpiceError, LineariseError) as problem:
             result.linear_failure = str(problem)
             result.failures.append(f"linearisation: {problem}")
@@ -489,13 +487,13 @@ def run_points(setup: Setup, points: list[tuple[Corner, float]], folder: Path, j
     return results
 
 
-def report(kit_name: str, out: Path | str, jobs: int, progress=print, pz: bool = True) -> list[PointResult]:
+def report(kit_name: str, out: Path | str, jobs: int, progress=print) -> list[PointResult]:
     """Every corner of the limits file at CL 1, 2.2 and 5 pF."""
     setup = read_setup(kit_name)
     points = [(corner, load) for corner in setup.corners for load in LOADS]
     progress(f"{len(points)} points of {setup.netlist}: an operating point and a linearisation a corner, "
-             f"{'.pz and ' if pz else ''}.ac a point, {jobs} ngspice runs at once")
-    return run_points(setup, points, Path(out) / "runs", jobs, progress, pz)
+             f".pz and .ac a point, {jobs} ngspice runs at once")
+    return run_points(setup, points, Path(out) / "runs", jobs, progress)
 
 
 def exit_code(results: list[PointResult]) -> int:

@@ -108,7 +108,7 @@ def margin_text(crossings: list) -> str:
 def pz_value(result: PointResult, name: str) -> str:
     """The .pz figure matched to one of the model's, or the state of .pz."""
     if result.pz_failure:
-        return "not run" if result.pz_failure == "not run" else "failed"
+        return "failed"
     found = {m.name: m for m in result.matches}
     if name == "wp1" and "dominant" in found:
         return hertz(found["dominant"].found)
@@ -223,8 +223,6 @@ def summary_lines(results: list[PointResult]) -> list[str]:
 
 
 def pz_word(result: PointResult) -> str:
-    if result.pz_failure == "not run":
-        return "not run"
     return "FAILED" if result.pz_failure else "ok"
 
 
@@ -239,7 +237,7 @@ def worst_lines(results: list[PointResult]) -> list[str]:
         other, (_, degrees) = max(fits, key=lambda item: item[1][1])
         lines.append(f"linearised loop against .ac: at most {decibels:.3g} dB ({label}) and {degrees:.3g} deg ({other})")
     failed = [result.label for result in results if result.pz_failure]
-    lines.append(f".pz failed or did not run at {len(failed)} of {len(results)} points" +
+    lines.append(f".pz failed at {len(failed)} of {len(results)} points" +
                  (f": {', '.join(failed)}" if failed else ""))
     return lines
 
@@ -248,8 +246,6 @@ def pz_text(result: PointResult) -> str:
     """The state of .pz at one point in a few words."""
     if not result.pz_failure:
         return "matched" if result.matches else "not compared"
-    if result.pz_failure == "not run":
-        return "not run"
     if "iteration limit" in result.pz_failure:
         return "failed at the iteration limit"
     if "rebuilt" in result.pz_failure:

@@ -9,7 +9,6 @@ from ..sizing import annotate
 from ..sizing.design import mim_capacitance
 from ..sizing.predict import model_values
 from ..sizing.report import read_setup
-from ..spice.runner import run_ngspice
 
 # the model's parameters in the order of the as-drawn model's table
 PARAMETERS = ("gm1", "gx", "Cx", "gm6", "gmb6", "gds6", "gm3", "Cm", "g1", "C1", "gm2", "ROUT", "COUT", "Cc", "Rc", "Cin")
@@ -89,9 +88,8 @@ def tt_values(kit_name: str, folder: Path) -> dict:
     corner = next((corner for corner in setup.corners if corner.name == CORNER), None)
     if corner is None:
         raise ViewError(f"the limits file has no corner {CORNER}")
-    deck = annotate.op_deck(setup.kit, corner, setup.netlist, setup.vcm, setup.ibias)
-    output = run_ngspice(deck, Path(folder) / "op", annotate.FINISHED, name="op.spice")
-    points = annotate.parse_op(output, setup.fingers)
+    points = annotate.operating_points(setup.kit, [corner], setup.netlist, setup.vcm, setup.ibias, setup.fingers,
+                                       Path(folder), 1)[corner.name]
     cc = mim_capacitance(setup.kit, setup.cc_side, setup.cc_units, corner.cap)
     values = model_values(points, cc, setup.rc)
 
