@@ -24,7 +24,7 @@ A MOS cell reads ``kind``, ``w``, ``l`` and ``fingers`` of its ``[device.NAME]``
    * - Cells
      - Drawn
    * - ``m3`` to ``m11``, ``mb1`` to ``mb5``
-     - every finger of the device in one row, a dummy gate at each end and a body tap row below. An odd finger count ends on a drain, and the dummy beside it is tied to that drain.
+     - every finger of the device in one row, a dummy gate at each end and a body tap row below. An odd finger count ends on a drain, and the dummy beside it is tied to that drain. On m4 that drain is v1, the first stage's output, and the dummy there makes the extracted cells miss phase margin at ff_hot with 5 pF and a 0.2 V input.
    * - ``mb6``
      - the fingers of MB6 in series on one diffusion, all on one gate net (generator ``series``). The regions between them are the chain's inner nodes, and the dummies at the ends are tied to d and s.
    * - ``cc``

@@ -103,7 +103,7 @@ Every device is drawn as whole fingers at the kit's finger width (1 um for nfet_
      - 0.25
      - 19.6 (MB5)
 
-Cc is two cap_mim_m3_1 units of 16.05 by 16.05 um, 1.05 pF at the typical corner, 1.184 pF at cap high and 0.923 pF at cap low. Rc is one res_xhigh_po body of 5.73 by 0.5 um, the kit's widest body at its shortest length, with a typical value of 209 Ohm by the kit model's equations (``layout/rpoly.py``). It lies between out and Cc, and Cc's top plate is on vx. The reference current is 0.25 uA, and the whole block draws 9.44 uA to 9.64 uA from vdd with it (``supply_current/schematic`` of the sign-off run of 2026-12-25, ``signoff run signoff/holdamp_sky130.toml``).
+Cc is two cap_mim_m3_1 units of 16.05 by 16.05 um, 1.05 pF at the typical corner, 1.184 pF at cap high and 0.923 pF at cap low. Rc is one res_xhigh_po body of 5.73 by 0.5 um, the kit's widest body at its shortest length, with a typical value of 209 Ohm by the kit model's equations (``layout/rpoly.py``). It lies between out and Cc, and Cc's top plate is on vx. The reference current is 0.25 uA, and the whole block draws 9.44 uA to 9.64 uA from vdd with it (``supply_current/schematic`` of the sign-off run of 2026-12-25, ``signoff run signoff/holdamp_sky130.toml``). The block's current follows the reference almost in proportion, so the supply row is met with the reference at 0.25 uA, and a reference 10 % high fails it.
 
 The bias network is drawn from kit devices only. The reference current enters MB1, whose gate voltage sets M7, M8, M10 and MB2 by whole-finger ratios. MB2 pulls the reference current out of the PMOS diode MB3, which sets M11 and MB4. MB4 feeds MB5 and MB6, whose gates are tied together. MB6 is in triode, so the cascode gate vcn sits one Vgs of M6 above the drain voltage of MB6, and vx follows that voltage over the corners. In follower operating points at vcm = 0.4 V on the netlist of the sizing run of 2026-12-25 (one ngspice .op a corner), vx sat at 0.218 V at tt, 0.282 V at ss_hot, 0.176 V at ss_cold, 0.274 V at ff_hot and 0.172 V at ff_cold.
 
@@ -294,7 +294,7 @@ The table below puts the loop that the engine predicts next to the loop bench on
      - 71.1 deg
      - 68.3 deg
 
-Over all 25 corners and loads of those runs, the predicted crossing lies 0.97 % to 2.86 % under the bench's and the predicted phase margin 0.54 to 4.89 degrees above it, most at ff_hot with 5 pF. ``sizes.toml`` writes the predictions to three significant figures. On the sizing before the redesign the same comparison gave 0.45 % and 1.15 degrees. The model reads this sizing less well, and in the optimistic sense for the phase margin; why was not looked into. The loop's 15 degrees of allowance still kept the bench's least margin, 65.31 degrees at ff_hot with 5 pF, 10 degrees above the row. The prediction is that of the third pass, on the netlist's own operating points, at Rc of 209 Ohm. The whole sign-off run met supply_current (9.44 uA to 9.64 uA), dc_gain (102.8 dB or more), gbw (1.474 MHz or more), phase_margin, gain_margin (13.82 dB or more), input_range (91.03 dB or more) and phase_margin_mismatch on the schematic, the last at 69.72 degrees or more in 30 mismatch samples at tt with CL of 1, 2.2 and 5 pF. The settling rows were met at 0.703 us or less for the rising step and 2.392 us or less for the falling step.
+Over all 25 corners and loads of those runs, the predicted crossing lies 0.97 % to 2.86 % under the bench's and the predicted phase margin 0.54 to 4.89 degrees above it, most at ff_hot with 5 pF. ``sizes.toml`` writes the predictions to three significant figures. On the sizing before the redesign the same comparison gave 0.45 % and 1.15 degrees. The model reads this sizing less well, and in the optimistic sense for the phase margin; why was not looked into. The loop's 15 degrees of allowance still kept the bench's least margin, 65.31 degrees at ff_hot with 5 pF at a 0.4 V input, 10 degrees above the row. The prediction is that of the third pass, on the netlist's own operating points, at Rc of 209 Ohm. The whole sign-off run met supply_current (9.44 uA to 9.64 uA), dc_gain (102.8 dB or more), gbw (1.474 MHz or more), phase_margin, gain_margin (13.82 dB or more), input_range (91.03 dB or more) and phase_margin_mismatch on the schematic, the last at 69.72 degrees or more in 30 mismatch samples at tt with CL of 1, 2.2 and 5 pF. The settling rows were met at 0.703 us or less for the rising step and 2.392 us or less for the falling step.
 
 Rc and the gain margin
 ----------------------

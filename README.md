@@ -39,7 +39,7 @@ Every MOS cell has a dummy gate at each end and a body tap row below the devices
 
 ## The hold amplifier
 
-`designs/holdamp/sky130/` holds the amplifier as sized: `design.toml` (your design choices, the one hand-written input), and the generated `sizes.toml`, `holdamp.spice` (`.subckt holdamp vdd vss inp inn out ibias`) and `bias.spice` (the reference current that the benches feed into ibias). `doc/sizing.rst` describes the circuit, the sizing loop and its results beside the loop bench, `doc/gmid.rst` the gm/ID tables, and `doc/prediction.rst` the prediction report. The layout of the amplifier is not drawn yet, so `signoff` holds its schematic to the rows (items such as `gbw/schematic`), and the rows themselves stay on `signoff/pending`. Beside the specification's rows, `signoff/holdamp_sky130.toml` holds a row of the project's own, `gain_margin` (the loop bench's `gm_db`, at least 10 dB at every corner and load). Rc is chosen by the sizing loop, which runs the loop bench at every corner with CL of 1 pF and 5 pF for every drawable res_xhigh_po value and keeps the one with the largest least gain margin.
+`designs/holdamp/sky130/` holds the amplifier as sized: `design.toml` (your design choices, the one hand-written input), and the generated `sizes.toml`, `holdamp.spice` (`.subckt holdamp vdd vss inp inn out ibias`) and `bias.spice` (the reference current of 0.25 uA that the benches feed into ibias from vdd, which the supply row counts and which must be held close to that value). `doc/sizing.rst` describes the circuit, the sizing loop and its results beside the loop bench, `doc/gmid.rst` the gm/ID tables, and `doc/prediction.rst` the prediction report. The layout of the amplifier is not drawn yet, so `signoff` holds its schematic to the rows (items such as `gbw/schematic`), and the rows themselves stay on `signoff/pending`. Beside the specification's rows, `signoff/holdamp_sky130.toml` holds a row of the project's own, `gain_margin` (the loop bench's `gm_db`, at least 10 dB at every corner and load). Rc is chosen by the sizing loop, which runs the loop bench at every corner with CL of 1 pF and 5 pF for every drawable res_xhigh_po value and keeps the one with the largest least gain margin.
 
 | Bench | Prints |
 |---|---|
