@@ -303,7 +303,7 @@ Rc does not buy gain margin in this amplifier. Cc goes into vx, the low-impedanc
 
 The first sizing had a gain margin of only 4.5 dB to 5.2 dB at CL of 1 pF, with the pair near 25 MHz and Q near 2. The loop gain at the pair scales with gm1/gmB. Halving the tail to 0.75 uA with the folding sinks unchanged halves gm1 and raises the current of each common-gate branch by a quarter, and gmB with it. That lifts the margin by about 8 dB. On a copy of the first sizing's netlist with the instances XM11_4 to XM11_6 removed (M11 at 3 of its 6 fingers) and nothing else changed, the loop bench run through ``signoff sim`` on 2026-12-25 gave a least gain margin of 12.18 dB at CL of 1 pF and 5 pF over the five corners (4.49 dB before), with no crossing under 1.60 MHz. The sizing that followed put the pair at 23.0 MHz to 29.7 MHz with Q of 1.30 to 1.54 at CL of 1 pF. In the committed sizing, after the noise and offset redesign below, the as-drawn model shows no complex pair at any corner and load (``sizes.toml`` writes w0 and Q as 0, sizing run of 2026-12-25), and the loop bench's phase crossing at tt with 2.2 pF lies near 14.5 MHz (the loop bench test below).
 
-Rc is drawn as res_xhigh_po bodies. The sizing loop runs the loop bench (``benches/loop.sp`` through ``signoff sim``) at every corner with CL of 1 pF and 5 pF for every drawable value. These are each of the kit's widths at the shortest length of 0.5 um, then 2, 3 and 6 of the narrowest bodies in series. A value holds when it meets the binding rows of the loop bench (supply current, gain, crossing and phase margin) at all these points. Among the values that hold, the one with the largest least gain margin is kept, and the lower value wins a tie. Cc is placed before the sweep with the model at the smallest drawable Rc.
+Rc is drawn as res_xhigh_po bodies. The sizing loop runs the loop bench (``benches/loop.sp`` through ``signoff sim``) at every corner with CL of 1 pF and 5 pF and the input at ``vcm`` of ``design.toml`` (0.4 V) for every drawable value. These are each of the kit's widths at the shortest length of 0.5 um, then 2, 3 and 6 of the narrowest bodies in series. A value holds when it meets the binding rows of the loop bench (supply current, gain, crossing and phase margin) at all these points. Among the values that hold, the one with the largest least gain margin is kept, and the lower value wins a tie. Cc is placed before the sweep with the model at the smallest drawable Rc.
 
 The table below is written by the sizing run into ``designs/holdamp/sky130/rc.rst`` from the loop bench's figures (``[[rc_sweep]]`` of ``sizes.toml``), and the rebuilt check holds it to a fresh run.
 

@@ -11,7 +11,8 @@ import pytest
 
 from ensign_poles.sizing import rc
 from ensign_poles.sizing.design import Limits, SizingError, read_limits
-from ensign_poles.sizing.rc import LOADS, RcChoice, RcRow, choose, judge, rc_choices, rc_rst, read_run_log, run_loop
+from ensign_poles.sizing.rc import (LOADS, RcChoice, RcRow, choose, judge, rc_choices, rc_rst, read_run_folders,
+                                    read_run_log, run_loop)
 
 from conftest import CASES
 
@@ -19,6 +20,8 @@ ROOT = Path(__file__).parent.parent
 DESIGN = ROOT / "designs" / "holdamp" / "sky130"
 LIMITS = ROOT / "signoff" / "holdamp_sky130.limits.toml"
 CONFIG = ROOT / "signoff" / "holdamp_sky130.toml"
+# the input level at which the sizing loop runs the loop bench
+VCM = float(tomllib.loads((DESIGN / "design.toml").read_text())["vcm"])
 
 # relative step past and inside each limit
 NUDGE = 1e-3
@@ -88,6 +91,37 @@ def test_read_run_log_of_a_real_run():
     print(found)
     assert found == {"idd_ua": [7.9309938218], "gain_db": [87.603648406], "gbw_mhz": [2.0920337720],
                      "pm_deg": [89.168687857], "gm_db": [13.338329431]}
+
+
+# the run folders of one signoff sim
+def run_folders(spec: Path, names: list[str]) -> Path:
+    """Run folders of the loop bench under spec, each with the real run log of tests/cases/rc_run.out."""
+    for name in names:
+        (spec / "loop" / name).mkdir(parents=True)
+        (spec / "loop" / name / "run.log").write_text((CASES / "rc_run.out").read_text())
+    return spec
+
+
+def test_read_run_folders_one_run_a_corner_and_load(tmp_path):
+    spec = run_folders(tmp_path / "spec", ["tt_cload_1p_vcm_0.4", "tt_cload_5p_vcm_0.4", "ss_hot_cload_1p_vcm_0.4"])
+    row = read_run_folders(spec, RcRow(SMALL))
+    print(sorted(row.figures))
+    assert sorted(row.figures) == [("ss_hot", "1p"), ("tt", "1p"), ("tt", "5p")]
+    assert row.figures[("tt", "5p")]["gm_db"] == [13.338329431]
+
+
+def test_read_run_folders_refuses_two_runs_at_one_point(tmp_path):
+    print("a second vcm at tt and CL 1 pF, as signoff sim writes when vcm is not pinned")
+    spec = run_folders(tmp_path / "spec", ["tt_cload_1p_vcm_0.2", "tt_cload_1p_vcm_0.4"])
+    with pytest.raises(SizingError, match=r"two runs of the loop bench at tt with CL 1pF .* must be pinned") as caught:
+        read_run_folders(spec, RcRow(SMALL))
+    print(caught.value)
+
+
+def test_read_run_folders_refuses_an_unnamed_folder(tmp_path):
+    spec = run_folders(tmp_path / "spec", ["tt_cload_1p_vcm_0.4", "stray"])
+    with pytest.raises(SizingError, match="names no corner and load"):
+        read_run_folders(spec, RcRow(SMALL))
 
 
 @pytest.mark.parametrize("name, reason", [
@@ -222,7 +256,7 @@ def test_choose_without_a_holding_row():
 def test_run_loop_without_signoff(monkeypatch, tmp_path):
     monkeypatch.setattr(rc.shutil, "which", lambda name: None)
     with pytest.raises(SizingError, match="signoff is not on the PATH, so the loop bench cannot run") as caught:
-        run_loop(DESIGN / "holdamp.spice", DESIGN / "bias.spice", read_limits(LIMITS), tmp_path, ROOT, 1, SMALL)
+        run_loop(DESIGN / "holdamp.spice", DESIGN / "bias.spice", read_limits(LIMITS), tmp_path, ROOT, 1, SMALL, 0.4)
     print(caught.value)
     assert list(tmp_path.iterdir()) == []
 
@@ -230,7 +264,7 @@ def test_run_loop_without_signoff(monkeypatch, tmp_path):
 def direct_gain_margin(folder: Path) -> float:
     """gm_db of the loop bench at tt and CL 1 pF through signoff sim on the sign-off configuration, from values.csv."""
     command = ["signoff", "sim", CONFIG.relative_to(ROOT).as_posix(), "loop", "--schematic", "--corner", "tt",
-               "--at", "cload=1p", "--samples", "0", "--out", folder.as_posix(), "-j", "1"]
+               "--at", "cload=1p", "--at", f"vcm={VCM:g}", "--samples", "0", "--out", folder.as_posix(), "-j", "1"]
     print("$", " ".join(command))
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SIGNOFF_SECONDS,
                           env=os.environ | {"OMP_NUM_THREADS": "1"}, stdin=subprocess.DEVNULL)
@@ -253,7 +287,7 @@ def test_run_loop_agrees_with_signoff_sim(tmp_path):
     folder = tmp_path / "rc"
     folder.mkdir()
     print(f"run_loop at Rc {choice} on {JOBS} cores")
-    found = run_loop(DESIGN / "holdamp.spice", DESIGN / "bias.spice", limits, folder, ROOT, JOBS, choice)
+    found = run_loop(DESIGN / "holdamp.spice", DESIGN / "bias.spice", limits, folder, ROOT, JOBS, choice, VCM)
     for key, values in sorted(found.figures.items()):
         print(key, values)
     print(f"least gain margin {found.least_gm:.4f} dB, problems {found.problems}")

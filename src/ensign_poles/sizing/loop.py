@@ -122,7 +122,8 @@ def sweep_rc(result: "Result", work: Path, jobs: int, progress) -> list[RcRow]:
             shutil.rmtree(folder)
         result.rc = choice
         write_views(result, folder)
-        row = run_loop(folder / "holdamp.spice", folder / "bias.spice", result.limits, folder, root, jobs, choice)
+        row = run_loop(folder / "holdamp.spice", folder / "bias.spice", result.limits, folder, root, jobs, choice,
+                       result.design.vcm)
         progress(f"Rc {choice}: {row.crossings} crossings at most, phase margin {row.least_pm:.1f} deg and gain "
                  f"margin {row.least_gm:.2f} dB at least{'' if row.holds else '; ' + row.problems[0]}")
         rows.append(row)

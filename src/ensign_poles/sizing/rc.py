@@ -147,8 +147,27 @@ def config_text(netlist: Path, bias: Path, limits: Path, deck: Path, root: Path)
                       f'deck = "{relative(deck)}"', "", "[spice]", f'include = ["{relative(bias)}"]', ""])
 
 
-def run_loop(netlist: Path, bias: Path, limits: Limits, folder: Path, root: Path, jobs: int, choice: RcChoice) -> RcRow:
-    """The loop bench through signoff sim at every corner with CL 1 and 5 pF on one netlist."""
+def read_run_folders(spec: Path, row: RcRow) -> RcRow:
+    """The figures of every run folder of the loop bench under `spec`, one run a corner and load.
+
+    A second run at one corner and load means that signoff swept another parameter (such as vcm over a row's
+    input range); it fails, because the sweep would not know which run to judge.
+    """
+    for log in sorted((spec / BENCH).glob("*/run.log")):
+        match = RUN_FOLDER.match(log.parent.name)
+        if not match:
+            raise SizingError(f"the run folder {log.parent} names no corner and load")
+        key = (match.group("corner"), match.group("load"))
+        if key in row.figures:
+            raise SizingError(f"two runs of the loop bench at {key[0]} with CL {key[1]}F under {spec / BENCH}; "
+                              f"every parameter but the load must be pinned")
+        row.figures[key] = read_run_log(log.read_text(), str(log))
+    return row
+
+
+def run_loop(netlist: Path, bias: Path, limits: Limits, folder: Path, root: Path, jobs: int, choice: RcChoice,
+             vcm: float) -> RcRow:
+    """The loop bench through signoff sim at every corner with CL 1 and 5 pF and the input at vcm on one netlist."""
     if shutil.which("signoff") is None:
         raise SizingError("signoff is not on the PATH, so the loop bench cannot run")
     folder.mkdir(parents=True, exist_ok=True)
@@ -156,7 +175,7 @@ def run_loop(netlist: Path, bias: Path, limits: Limits, folder: Path, root: Path
     config.write_text(config_text(netlist, bias, Path(limits.source), root / "benches" / "loop.sp", root))
     out = folder / "sim"
     command = ["signoff", "sim", config.as_posix(), BENCH, "--schematic", "--at", "cload=" + ",".join(LOADS),
-               "--samples", "0", "--out", out.as_posix(), "-j", str(jobs)]
+               "--at", f"vcm={vcm:g}", "--samples", "0", "--out", out.as_posix(), "-j", str(jobs)]
     try:
         done = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=HANG_SECONDS,
                               env=os.environ | {"OMP_NUM_THREADS": "1"}, stdin=subprocess.DEVNULL)
@@ -166,13 +185,7 @@ def run_loop(netlist: Path, bias: Path, limits: Limits, folder: Path, root: Path
     if done.returncode not in (0, 1):
         raise SizingError(f"signoff sim of the loop bench exited with {done.returncode} in {folder}")
 
-    row = RcRow(choice)
-    for log in sorted((out / "spec" / BENCH).glob("*/run.log")):
-        match = RUN_FOLDER.match(log.parent.name)
-        if not match:
-            raise SizingError(f"the run folder {log.parent} names no corner and load")
-        key = (match.group("corner"), match.group("load"))
-        row.figures[key] = read_run_log(log.read_text(), str(log))
+    row = read_run_folders(out / "spec", RcRow(choice))
     return judge(row, limits, [corner.name for corner in limits.corners])
 
 
