@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from ensign_poles.sizing import rc
-from ensign_poles.sizing.design import Limits, SizingError, read_limits
+from ensign_poles.sizing.design import Limits, SizingError, read_design, read_limits
 from ensign_poles.sizing.rc import (LOADS, RcChoice, RcRow, choose, judge, rc_choices, rc_rst, read_run_folders,
                                     read_run_log, run_loop)
 
@@ -21,7 +21,7 @@ DESIGN = ROOT / "designs" / "holdamp" / "sky130"
 LIMITS = ROOT / "signoff" / "holdamp_sky130.limits.toml"
 CONFIG = ROOT / "signoff" / "holdamp_sky130.toml"
 # the input level at which the sizing loop runs the loop bench
-VCM = float(tomllib.loads((DESIGN / "design.toml").read_text())["vcm"])
+VCM = read_design(DESIGN / "design.toml").vcm
 
 # relative step past and inside each limit
 NUDGE = 1e-3
@@ -104,24 +104,24 @@ def run_folders(spec: Path, names: list[str]) -> Path:
 
 def test_read_run_folders_one_run_a_corner_and_load(tmp_path):
     spec = run_folders(tmp_path / "spec", ["tt_cload_1p_vcm_0.4", "tt_cload_5p_vcm_0.4", "ss_hot_cload_1p_vcm_0.4"])
-    row = read_run_folders(spec, RcRow(SMALL))
-    print(sorted(row.figures))
-    assert sorted(row.figures) == [("ss_hot", "1p"), ("tt", "1p"), ("tt", "5p")]
-    assert row.figures[("tt", "5p")]["gm_db"] == [13.338329431]
+    figures = read_run_folders(spec)
+    print(sorted(figures))
+    assert sorted(figures) == [("ss_hot", "1p"), ("tt", "1p"), ("tt", "5p")]
+    assert figures[("tt", "5p")]["gm_db"] == [13.338329431]
 
 
 def test_read_run_folders_refuses_two_runs_at_one_point(tmp_path):
     print("a second vcm at tt and CL 1 pF, as signoff sim writes when vcm is not pinned")
     spec = run_folders(tmp_path / "spec", ["tt_cload_1p_vcm_0.2", "tt_cload_1p_vcm_0.4"])
     with pytest.raises(SizingError, match=r"two runs of the loop bench at tt with CL 1pF .* must be pinned") as caught:
-        read_run_folders(spec, RcRow(SMALL))
+        read_run_folders(spec)
     print(caught.value)
 
 
 def test_read_run_folders_refuses_an_unnamed_folder(tmp_path):
     spec = run_folders(tmp_path / "spec", ["tt_cload_1p_vcm_0.4", "stray"])
     with pytest.raises(SizingError, match="names no corner and load"):
-        read_run_folders(spec, RcRow(SMALL))
+        read_run_folders(spec)
 
 
 @pytest.mark.parametrize("name, reason", [
@@ -256,7 +256,7 @@ def test_choose_without_a_holding_row():
 def test_run_loop_without_signoff(monkeypatch, tmp_path):
     monkeypatch.setattr(rc.shutil, "which", lambda name: None)
     with pytest.raises(SizingError, match="signoff is not on the PATH, so the loop bench cannot run") as caught:
-        run_loop(DESIGN / "holdamp.spice", DESIGN / "bias.spice", read_limits(LIMITS), tmp_path, ROOT, 1, SMALL, 0.4)
+        run_loop(DESIGN / "holdamp.spice", DESIGN / "bias.spice", read_limits(LIMITS), tmp_path, ROOT, 1, SMALL, VCM)
     print(caught.value)
     assert list(tmp_path.iterdir()) == []
 

@@ -147,22 +147,23 @@ def config_text(netlist: Path, bias: Path, limits: Path, deck: Path, root: Path)
                       f'deck = "{relative(deck)}"', "", "[spice]", f'include = ["{relative(bias)}"]', ""])
 
 
-def read_run_folders(spec: Path, row: RcRow) -> RcRow:
-    """The figures of every run folder of the loop bench under `spec`, one run a corner and load.
+def read_run_folders(spec: Path) -> dict:
+    """The figures of every run folder of the loop bench under `spec` by (corner, load), one run a corner and load.
 
     A second run at one corner and load means that signoff swept another parameter (such as vcm over a row's
     input range); it fails, because the sweep would not know which run to judge.
     """
+    figures = {}
     for log in sorted((spec / BENCH).glob("*/run.log")):
         match = RUN_FOLDER.match(log.parent.name)
         if not match:
             raise SizingError(f"the run folder {log.parent} names no corner and load")
         key = (match.group("corner"), match.group("load"))
-        if key in row.figures:
+        if key in figures:
             raise SizingError(f"two runs of the loop bench at {key[0]} with CL {key[1]}F under {spec / BENCH}; "
                               f"every parameter but the load must be pinned")
-        row.figures[key] = read_run_log(log.read_text(), str(log))
-    return row
+        figures[key] = read_run_log(log.read_text(), str(log))
+    return figures
 
 
 def run_loop(netlist: Path, bias: Path, limits: Limits, folder: Path, root: Path, jobs: int, choice: RcChoice,
@@ -185,7 +186,7 @@ def run_loop(netlist: Path, bias: Path, limits: Limits, folder: Path, root: Path
     if done.returncode not in (0, 1):
         raise SizingError(f"signoff sim of the loop bench exited with {done.returncode} in {folder}")
 
-    row = read_run_folders(out / "spec", RcRow(choice))
+    row = RcRow(choice, read_run_folders(out / "spec"))
     return judge(row, limits, [corner.name for corner in limits.corners])
 
 
